@@ -1,0 +1,31 @@
+restria divide bench
+.include $ROOT/spice/restria.spice
+.include $ROOT/benches/fixture.spice
+.param tstop={ton + 130*3/fin}
+.csparam fin={fin} ton={ton} tstop={tstop} supply={vdd} supply_out={vddo}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(lo000) v(lo120) v(lo240) v(xdut.rail) i(vsupply) i(vsupplyo)
+alterparam code = $nominal_code
+reset
+tran 2p $&tstop
+
+* power over the last 40 output cycles
+let drawn = -supply*i(vsupply) - supply_out*i(vsupplyo)
+let from = tstop - 40*3/fin
+meas tran power avg drawn from=$&from to=$&tstop
+let power_mw = power*1e3
+print power_mw
+
+let lo000 = v(lo000)
+let lo120 = v(lo120)
+let lo240 = v(lo240)
+let rail = v(xdut.rail)
+wrdata divide.txt lo000 lo120 lo240 rail
+echo "fin = $&fin" > stimulus.txt
+echo "t_on = $&ton" >> stimulus.txt
+echo "vddo = $&supply_out" >> stimulus.txt
+.endc
+.end

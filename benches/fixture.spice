@@ -1,0 +1,32 @@
+* restria testbench fixture, shared by every transient bench
+.param fin=4.725e9 phase=0 amplitude=0.6 code=7 ton=30n tramp=0
+
+* supplies and bias, ramped from zero over tramp when it is set
+.param rampstart={tramp > 0 ? 0 : 1}
+vsupply vdd 0 pwl(0 {vdd*rampstart} {max(tramp, 1p)} {vdd})
+vsupplyo vddo 0 pwl(0 {vddo*rampstart} {max(tramp, 1p)} {vddo})
+ibias ibias 0 pwl(0 {20u*rampstart} {max(tramp, 1p)} 20u)
+vcode0 code0 0 {vdd*(code - 2*floor(code/2))}
+vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vcode2 code2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vcode3 code3 0 {vdd*floor(code/8)}
+
+* open-circuit source behind 50 ohm, amplitude ramped over one input cycle
+bsource source 0 v = amplitude*sin(2*pi*fin*(time - ton) + phase)*min(max((time - ton)*fin, 0), 1)
+rsource source rfin 50
+
+xdut vdd vddo 0 ibias code0 code1 code2 code3 rfin lo000 lo120 lo240 restria
+
+* mixer switch gates, 12/0.5 is about 50 fF
+xswitch000 0 lo000 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xswitch120 0 lo120 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xswitch240 0 lo240 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* load resistor noise on the ring nodes
+* The density is 4kT/R of one 3.7 kohm load at 300 K, held for tnoise, which gives a
+* one-sided density of 2 sigma^2 tnoise. Without it the ring can sit at its balance point.
+.param rload=3.7k tnoise=10p
+.param inoise={sqrt(4*1.380649e-23*300/rload/(2*tnoise))}
+inoise1 0 xdut.n1 dc 0 trrandom(2 {tnoise} 0 {inoise} 0)
+inoise2 0 xdut.n2 dc 0 trrandom(2 {tnoise} 0 {inoise} 0)
+inoise3 0 xdut.n3 dc 0 trrandom(2 {tnoise} 0 {inoise} 0)

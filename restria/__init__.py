@@ -1,0 +1,3 @@
+"""Measurements of the Restria divide-by-three ring divider."""
+
+from restria.waveform import MeasurementError

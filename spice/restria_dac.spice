@@ -1,0 +1,48 @@
+* restria_dac: tuning ladder from the bias current to the feed gate
+.subckt restria_dac vdd vss ibias code0 code1 code2 code3 pgate pbias
+
+* diode, one tenth of the feed so code 0 sets about 0.2 mA
+xdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ladder, unit segments of about 1 kohm, MSB at the top
+xr3a pbias t3a vss sky130_fd_pr__res_high_po w=1.41 l=3.1
+xr3b t3a t3b vss sky130_fd_pr__res_high_po w=1.41 l=3.1
+xr3c t3b t3c vss sky130_fd_pr__res_high_po w=1.41 l=3.1
+xr3d t3c t3d vss sky130_fd_pr__res_high_po w=1.41 l=3.1
+xr3e t3d t3e vss sky130_fd_pr__res_high_po w=1.41 l=3.1
+xr3f t3e t3f vss sky130_fd_pr__res_high_po w=1.41 l=3.1
+xr3g t3f t3g vss sky130_fd_pr__res_high_po w=1.41 l=3.1
+xr3h t3g tap3 vss sky130_fd_pr__res_high_po w=1.41 l=3.1
+xr2a tap3 t2a vss sky130_fd_pr__res_high_po w=1.41 l=3.1
+xr2b t2a t2b vss sky130_fd_pr__res_high_po w=1.41 l=3.1
+xr2c t2b t2c vss sky130_fd_pr__res_high_po w=1.41 l=3.1
+xr2d t2c tap2 vss sky130_fd_pr__res_high_po w=1.41 l=3.1
+xr1a tap2 t1a vss sky130_fd_pr__res_high_po w=1.41 l=3.1
+xr1b t1a tap1 vss sky130_fd_pr__res_high_po w=1.41 l=3.1
+xr0a tap1 pgate vss sky130_fd_pr__res_high_po w=1.41 l=3.1
+
+* bypass switches, closed while their bit is low
+* The ladder sits 0.4 to 1.0 V below vdd over the corners, so each switch is a
+* complementary pair: the NMOS half carries at ss cold and the PMOS half at ff hot.
+xsn3 pbias bitn3 tap3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsp3 pbias code3 tap3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsn2 tap3 bitn2 tap2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsp2 tap3 code2 tap2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsn1 tap2 bitn1 tap1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsp1 tap2 code1 tap1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsn0 tap1 bitn0 pgate vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsp0 tap1 code0 pgate vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* code inverters, minimum size
+xin3 bitn3 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xip3 bitn3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xin2 bitn2 code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xip2 bitn2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xin1 bitn1 code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xip1 bitn1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xin0 bitn0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xip0 bitn0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* series resistor to the pin, keeps the bias line's capacitance off pgate
+xriso pgate ibias vss sky130_fd_pr__res_high_po w=1.41 l=3.1
+.ends restria_dac

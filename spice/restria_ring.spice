@@ -1,0 +1,18 @@
+* restria_ring: three resistor-loaded NMOS inverters on a shared rail
+.subckt restria_ring rail vss n1 n2 n3
+
+* loads, 2.85 um wide because the contact head mismatch only shrinks with width
+xload1 rail n1 vss sky130_fd_pr__res_high_po w=2.85 l=31
+xload2 rail n2 vss sky130_fd_pr__res_high_po w=2.85 l=31
+xload3 rail n3 vss sky130_fd_pr__res_high_po w=2.85 l=31
+
+* pull-downs, 10/0.3 for threshold matching and gain above one at the lowest rail
+xpull1 n1 n3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpull2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpull3 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* wire estimate, 40 um of met1 a node track
+cwire1 n1 vss 4f
+cwire2 n2 vss 4f
+cwire3 n3 vss 4f
+.ends restria_ring

@@ -1,0 +1,80 @@
+"""Synthetic divider records with known answers."""
+
+import numpy as np
+
+FIN = 4.725e9
+VDDO = 1.8
+F0 = 1.55e9
+
+
+def sample_times(stop, step, seed=3):
+    """Non-uniform time points from 0 to stop, no step longer than step."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.3, 1.0, size=int(stop / (0.3 * step)) + 2) * step
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return time[time <= stop]
+
+
+def trapezoid(time, rises, falls, edge, vddo=VDDO):
+    """Square wave with linear edges of the given width, centred on the crossing times."""
+    half = edge / 2
+    corners = np.column_stack([rises - half, rises + half, falls - half, falls + half]).ravel()
+    levels = np.tile([0.0, vddo, vddo, 0.0], len(rises))
+    return np.interp(time, corners, levels)
+
+
+def outputs(time, lo000, offsets, duties, edge):
+    """Three outputs placed at fractions of each lo000 cycle."""
+    periods = np.diff(lo000)
+    waves = {}
+    for name, offset, duty in zip(("lo000", "lo120", "lo240"), offsets, duties):
+        rises = lo000[:-1] + offset / 360 * periods
+        waves[name] = trapezoid(time, rises, rises + duty * periods, edge)
+    return waves
+
+
+def divider(offsets=(0, 120, 240), duties=(0.5, 0.5, 0.5), ratio=3, t_on=20e-9, cycles=120,
+            settle_deg=0.0, settle_cycles=8.0, wobble=0.0, ripple_mv=None):
+    """Record and stimulus of a ring that runs at F0 and then follows FIN / ratio from t_on.
+
+    The phase against the input starts settle_deg away from its final value
+    and decays with a time constant of settle_cycles output cycles. A wobble
+    makes the periods alternate between (1 + wobble) and (1 - wobble) times
+    the nominal one.
+    """
+    free = np.arange(0.3e-9, t_on, 1 / F0)
+    period = ratio / FIN
+    count = np.arange(cycles + 2)
+    shift = settle_deg / 360 * np.exp(-count / settle_cycles) + wobble * (count % 2)
+    after = free[-1] + 1 / F0 + (count + shift) * period
+    lo000 = np.concatenate([free, after])
+
+    time = sample_times(lo000[-1], 6e-12)
+    record = {"time": time, **outputs(time, lo000, offsets, duties, 40e-12)}
+    if ripple_mv is not None:
+        record["rail"] = VDDO + ripple_mv / 2e3 * np.sin(2 * np.pi * FIN * time)
+    return record, {"fin": FIN, "t_on": t_on, "vddo": VDDO}
+
+
+def ring_startup(swing_before=0.4, swing_after=1.0, start=100e-9, stop=450e-9):
+    """Record and stimulus of a ring that swings swing_before of the rail until start."""
+    lo000 = np.arange(0.5e-9, stop, 1 / F0)
+    time = sample_times(stop, 15e-12)
+    swing = np.where(time < start, swing_before, swing_after)
+    record = {"time": time}
+    for name, wave in outputs(time, lo000, (0, 120, 240), (0.5, 0.5, 0.5), 60e-12).items():
+        record[name] = VDDO / 2 + (wave - VDDO / 2) * swing
+    record["pgate"] = 0.9 * (1 - np.exp(-time / 20e-9))
+    return record, {"vddo": VDDO}
+
+
+def write_record(path, record):
+    """Write a record as ngspice wrdata does with wr_singlescale and wr_vecnames."""
+    names = list(record)
+    header = "".join(f" {name:<17}" for name in names)
+    np.savetxt(path, np.column_stack([record[name] for name in names]), fmt=" %.10e", delimiter="",
+               header=header, comments="")
+
+
+def write_stimulus(path, stimulus):
+    path.write_text("".join(f"{name} = {value:.10g}\n" for name, value in stimulus.items()))
