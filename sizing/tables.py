@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run the gm/ID and ring delay decks with ngspice and write sizing/tables/."""
+"""Run the gm/ID, ring delay and load noise decks with ngspice and write sizing/tables/."""
 
 import os
 import re
@@ -25,6 +25,18 @@ RAILS = ("1.0", "1.1", "1.2", "1.3", "1.4", "1.5")
 # These must match the loops in delay.sp, which cannot take lists from -D.
 RING_WIDTHS = (4, 6, 8, 12, 16)
 RING_LENGTHS = (8, 12, 16, 24, 32)
+
+# These must match the loop and sweep in noise.sp.
+NOISE_TEMPS = (-40, 27, 85)
+NOISE_BAND = (100e6, 10e9)
+NOISE_FREQUENCY = 1.575e9
+NOISE_LOAD_LENGTH = 31
+
+# trrandom step and the load the transient benches size it from
+TNOISE = 10e-12
+BENCH_LOAD = 3.7e3
+BENCH_KELVIN = 300.0
+BOLTZMANN = 1.380649e-23
 
 # device name, then instance and gate length in gmid.sp
 DEVICES = {
@@ -349,6 +361,94 @@ def ring_table(ring):
     return "\n".join(out) + "\n"
 
 
+# load noise
+def read_noise(folder, corner):
+    path = folder / "load.txt"
+    if not path.is_file():
+        raise SizingError(f"ngspice wrote no load.txt for the {corner} noise run")
+    resistance = {}
+    for line in path.read_text().split("\n"):
+        if line.strip():
+            try:
+                celsius, ohms = line.split()
+                resistance[int(celsius)] = float(ohms)
+            except ValueError:
+                raise SizingError(f"bad load resistance for {corner}: {line!r}")
+    if set(resistance) != set(NOISE_TEMPS):
+        raise SizingError(f"load resistance for {corner} is incomplete")
+
+    points = {}
+    for celsius in NOISE_TEMPS:
+        path = folder / f"noise_{celsius}.txt"
+        if not path.is_file():
+            raise SizingError(f"ngspice wrote no {path.name} for {corner}")
+        try:
+            data = np.array([[float(x) for x in line.split()]
+                             for line in path.read_text().split("\n") if line.strip()])
+        except ValueError:
+            raise SizingError(f"{path.name} for {corner} is not numeric")
+        if (data.ndim != 2 or data.shape[1] != 2 or len(data) < 20
+                or data[0, 0] > NOISE_BAND[0] * 1.001
+                or data[-1, 0] < NOISE_BAND[1] * 0.999):
+            raise SizingError(f"{path.name} for {corner} is incomplete")
+        frequency, density = data[:, 0], data[:, 1]
+        if not np.all(density > 0):
+            raise SizingError(f"{path.name} for {corner} has no resistor noise")
+        at_frequency = float(np.exp(np.interp(np.log(NOISE_FREQUENCY), np.log(frequency),
+                                              np.log(density))))
+        spread = float(np.max(np.abs(density / at_frequency - 1)))
+        points[celsius] = (resistance[celsius], at_frequency, spread)
+    return points
+
+
+def thermal_density(ohms, celsius):
+    return 4 * BOLTZMANN * (celsius + 273.15) / ohms
+
+
+def trrandom_sigma(density):
+    return np.sqrt(density / (2 * TNOISE))
+
+
+def noise_table(noise):
+    rows = []
+    spread = 0.0
+    for corner, points in noise.items():
+        for celsius in NOISE_TEMPS:
+            ohms, current, deviation = points[celsius]
+            spread = max(spread, deviation)
+            power = current ** 2
+            thermal = thermal_density(ohms, celsius)
+
+            # The bench sigma assumes pure thermal noise, so a model that adds or
+            # drops resistor noise must stop the script rather than skew the table.
+            if abs(power / thermal - 1) > 0.02:
+                raise SizingError(f".noise gives {power:.3e} A^2/Hz for {corner} at "
+                                  f"{celsius} C, but 4kT/R is {thermal:.3e} A^2/Hz")
+
+            rows.append([corner, f"{celsius:+d}", fixed(ohms / 1e3, 3),
+                         fixed(current * 1e12, 3), f"{power:.3e}", f"{thermal:.3e}",
+                         fixed(trrandom_sigma(power) * 1e6, 3)])
+
+    bench = trrandom_sigma(BENCH_KELVIN * 4 * BOLTZMANN / BENCH_LOAD)
+    out = [BANNER.rstrip(),
+           f"# One res_high_po load (w = 2.85 um, l = {NOISE_LOAD_LENGTH} um) from a 1.2 V rail "
+           "into a node held at",
+           "# 0 V by an ideal source. R is the load resistance at the operating point and",
+           f"# i_n is the short-circuit noise current from .noise at "
+           f"{NOISE_FREQUENCY / 1e9:g} GHz. The density",
+           f"# varies by less than {max(spread * 100, 0.01):.2f} % from "
+           f"{NOISE_BAND[0] / 1e6:g} MHz to {NOISE_BAND[1] / 1e9:g} GHz. The ss corner uses high",
+           "# resistor values and ff uses low ones.",
+           "# sigma is the trrandom current for a ring node, sqrt(i_n^2 / (2 tnoise)) with",
+           f"# tnoise = {TNOISE * 1e12:g} ps. The transient benches use R = "
+           f"{BENCH_LOAD / 1e3:g} kohm and T = {BENCH_KELVIN:g} K,",
+           f"# which gives sigma = {bench * 1e6:.3f} uA.",
+           ""]
+    out += table_lines(["corner", "T", "R", "i_n", "i_n^2", "4kT/R", "sigma"],
+                       ["", "C", "kohm", "pA/sqrt(Hz)", "A^2/Hz", "A^2/Hz", "uA"], rows)
+    return "\n".join(out) + "\n"
+
+
 def main():
     if "PDK_ROOT" not in os.environ:
         raise SizingError("PDK_ROOT is not set")
@@ -366,6 +466,10 @@ def main():
             folder = scratch / f"gmid_{corner}"
             prepare(folder, "gmid.sp", corner)
             jobs.append((folder, "gmid.sp", {}))
+        for corner in CORNERS:
+            folder = scratch / f"noise_{corner}"
+            prepare(folder, "noise.sp", corner)
+            jobs.append((folder, "noise.sp", {}))
 
         # Two workers at most, because the machine's cores are shared.
         with ThreadPoolExecutor(max_workers=2) as pool:
@@ -378,11 +482,14 @@ def main():
         }
         ring = {rail: read_ring(scratch / f"ring_{rail}" / "ring.txt", rail)
                 for rail in RAILS}
+        noise = {corner: read_noise(scratch / f"noise_{corner}", corner)
+                 for corner in CORNERS}
 
     outputs = {f"{device}_gmid.txt": gmid_table(device, instances, corner_sweeps["tt"])
                for device, instances in DEVICES.items()}
     outputs["thresholds.txt"] = threshold_table(corner_sweeps)
     outputs["ring_delay.txt"] = ring_table(ring)
+    outputs["ring_node_noise.txt"] = noise_table(noise)
 
     TABLES.mkdir(exist_ok=True)
     for name, text in outputs.items():

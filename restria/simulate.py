@@ -1,0 +1,123 @@
+"""Trial runs of the divider testbench for the search benches."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+from restria.measure import measure_divide, measure_free
+from restria.waveform import MeasurementError, read_record, read_stimulus
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "restria.toml"
+OUTPUTS = ("lo000", "lo120", "lo240")
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def nominal_code(config=CONFIG):
+    """The tuning code that the configuration's spice init names."""
+    with open(config, "rb") as handle:
+        init = tomllib.load(handle).get("spice", {}).get("init", [])
+    for line in init:
+        match = re.fullmatch(r"\s*set\s+nominal_code\s*=\s*(\d+)\s*", line)
+        if match:
+            return int(match.group(1))
+    raise SimulationError(f"{config}: no 'set nominal_code = N' line in [spice] init")
+
+
+class Testbench:
+    """One ngspice session a call, on the corner that signoff hands the command."""
+
+    def __init__(self, folder=None):
+        self.folder = Path(folder or os.environ["SIGNOFF_DIR"])
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.vddo = float(os.environ["SIGNOFF_VDDO"])
+        self.count = 0
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+
+    def _run(self, name, control):
+        deck = self.folder / f"{name}.sp"
+        deck.write_text("\n".join([
+            f"restria {name}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {ROOT}/spice/restria.spice",
+            f".include {ROOT}/benches/fixture.spice",
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "save v(lo000) v(lo120) v(lo240) v(xdut.rail)",
+            *control,
+            ".endc",
+            ".end",
+            ""]))
+        log = self.folder / f"{name}.log"
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
+                                    stdout=handle, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        if result.returncode != 0 or re.search(r"^\s*Error|fatal error|aborted", text, re.M):
+            raise SimulationError(f"ngspice failed on {deck}; see {log}")
+        self.count += 1
+
+    def _stimulus(self, name, **settings):
+        path = self.folder / f"{name}.stimulus.txt"
+        path.write_text("".join(f"{key} = {value!r}\n" for key, value in settings.items()))
+        return read_stimulus(path)
+
+    def free_running(self, codes, cycles=30):
+        """Three times the free-running frequency of each code, with the mean rail, in one session."""
+        stop = 3e-9 + (cycles + 2) / 1.2e9
+        control = ["alterparam amplitude = 0"]
+        for code in codes:
+            control += [
+                f"alterparam code = {code}",
+                "reset",
+                f"tran 2p {stop:.4g}",
+                "let lo000 = v(lo000)", "let lo120 = v(lo120)", "let lo240 = v(lo240)",
+                "let rail = v(xdut.rail)",
+                f"wrdata free{code:02d}.txt lo000 lo120 lo240 rail",
+            ]
+        self._run("free", control)
+
+        stimulus = self._stimulus("free", vddo=self.vddo)
+        table = {}
+        for code in codes:
+            record = read_record(self.folder / f"free{code:02d}.txt", ("time",) + OUTPUTS, ("rail",))
+            figures = measure_free(record, stimulus, cycles)
+            window = record["time"] > record["time"][-1] - 5e-9
+            table[code] = (figures["three_f0_ghz"], float(record["rail"][window].mean()))
+        return table
+
+    def trial(self, name, code, fin, phase=0.0, cycles=130, ton=20e-9):
+        """One locking run; returns the divide figures of its record."""
+        stop = ton + cycles * 3 / fin
+        self._run(name, [
+            f"alterparam code = {code}",
+            f"alterparam fin = {fin:.6g}",
+            f"alterparam phase = {phase:.6g}",
+            f"alterparam ton = {ton:.6g}",
+            "reset",
+            f"tran 2p {stop:.6g}",
+            "let lo000 = v(lo000)", "let lo120 = v(lo120)", "let lo240 = v(lo240)",
+            "let rail = v(xdut.rail)",
+            f"wrdata {name}.txt lo000 lo120 lo240 rail",
+        ])
+        stimulus = self._stimulus(name, fin=fin, t_on=ton, vddo=self.vddo)
+        record = read_record(self.folder / f"{name}.txt", ("time",) + OUTPUTS, ("rail",))
+        return measure_divide(record, stimulus)
+
+
+def report(figures):
+    for name, value in figures.items():
+        text = str(int(value)) if isinstance(value, (bool, int)) else f"{float(value):.6g}"
+        print(f"{name} = {text}", flush=True)
+
+
+__all__ = ["MeasurementError", "SimulationError", "Testbench", "nominal_code", "report"]
