@@ -24,14 +24,16 @@ xr0a tap1 pgate vss sky130_fd_pr__res_high_po w=1.41 l=3.1
 * bypass switches, closed while their bit is low
 * The ladder sits 0.4 to 1.0 V below vdd over the corners, so each switch is a
 * complementary pair: the NMOS half carries at ss cold and the PMOS half at ff hot.
-xsn3 pbias bitn3 tap3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsp3 pbias code3 tap3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsn2 tap3 bitn2 tap2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsp2 tap3 code2 tap2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsn1 tap2 bitn1 tap1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsp1 tap2 code1 tap1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsn0 tap1 bitn0 pgate vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsp0 tap1 code0 pgate vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Widths roughly halve up the ladder to keep every switch under a fifth of its own
+* segment. The top pair gets extra width because its NMOS half has the least drive.
+xsn3 pbias bitn3 tap3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsp3 pbias code3 tap3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsn2 tap3 bitn2 tap2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xsp2 tap3 code2 tap2 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xsn1 tap2 bitn1 tap1 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xsp1 tap2 code1 tap1 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xsn0 tap1 bitn0 pgate vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xsp0 tap1 code0 pgate vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * code inverters, minimum size
 xin3 bitn3 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -45,4 +47,7 @@ xip0 bitn0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 
 * series resistor to the pin, keeps the bias line's capacitance off pgate
 xriso pgate ibias vss sky130_fd_pr__res_high_po w=1.41 l=3.1
+
+* wire estimate, 50 um of pgate to the feed
+cwire pgate vss 5f
 .ends restria_dac

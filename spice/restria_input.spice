@@ -11,4 +11,7 @@ xcouple rfin gate sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xmirror vbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xreplica vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.23 as=0.23 pd=2.18 ps=2.18
 xfeedgate vbias gate vss sky130_fd_pr__res_high_po w=0.35 l=20
+
+* wire estimate, 50 um of gate to the transconductor
+cwire gate vss 5f
 .ends restria_input

@@ -11,8 +11,9 @@ xpull1 n1 n3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 p
 xpull2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpull3 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* wire estimate, 40 um of met1 a node track
+* wire estimate, 40 um of met1 a node track and 80 um of rail strap
 cwire1 n1 vss 4f
 cwire2 n2 vss 4f
 cwire3 n3 vss 4f
+cwirerail rail vss 8f
 .ends restria_ring
