@@ -17,10 +17,10 @@ rsource source rfin 50
 
 xdut vdd vddo 0 ibias code0 code1 code2 code3 rfin lo000 lo120 lo240 restria
 
-* mixer switch gates, 12/0.5 is about 50 fF
-xswitch000 0 lo000 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xswitch120 0 lo120 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xswitch240 0 lo240 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* mixer switch gates, 15/0.5 takes 90 fC from 0 to 1.8 V (50 fF)
+xswitch000 0 lo000 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xswitch120 0 lo120 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xswitch240 0 lo240 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * load resistor noise on the ring nodes
 * The density is 4kT/R of one 3.7 kohm load at 300 K, held for tnoise, which gives a

@@ -73,7 +73,8 @@ class Testbench:
 
     def free_running(self, codes, cycles=30):
         """Three times the free-running frequency of each code, with the mean rail, in one session."""
-        stop = 3e-9 + (cycles + 2) / 1.2e9
+        # long enough for the slowest code at ss cold, about 1.2 GHz
+        stop = 5e-9 + (cycles + 3) / 1.0e9
         control = ["alterparam amplitude = 0"]
         for code in codes:
             control += [
