@@ -1,0 +1,60 @@
+# Restria
+
+Restria is a divide-by-three injection-locked ring divider for SKY130. It takes the 4.725 GHz oscillator of a GNSS L1 receiver and gives the harmonic-rejection mixer three 1.575 GHz phases, 120 degrees apart. The ring is three NMOS inverters with res_high_po loads on one shared rail. The input current is injected only into that rail, so no device hangs on a ring node and the three stages stay identical. The ring's third harmonic is in phase at all three nodes, and that is what the rail injection locks.
+
+```
+               code0..3
+                  |
+  ibias --> [restria_dac] --pgate--> [restria_feed] --+-- rail --+
+                  | pbias                            |          |
+                  v                                  |   [restria_ring] -- n1 --> [restria_buffer] --> lo000
+  rfin --> [restria_input] --gate--> [restria_gm] ---+          |     \-- n3 --> [restria_buffer] --> lo120
+                                     (MIM onto rail)            |      \- n2 --> [restria_buffer] --> lo240
+```
+
+A PMOS feed sets the rail current and so the free-running frequency. Its gate comes from a four-bit resistor ladder fed by the 20 uA bias current, so the code and not the supply sets the feed. The input is terminated in 50 ohm, AC-coupled into a common-source transconductor, and coupled onto the rail through a 0.6 pF MIM capacitor. Each output buffer is AC-coupled, self-biased and tapered to drive 50 fF of mixer switch gate.
+
+## Results
+
+Every figure below is from the schematic (there is no drawn layout yet) and comes from the CI run named in the last column. Only a `SIGNOFF PASS` line from `signoff run` means signed off, and this design is not signed off yet: the open rows are listed in `signoff/pending`.
+
+RESULTS_TABLE
+
+## Pins
+
+| Pin | Kind | Level |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V, for the DAC, feed, input and transconductor |
+| vddo | supply | 1.62 to 1.98 V, for the three buffers only |
+| vss | ground | 0 V, tapped to the substrate |
+| ibias | input | 20 uA drawn out of the pin, which stays at 0.25 V or more |
+| code0 to code3 | input | static CMOS on vdd, code0 is the LSB, code 0 is the lowest frequency |
+| rfin | input | 300 mV peak at 4.725 GHz from 50 ohm, AC-coupled inside |
+| lo000, lo120, lo240 | output | rail to rail on vddo, each into 50 fF |
+
+The nominal code is 7. It is set once, in `signoff/restria.toml` (`set nominal_code`), and every bench reads it there.
+
+## Tools
+
+The project needs the `signoff` command, which runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Besides it we use ngspice 45 with the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3.11 with numpy and pytest (matplotlib for the plot). `.ci/run` installs the Python packages into `build/venv`.
+
+## Commands
+
+```
+make sim     # divide bench at typical, prints lock, spacings and power, writes doc/divide_tt.png
+make test    # unit tests, then signoff run signoff/restria.toml
+```
+
+`make sizing` rebuilds the gm/ID, ring delay and node noise tables in `sizing/tables/` from their decks.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one subcircuit per block, and the top level `restria.spice` (instances only) |
+| `benches/` | ngspice decks and the shared testbench fixture |
+| `restria/` | measurement code, the lock and lock-range searches and the plot |
+| `sizing/` | gm/ID, delay and noise decks with their generated tables |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | design review, design notes, bench times and plots |
+| `tests/` | unit tests, with hand-written inputs in `tests/cases/` |
