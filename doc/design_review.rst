@@ -33,7 +33,7 @@ Findings R1 to R10
    * - R4
      - A class-A transconductor biased for the most current injects about 0.7 of the ring current and rectifies.
      - serious
-     - The transconductor is sized for the lock range (6/0.15 at about 0.3 mA). Power is taken with the input on.
+     - The transconductor is sized for the lock range (6/0.15 at about 0.5 mA). Power is taken with the input on.
      - ``power`` (input on) and ``lock_range``
    * - R5
      - Only ibias charges pgate at power-up, and a large feed gate misses the 400 ns start window.

@@ -1,15 +1,16 @@
 * restria_input: 50 ohm termination and transconductor gate bias
 .subckt restria_input vdd vss rfin pbias gate
 
-* termination, 50 ohm of silicided poly
+* termination, 50 ohm of generic poly at 48 ohm/sq
 xterm rfin vss sky130_fd_pr__res_generic_po w=5 l=5
 
 * coupling, 1 pF against about 0.1 pF of gate
 xcouple rfin gate sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* bias, twice the DAC current into a 1/38 replica of the amplifier
+* bias, twice the DAC current into a replica 1/7.5 of the amplifier
 xmirror vbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xreplica vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.23 as=0.23 pd=2.18 ps=2.18
+* 19 kohm gate feed, which puts the coupling corner near 8 MHz
 xfeedgate vbias gate vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * wire estimate, 50 um of gate to the transconductor

@@ -8,7 +8,7 @@ With 24 um loads (2.9 kohm) the ring ran at 3 f0 = 5.71 GHz with code 7 (`signof
 
 ## Too much injection broke the lock
 
-The first transconductor was 30/0.15 at about 1.2 mA. It swung the rail by 1.1 V peak to peak, and the output periods alternated between two and three input cycles, which is no lock at all (divide bench, tt_1v80_27C). The injected current was more than twice the ring's own. At 6/0.15 and about 0.3 mA the rail ripple is 350 mV, the divider locks within 7 output cycles, and the lock range at code 7 is 9.2% (lockrange bench, tt_1v80_27C).
+The first transconductor was 30/0.15 at about 1.2 mA. It swung the rail by 1.1 V peak to peak, and the output periods alternated between two and three input cycles, which is no lock at all (divide bench, tt_1v80_27C). The injected current was more than twice the ring's own. At 6/0.15 and about 0.5 mA the rail ripple is 350 mV, the divider locks within 7 output cycles, and the lock range at code 7 is 9.2% (lockrange bench, tt_1v80_27C).
 
 ## Thermal jitter failed a per-period lock test
 
