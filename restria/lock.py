@@ -2,9 +2,8 @@
 
 import math
 import os
-import sys
 
-from restria.simulate import MeasurementError, SimulationError, Testbench, report
+from restria.simulate import Testbench, report, run_command
 
 TARGETS_GHZ = (4.4, 4.725, 5.1)
 TRIES = 3
@@ -62,8 +61,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, SimulationError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main)

@@ -1,8 +1,6 @@
 """Lock-range bench: both lock edges of the nominal code by bisection on the input frequency."""
 
-import sys
-
-from restria.simulate import MeasurementError, SimulationError, Testbench, nominal_code, report
+from restria.simulate import MeasurementError, Testbench, nominal_code, report, run_command
 
 CENTER = 4.725e9
 RESOLUTION = 0.0025 * CENTER
@@ -62,8 +60,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, SimulationError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main)

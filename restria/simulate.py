@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -121,4 +122,13 @@ def report(figures):
         print(f"{name} = {text}", flush=True)
 
 
-__all__ = ["MeasurementError", "SimulationError", "Testbench", "nominal_code", "report"]
+def run_command(main):
+    """Run a bench's main, turning a failed simulation or measurement into a plain exit 1."""
+    try:
+        main()
+    except (MeasurementError, SimulationError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+__all__ = ["MeasurementError", "SimulationError", "Testbench", "nominal_code", "report", "run_command"]
