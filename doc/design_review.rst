@@ -19,7 +19,7 @@ Findings R1 to R10
      - The spacing sigma budget counted one buffer and one stage for each output, which gives 2.0 to 2.2 degrees against 1.5.
      - serious
      - Budget set per spacing (0.92 degrees true sigma, 0.60 ring and 0.65 buffers). Loads are 2.85 um wide and ring pull-downs 10/0.3.
-     - ``spacing_sigma`` (30 samples, open at 1.69 degrees) and the signed-worst unit tests in ``tests/test_measure.py``
+     - ``spacing_sigma`` (30 samples, open at 1.75 degrees) and the signed-worst unit tests in ``tests/test_measure.py``
    * - R2
      - Adler's equation fed with raw currents overstates the rail-injected lock range by 2.6 times or more.
      - serious

@@ -48,14 +48,13 @@ def main():
         code, first = chosen["4725"]
         runs = [first] + [bench.trial(f"phase{index}", code, 4.725e9, phase)
                           for index, phase in enumerate(START_PHASES[1:], start=1)]
-        unlocked = [run for run in runs if not run["locked"]]
-        figures["lock_cycles"] = -1 if unlocked else max(run["lock_cycles"] for run in runs)
         locked = [run for run in runs if run["locked"]]
+        figures["unlocked_start_phases"] = len(runs) - len(locked)
         figures["phase_error_deg"] = max(run["phase_error_deg"] for run in locked)
-    else:
-        # No lock means no lock time; a negative figure reads as a miss against its max.
-        # The phase spacing is left out because it has no meaning unlocked.
-        figures["lock_cycles"] = -1
+
+        # An unlocked start phase has no lock time, so the figure is left out and its row fails.
+        if len(locked) == len(runs):
+            figures["lock_cycles"] = max(run["lock_cycles"] for run in runs)
     figures["ngspice_runs"] = bench.count
     report(figures)
 

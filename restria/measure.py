@@ -275,7 +275,7 @@ def measure_divide(record, stimulus):
     _check_apart(before, "before the input")
     locked, ratio = lock(lo000, fin, t_on)
     _check_apart(spacing(lo000, edges["lo120"], edges["lo240"]), "after the input")
-    figures = {"free_cycles": free, "locked": int(locked), "ratio": ratio, "lock_cycles": -1}
+    figures = {"free_cycles": free, "locked": int(locked), "ratio": ratio}
 
     # Spacing only has a meaning once locked, so an unlocked record leaves it out.
     if locked:
@@ -314,10 +314,9 @@ def measure_startup(record, stimulus):
     vddo = _setting(stimulus, "vddo")
     time = _column(record, "time")
     start = startup(time, {name: _column(record, name) for name in OUTPUTS}, vddo)
-    figures = {
-        "started": int(start is not None),
-        "start_ns": -1 if start is None else start * 1e9,
-    }
+    figures = {"started": int(start is not None)}
+    if start is not None:
+        figures["start_ns"] = start * 1e9
     if "pgate" in record:
         figures["pgate_settle_ns"] = 1e9 * settle_time(time, _column(record, "pgate"), name="pgate")
     return figures

@@ -82,7 +82,7 @@ def test_divide_by_two_is_not_locked():
     figures = measure_divide(*records.divider(ratio=2))
     assert figures["locked"] == 0
     assert figures["ratio"] == pytest.approx(2, abs=0.001)
-    assert figures["lock_cycles"] == -1
+    assert "lock_cycles" not in figures
     assert "phase_error_deg" not in figures
 
 
@@ -135,7 +135,7 @@ def test_startup():
 def test_half_swing_does_not_start():
     figures = measure_startup(*records.ring_startup(swing_before=0.5, swing_after=0.5))
     assert figures["started"] == 0
-    assert figures["start_ns"] == -1
+    assert "start_ns" not in figures
 
 
 # Files

@@ -18,10 +18,14 @@ The lock test first held every output period to three input periods within 0.1%.
 
 The first complementary switches (8/0.15 and 8/0.35) had an on-resistance of 1.08 times their own segment at tt, which would squeeze the low codes together (dac bench, tt_1v80_27C). The widths now go 64, 32, 24 and 16 um from the least to the most significant bit. The worst ratio is 0.135 at tt, 0.178 at ss cold and 0.103 at ff hot (dac bench, each corner), under the limit of a fifth.
 
+## A lock time of -1 passed its row
+
+An unlocked start phase first printed lock_cycles as -1, on the belief that the sign-off command fails a negative figure against a lone max. It only does that when the magnitude alone would miss, so -1 cycles passed the 100-cycle row at ff hot, where nothing locks (CI run of the first cut). The lock bench and the divide measurement now leave out a lock time that does not exist, and the row fails as not measured.
+
 ## Open: tuning range and corners
 
-The first cut covers 4.52 to 5.48 GHz at tt, 3.73 to 4.85 GHz at ss cold and 5.40 to 5.94 GHz at ff hot (lock bench, before the switch change). The spread between the slow and fast corners is larger than the tuning range, so no code reaches 5.1 GHz at ss cold and none reaches 4.725 GHz at ff hot. Below code 4 the frequency also rises again as the code falls, at tt and ff. At a low rail the ring leaves its large-signal regime, its gain and so its Miller load drop, and the ring speeds up. The feed's V_SD at code 15 is 0.18 V at ss cold, below the 0.25 V target. These are left for the corner work.
+The first cut covers 4.52 to 5.48 GHz at tt, 3.58 to 4.85 GHz at ss cold and 5.40 to 5.94 GHz at ff hot (lock bench, CI run of the first cut). The spread between the slow and fast corners is larger than the tuning range, so no code reaches 5.1 GHz at ss cold and none reaches 4.725 GHz at ff hot. Below code 4 the frequency also rises again as the code falls, at tt and ff. At a low rail the ring leaves its large-signal regime, its gain and so its Miller load drop, and the ring speeds up. The feed's V_SD at code 15 is 0.18 V at ss cold, below the 0.25 V target. These are left for the corner work.
 
 ## Open: phase spacing sigma
 
-The 30-sample mismatch run gives a spacing sigma of 1.69 degrees against 1.5 (divide bench, tt_1v80_27C, first cut). The split between the ring and the buffer chains has not been measured yet.
+The 30-sample mismatch run gives a spacing sigma of 1.75 degrees against 1.5 (divide bench, tt_1v80_27C, CI run of the first cut). The split between the ring and the buffer chains has not been measured yet.
