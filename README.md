@@ -28,7 +28,7 @@ Every figure below is from the schematic (there is no drawn layout yet) and come
 | Phase spacing error sigma, 30 samples | at most 1.5 deg | 1.75 deg | tt | schematic | CI 64a9021 |
 | Phase spacing error, no mismatch | at most 1 deg | 0.019 (tt), 0.013 (ss), not locked at ff | all three | schematic | CI 64a9021 |
 | Lock time, worst of four start phases | at most 100 cycles | 7 (tt), 10 (ss), not locked at ff | all three | schematic | CI 64a9021 |
-| Start-up at codes 0 and 15 | starts | starts within 97 ns, pgate settled by 123 ns | all three | schematic | CI 64a9021 |
+| Start-up at codes 0 and 15 | starts | starts within 97 ns, pgate settled by 124 ns | all three | schematic | CI 64a9021 |
 | Total power, locked, code 7 | at most 14 mW | 4.20 mW | tt | schematic | CI 64a9021 |
 | Ladder switch over its segment | at most 0.2 | 0.178 (worst at ss) | all three | schematic | CI 64a9021 |
 | ibias pin voltage | at least 0.25 V | 0.40 V (worst at ss) | all three | schematic | CI 64a9021 |
