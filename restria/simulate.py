@@ -97,12 +97,15 @@ class Testbench:
             table[code] = (figures["three_f0_ghz"], float(record["rail"][window].mean()))
         return table
 
-    def trial(self, name, code, fin, phase=0.0, cycles=130, ton=20e-9):
-        """One locking run; returns the divide figures of its record."""
+    def trial(self, name, code, fin, phase=0.0, cycles=150, ton=20e-9):
+        """One locking run; returns the divide figures of its record.
+
+        150 output cycles leave the last 40 clear of a lock that takes up to 110.
+        """
         stop = ton + cycles * 3 / fin
         self._run(name, [
             f"alterparam code = {code}",
-            f"alterparam fin = {fin:.6g}",
+            f"alterparam fin = {fin:.12g}",
             f"alterparam phase = {phase:.6g}",
             f"alterparam ton = {ton:.6g}",
             "reset",
