@@ -20,21 +20,21 @@ Every figure below is from the schematic (there is no drawn layout yet) and come
 
 | Figure | Limit | Result | Corner | View | Run |
 |---|---|---|---|---|---|
-| Divide-by-3 lock at 4.725 GHz, nominal code | locked | locked, ratio 3.0002 | tt | schematic | CI 64a9021 |
-| Lock at 4.4 GHz with some code | every corner | tt (code 4) and ss (code 7), not ff | all three | schematic | CI 64a9021 |
-| Lock at 4.725 GHz with some code | every corner | tt (code 7) and ss (code 12), not ff | all three | schematic | CI 64a9021 |
-| Lock at 5.1 GHz with some code | every corner | tt (code 11) only | all three | schematic | CI 64a9021 |
-| Input lock range at code 7 | at least 8% | 8.98% (4.457 to 4.882 GHz) | tt | schematic | CI 64a9021 |
-| Phase spacing error sigma, 30 samples | at most 1.5 deg | 1.75 deg | tt | schematic | CI 64a9021 |
-| Phase spacing error, no mismatch | at most 1 deg | 0.019 (tt), 0.013 (ss), not locked at ff | all three | schematic | CI 64a9021 |
-| Lock time, worst of four start phases | at most 100 cycles | 7 (tt), 10 (ss), not locked at ff | all three | schematic | CI 64a9021 |
-| Start-up at codes 0 and 15 | starts | starts within 97 ns, pgate settled by 124 ns | all three | schematic | CI 64a9021 |
-| Total power, locked, code 7 | at most 14 mW | 4.20 mW | tt | schematic | CI 64a9021 |
-| Ladder switch over its segment | at most 0.2 | 0.178 (worst at ss) | all three | schematic | CI 64a9021 |
-| ibias pin voltage | at least 0.25 V | 0.40 V (worst at ss) | all three | schematic | CI 64a9021 |
+| Divide-by-3 lock at 4.725 GHz, nominal code | locked | locked, ratio 3.0002 | tt | schematic | CI 2724075 |
+| Lock at 4.4 GHz with some code | every corner | tt (code 4) and ss (code 7), not ff | all three | schematic | CI 2724075 |
+| Lock at 4.725 GHz with some code | every corner | tt (code 7) and ss (code 12), not ff | all three | schematic | CI 2724075 |
+| Lock at 5.1 GHz with some code | every corner | tt (code 11) only | all three | schematic | CI 2724075 |
+| Input lock range at code 7 | at least 8% | 8.98% (4.457 to 4.882 GHz) | tt | schematic | CI 2724075 |
+| Phase spacing error sigma, 30 samples | at most 1.5 deg | 1.75 deg | tt | schematic | CI 2724075 |
+| Phase spacing error, no mismatch | at most 1 deg | 0.018 (tt), 0.019 (ss), not locked at ff | all three | schematic | CI 2724075 |
+| Lock time, worst of four start phases | at most 100 cycles | 7 (tt), 10 (ss), not locked at ff | all three | schematic | CI 2724075 |
+| Start-up at codes 0 and 15 | starts | starts within 97 ns, pgate settled by 124 ns | all three | schematic | CI 2724075 |
+| Total power, locked, code 7 | at most 14 mW | 4.20 mW | tt | schematic | CI 2724075 |
+| Ladder switch over its segment | at most 0.2 | 0.178 (worst at ss) | all three | schematic | CI 2724075 |
+| ibias pin voltage | at least 0.25 V | 0.40 V (worst at ss) | all three | schematic | CI 2724075 |
 | Model lock range and its agreement | within 20% | model not built | tt | model | none |
 
-The corners are tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C. "CI 64a9021" is the clean-clone `.ci/run` of that commit, whose verdict was `SIGNOFF OPEN`.
+The corners are tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C. "CI 2724075" is the clean-clone `.ci/run` of that commit, whose verdict was `SIGNOFF OPEN`.
 
 ## Pins
 
