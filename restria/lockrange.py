@@ -41,12 +41,9 @@ def lock_range(locks, center=CENTER, reach=REACH, resolution=RESOLUTION):
 def main():
     bench = Testbench()
     code = nominal_code()
-    trials = []
 
     def locks(fin):
-        result = bench.trial(f"range{len(trials):02d}", code, fin, cycles=CYCLES)
-        trials.append((fin, result["locked"]))
-        return bool(result["locked"])
+        return bool(bench.trial(f"range{bench.count:02d}", code, fin, cycles=CYCLES)["locked"])
 
     low, high, share = lock_range(locks)
     report({
@@ -54,7 +51,7 @@ def main():
         "low_ghz": low / 1e9,
         "high_ghz": high / 1e9,
         "code": code,
-        "trials": len(trials),
+        "trials": bench.count,
         "at_reach": int(low <= CENTER - REACH or high >= CENTER + REACH),
     })
 

@@ -12,7 +12,7 @@ from restria.waveform import MeasurementError, read_record, read_stimulus
 OPTIONAL = {"divide": ("rail",), "free": (), "startup": ("pgate",)}
 
 
-def _format(value):
+def format_value(value):
     if isinstance(value, (bool, int, np.integer)):
         return str(int(value))
     return f"{float(value):.6g}"
@@ -54,7 +54,7 @@ def main(argv=None):
         return 1
 
     for name, value in figures.items():
-        print(f"{args.prefix}{name} = {_format(value)}")
+        print(f"{args.prefix}{name} = {format_value(value)}")
     return 0
 
 

@@ -7,12 +7,12 @@ import sys
 import tomllib
 from pathlib import Path
 
-from restria.measure import measure_divide, measure_free
+from restria.measure import OUTPUTS, measure_divide, measure_free
+from restria.post import format_value
 from restria.waveform import MeasurementError, read_record, read_stimulus
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "restria.toml"
-OUTPUTS = ("lo000", "lo120", "lo240")
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
@@ -29,6 +29,13 @@ def nominal_code(config=CONFIG):
         if match:
             return int(match.group(1))
     raise SimulationError(f"{config}: no 'set nominal_code = N' line in [spice] init")
+
+
+def _write_record(path):
+    """Control lines that write the outputs and the rail under their plain names."""
+    return [*(f"let {name} = v({name})" for name in OUTPUTS),
+            "let rail = v(xdut.rail)",
+            f"wrdata {path} {' '.join(OUTPUTS)} rail"]
 
 
 class Testbench:
@@ -82,9 +89,7 @@ class Testbench:
                 f"alterparam code = {code}",
                 "reset",
                 f"tran 2p {stop:.4g}",
-                "let lo000 = v(lo000)", "let lo120 = v(lo120)", "let lo240 = v(lo240)",
-                "let rail = v(xdut.rail)",
-                f"wrdata free{code:02d}.txt lo000 lo120 lo240 rail",
+                *_write_record(f"free{code:02d}.txt"),
             ]
         self._run("free", control)
 
@@ -110,9 +115,7 @@ class Testbench:
             f"alterparam ton = {ton:.6g}",
             "reset",
             f"tran 2p {stop:.6g}",
-            "let lo000 = v(lo000)", "let lo120 = v(lo120)", "let lo240 = v(lo240)",
-            "let rail = v(xdut.rail)",
-            f"wrdata {name}.txt lo000 lo120 lo240 rail",
+            *_write_record(f"{name}.txt"),
         ])
         stimulus = self._stimulus(name, fin=fin, t_on=ton, vddo=self.vddo)
         record = read_record(self.folder / f"{name}.txt", ("time",) + OUTPUTS, ("rail",))
@@ -121,8 +124,7 @@ class Testbench:
 
 def report(figures):
     for name, value in figures.items():
-        text = str(int(value)) if isinstance(value, (bool, int)) else f"{float(value):.6g}"
-        print(f"{name} = {text}", flush=True)
+        print(f"{name} = {format_value(value)}", flush=True)
 
 
 def run_command(main):
