@@ -1,5 +1,6 @@
 restria dac bench
 .include $ROOT/spice/restria.spice
+.include $ROOT/benches/defaults.spice
 .include $ROOT/benches/fixture.spice
 .param amplitude=0
 

@@ -1,5 +1,6 @@
 restria divide bench
 .include $ROOT/spice/restria.spice
+.include $ROOT/benches/defaults.spice
 .include $ROOT/benches/fixture.spice
 .param tstop={ton + 130*3/fin}
 .csparam fin={fin} ton={ton} tstop={tstop} supply={vdd} supply_out={vddo}

@@ -1,5 +1,4 @@
-* restria testbench fixture, shared by every transient bench
-.param fin=4.725e9 phase=0 amplitude=0.6 code=7 ton=30n tramp=0
+* restria testbench fixture, shared by every transient bench (defaults in defaults.spice)
 
 * supplies and bias, ramped from zero over tramp when it is set
 .param rampstart={tramp > 0 ? 0 : 1}
@@ -25,7 +24,6 @@ xswitch240 0 lo240 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.
 * load resistor noise on the ring nodes
 * The density is 4kT/R of one 3.7 kohm load at 300 K, held for tnoise, which gives a
 * one-sided density of 2 sigma^2 tnoise. Without it the ring can sit at its balance point.
-.param rload=3.7k tnoise=10p
 .param inoise={sqrt(4*1.380649e-23*300/rload/(2*tnoise))}
 inoise1 0 xdut.n1 dc 0 trrandom(2 {tnoise} 0 {inoise} 0)
 inoise2 0 xdut.n2 dc 0 trrandom(2 {tnoise} 0 {inoise} 0)

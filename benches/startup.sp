@@ -1,5 +1,6 @@
 restria startup bench
 .include $ROOT/spice/restria.spice
+.include $ROOT/benches/defaults.spice
 .include $ROOT/benches/fixture.spice
 .param tramp=100n amplitude=0
 .csparam supply_out={vddo}

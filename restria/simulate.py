@@ -38,6 +38,27 @@ def _write_record(path):
             f"wrdata {path} {' '.join(OUTPUTS)} rail"]
 
 
+def deck_text(name, control, header, netlist, root=ROOT):
+    """Text of one search deck around its control lines."""
+    # The defaults come before the sign-off header, because ngspice keeps the last
+    # definition of a parameter and signoff repeats nothing after a command's deck.
+    return "\n".join([
+        f"restria {name}",
+        f".include {root}/benches/defaults.spice",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {root}/spice/restria.spice",
+        f".include {root}/benches/fixture.spice",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(lo000) v(lo120) v(lo240) v(xdut.rail)",
+        *control,
+        ".endc",
+        ".end",
+        ""])
+
+
 class Testbench:
     """One ngspice session a call, on the corner that signoff hands the command."""
 
@@ -51,20 +72,7 @@ class Testbench:
 
     def _run(self, name, control):
         deck = self.folder / f"{name}.sp"
-        deck.write_text("\n".join([
-            f"restria {name}",
-            f".include {self.header}",
-            f".include {self.netlist}",
-            f".include {ROOT}/spice/restria.spice",
-            f".include {ROOT}/benches/fixture.spice",
-            ".control",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "save v(lo000) v(lo120) v(lo240) v(xdut.rail)",
-            *control,
-            ".endc",
-            ".end",
-            ""]))
+        deck.write_text(deck_text(name, control, self.header, self.netlist))
         log = self.folder / f"{name}.log"
         with open(log, "w") as handle:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
@@ -136,4 +144,5 @@ def run_command(main):
         sys.exit(1)
 
 
-__all__ = ["MeasurementError", "SimulationError", "Testbench", "nominal_code", "report", "run_command"]
+__all__ = ["MeasurementError", "SimulationError", "Testbench", "deck_text", "nominal_code", "report",
+           "run_command"]
