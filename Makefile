@@ -1,25 +1,46 @@
 CONFIG := signoff/restria.toml
-PYTHON ?= python3
+CROSSINGS := crossings/restria_crossings.toml
 SIM_RUN := build/signoff/restria.sim.divide/spec/divide/tt_1v80_27C
 
-.PHONY: all sim test unit signoff sizing clean
+# own Python environment
+# signoff runs the post scripts and command benches as plain python3, so the
+# environment goes first on PATH for every recipe. The interpreter that makes it
+# is looked up before that.
+BOOTSTRAP_PYTHON := $(or $(shell command -v python3),python3)
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+PACKAGES := numpy matplotlib pytest gdstk
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv sim test unit signoff crossings sizing clean
 
 all: test
 
+venv: $(VENV)/installed
+
+$(VENV)/installed: Makefile
+	$(BOOTSTRAP_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q $(PACKAGES)
+	touch $@
+
 # divide bench at typical, with a plot of the locked outputs
-sim:
+sim: venv
 	signoff sim $(CONFIG) divide --corner tt_1v80_27C --samples 0
 	$(PYTHON) -m restria.plot $(SIM_RUN) doc/divide_tt.png
 
-unit:
+unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: venv
 	signoff run $(CONFIG)
 
 test: unit signoff
 
-sizing:
+# crossing corners, run by hand and never in CI
+crossings: venv
+	signoff run $(CROSSINGS)
+
+sizing: venv
 	$(PYTHON) sizing/tables.py
 
 clean:
