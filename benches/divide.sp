@@ -8,7 +8,7 @@ restria divide bench
 .control
 set wr_singlescale
 set wr_vecnames
-save v(lo000) v(lo120) v(lo240) v(xdut.rail) i(vsupply) i(vsupplyo)
+save v(lo000) v(lo120) v(lo240) v(xdut.rail) v(xdut.n1) v(xdut.n2) v(xdut.n3) i(vsupply) i(vsupplyo)
 alterparam code = $nominal_code
 reset
 tran 2p $&tstop
@@ -24,7 +24,10 @@ let lo000 = v(lo000)
 let lo120 = v(lo120)
 let lo240 = v(lo240)
 let rail = v(xdut.rail)
-wrdata divide.txt lo000 lo120 lo240 rail
+let n1 = v(xdut.n1)
+let n2 = v(xdut.n2)
+let n3 = v(xdut.n3)
+wrdata divide.txt lo000 lo120 lo240 rail n1 n2 n3
 echo "fin = $&fin" > stimulus.txt
 echo "t_on = $&ton" >> stimulus.txt
 echo "vddo = $&supply_out" >> stimulus.txt

@@ -5,6 +5,7 @@ import numpy as np
 from restria.waveform import MeasurementError
 
 OUTPUTS = ("lo000", "lo120", "lo240")
+RING_NODES = ("n1", "n3", "n2")
 
 FREE_CYCLES = 20
 LOCK_CYCLES = 40
@@ -109,17 +110,20 @@ def free_running(edges, cycles=FREE_CYCLES):
 
 # Phase spacing
 
-def spacing(edges000, edges120, edges240, cycles=SPACING_CYCLES):
-    """Spacings lo000 to lo120, lo120 to lo240 and lo240 to lo000 in degrees, over the last cycles of lo000."""
+def spacing(edges000, edges120, edges240, cycles=SPACING_CYCLES, names=OUTPUTS):
+    """Spacings lo000 to lo120, lo120 to lo240 and lo240 to lo000 in degrees, over the last cycles of lo000.
+
+    Other signals in the same roles are named in names, for the messages.
+    """
     edges000 = np.asarray(edges000, dtype=float)
     if len(edges000) < cycles + 1:
         raise MeasurementError(
-            f"only {max(len(edges000) - 1, 0)} output cycles for the phase spacing; {cycles} are needed")
+            f"only {max(len(edges000) - 1, 0)} {names[0]} cycles for the phase spacing; {cycles} are needed")
 
     start, stop = edges000[-(cycles + 1)], edges000[-1]
     period = (stop - start) / cycles
     phases = []
-    for name, edges in zip(OUTPUTS, (edges000, edges120, edges240)):
+    for name, edges in zip(names, (edges000, edges120, edges240)):
         edges = np.asarray(edges, dtype=float)
         inside = edges[(edges >= start) & (edges < stop)]
         if len(inside) == 0:
@@ -146,6 +150,30 @@ def worst_spacing(spacings, tie=TIE_DEG):
     # of order and of rounding.
     candidates = deviations[np.abs(deviations) >= largest - tie]
     return largest, float(np.max(candidates))
+
+
+def ring_spacing(time, nodes, start, stop, cycles=SPACING_CYCLES):
+    """Spacings n1 to n3, n3 to n2 and n2 to n1 in degrees, each node crossing its own mid-level.
+
+    The mid-level is halfway between the node's lowest and highest value from
+    start to stop, and the spacing is taken over the last cycles of n1 that
+    end by stop.
+    """
+    time = np.asarray(time, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError("no samples of the ring nodes in the spacing window")
+
+    edges = []
+    for name in RING_NODES:
+        voltage = np.asarray(nodes[name], dtype=float)
+        low, high = voltage[inside].min(), voltage[inside].max()
+        if not high > low:
+            raise MeasurementError(f"ring node {name} does not swing in the spacing window")
+        edges.append(rising_edges(time, voltage, (low + high) / 2))
+
+    first = edges[0][edges[0] <= stop]
+    return spacing(first, edges[1], edges[2], cycles, names=RING_NODES)
 
 
 def _check_apart(spacings, where):
@@ -263,7 +291,10 @@ def _edges(record, vddo):
 
 
 def measure_divide(record, stimulus):
-    """Lock, ratio, lock time, phase spacing and rail ripple of a divide record."""
+    """Lock, ratio, lock time, phase spacing and rail ripple of a divide record.
+
+    A record with the ring nodes also gives their own signed spacing error.
+    """
     fin = _setting(stimulus, "fin")
     t_on = _setting(stimulus, "t_on", positive=False)
     vddo = _setting(stimulus, "vddo")
@@ -289,6 +320,13 @@ def measure_divide(record, stimulus):
             "phase_error_deg": error,
             "spacing_error_deg": signed,
         })
+
+        # ring nodes, when the record has them
+        if any(name in record for name in RING_NODES):
+            start, stop = lo000[-(SPACING_CYCLES + 1)], lo000[-1]
+            nodes = {name: _column(record, name) for name in RING_NODES}
+            ring = ring_spacing(_column(record, "time"), nodes, start, stop)
+            figures["ring_spacing_error_deg"] = worst_spacing(ring)[1]
 
     if "rail" in record:
         start, stop = lo000[-(FINAL_CYCLES + 1)], lo000[-1]

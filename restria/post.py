@@ -6,9 +6,10 @@ import sys
 
 import numpy as np
 
-from restria.measure import OUTPUTS, measure_divide, measure_free, measure_startup
+from restria.measure import OUTPUTS, RING_NODES, measure_divide, measure_free, measure_startup
 from restria.waveform import MeasurementError, read_record, read_stimulus
 
+REQUIRED = {"divide": RING_NODES, "free": (), "startup": ()}
 OPTIONAL = {"divide": ("rail",), "free": (), "startup": ("pgate",)}
 
 
@@ -20,7 +21,7 @@ def format_value(value):
 
 def _figures(kind, record_path, stimulus_path, cycles):
     stimulus = read_stimulus(stimulus_path)
-    record = read_record(record_path, ("time",) + OUTPUTS, OPTIONAL[kind])
+    record = read_record(record_path, ("time",) + OUTPUTS + REQUIRED[kind], OPTIONAL[kind])
     if kind == "divide":
         return measure_divide(record, stimulus)
     if kind == "free":

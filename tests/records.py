@@ -33,14 +33,34 @@ def outputs(time, lo000, offsets, duties, edge):
     return waves
 
 
+RING_LEVELS = ((0.2, 1.0), (0.3, 1.5), (0.1, 1.2))
+
+
+def ring_nodes(time, lo000, offsets, duties, levels=RING_LEVELS, edge=150e-12, lead_deg=40):
+    """Nodes n1, n3 and n2 placed at fractions of each lo000 cycle, ahead of it by lead_deg.
+
+    Each node swings between its own pair of levels with slow edges, so only
+    its own mid-level crossing lands on the given offset.
+    """
+    periods = np.diff(lo000)
+    nodes = {}
+    for name, offset, duty, (low, high) in zip(("n1", "n3", "n2"), offsets, duties, levels):
+        rises = lo000[:-1] + (offset - lead_deg) / 360 * periods
+        wave = trapezoid(time, rises, rises + duty * periods, edge, vddo=1.0)
+        nodes[name] = low + (high - low) * wave
+    return nodes
+
+
 def divider(offsets=(0, 120, 240), duties=(0.5, 0.5, 0.5), ratio=3, t_on=20e-9, cycles=120,
-            settle_deg=0.0, settle_cycles=8.0, wobble=0.0, ripple_mv=None):
+            settle_deg=0.0, settle_cycles=8.0, wobble=0.0, ripple_mv=None,
+            ring=None, ring_duties=(0.5, 0.5, 0.5), ring_levels=RING_LEVELS):
     """Record and stimulus of a ring that runs at F0 and then follows FIN / ratio from t_on.
 
     The phase against the input starts settle_deg away from its final value
     and decays with a time constant of settle_cycles output cycles. A wobble
     makes the periods alternate between (1 + wobble) and (1 - wobble) times
-    the nominal one.
+    the nominal one. With ring offsets given, the record also holds the ring
+    nodes n1, n3 and n2 at those offsets.
     """
     free = np.arange(0.3e-9, t_on, 1 / F0)
     period = ratio / FIN
@@ -53,6 +73,8 @@ def divider(offsets=(0, 120, 240), duties=(0.5, 0.5, 0.5), ratio=3, t_on=20e-9, 
     record = {"time": time, **outputs(time, lo000, offsets, duties, 40e-12)}
     if ripple_mv is not None:
         record["rail"] = VDDO + ripple_mv / 2e3 * np.sin(2 * np.pi * FIN * time)
+    if ring is not None:
+        record.update(ring_nodes(time, lo000, ring, ring_duties, ring_levels))
     return record, {"fin": FIN, "t_on": t_on, "vddo": VDDO}
 
 

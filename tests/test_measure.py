@@ -1,5 +1,6 @@
 """Tests of the divider measurements on synthetic records."""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -67,6 +68,57 @@ def test_worst_spacing(values, order):
 @pytest.mark.parametrize("values", [(123, 117, 120), (117, 123, 120), (120, 117 - 1e-9, 123)])
 def test_tied_spacing(values):
     assert worst_spacing(values) == pytest.approx((3, 3), abs=1e-6)
+
+
+# Ring nodes
+
+def test_ring_spacing():
+    # Each node swings between its own levels with 150 ps edges, so a crossing at
+    # vddo / 2 or on falling edges would move the answer by tens of degrees.
+    figures = measure_divide(*records.divider(ring=(0, 122.5, 239), ring_duties=(0.5, 0.3, 0.7)))
+    assert figures["ring_spacing_error_deg"] == pytest.approx(-3.5, abs=0.05)
+    assert figures["spacing_error_deg"] == pytest.approx(0, abs=0.05)
+
+
+def test_ring_levels_from_the_window():
+    # A start-up overshoot on n1 must not move its mid-level in the locked window.
+    record, stimulus = records.divider(ring=(0, 122.5, 239))
+    record["n1"] = record["n1"] + 0.5 * (record["time"] < 10e-9)
+    figures = measure_divide(record, stimulus)
+    assert figures["ring_spacing_error_deg"] == pytest.approx(-3.5, abs=0.05)
+
+
+def test_ring_spacing_apart_from_outputs():
+    figures = measure_divide(*records.divider(offsets=(0, 121, 238), ring=(0, 120, 240)))
+    assert figures["ring_spacing_error_deg"] == pytest.approx(0, abs=0.05)
+    assert figures["spacing_error_deg"] == pytest.approx(-3, abs=0.05)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("values", SPACINGS)
+def test_worst_ring_spacing(values, order):
+    spacing_a, spacing_b, _ = (values[index] for index in order)
+    figures = measure_divide(*records.divider(ring=(0, spacing_a, spacing_a + spacing_b)))
+    expected = max(values, key=lambda value: abs(value - 120)) - 120
+    assert figures["ring_spacing_error_deg"] == pytest.approx(expected, abs=0.05)
+
+
+def test_no_ring_nodes():
+    assert "ring_spacing_error_deg" not in measure_divide(*records.divider())
+
+
+def test_missing_ring_node():
+    record, stimulus = records.divider(ring=(0, 120, 240))
+    del record["n2"]
+    with pytest.raises(MeasurementError, match="no n2 column"):
+        measure_divide(record, stimulus)
+
+
+def test_flat_ring_node():
+    record, stimulus = records.divider(ring=(0, 120, 240))
+    record["n3"] = record["n3"] * 0 + 0.7
+    with pytest.raises(MeasurementError, match="ring node n3 does not swing"):
+        measure_divide(record, stimulus)
 
 
 # Lock
@@ -166,7 +218,7 @@ def test_garbled_stimulus():
 # Command line
 
 def test_command_line(tmp_path):
-    record, stimulus = records.divider()
+    record, stimulus = records.divider(ring=(0, 121, 240))
     records.write_record(tmp_path / "divide.txt", record)
     records.write_stimulus(tmp_path / "stimulus.txt", stimulus)
 
@@ -177,6 +229,7 @@ def test_command_line(tmp_path):
     assert figures["locked"] == "1"
     assert float(figures["ratio"]) == pytest.approx(3, abs=0.001)
     assert float(figures["phase_error_deg"]) < 0.05
+    assert float(figures["ring_spacing_error_deg"]) == pytest.approx(1, abs=0.05)
 
     run = subprocess.run([sys.executable, "-m", "restria.post", "divide", "--dir", str(tmp_path),
                           "--record", str(CASES / "garbled.txt")],
@@ -184,6 +237,18 @@ def test_command_line(tmp_path):
     assert run.returncode == 1
     assert run.stdout == ""
     assert run.stderr.startswith("error: ") and "garbled.txt" in run.stderr
+
+
+@pytest.mark.parametrize("name, problem", [
+    ("no_n2.txt", "no column n2"),
+    ("ring_garbled.txt", "line 3: n3 value is not finite"),
+])
+def test_command_line_bad_ring(tmp_path, capsys, name, problem):
+    records.write_stimulus(tmp_path / "stimulus.txt", records.divider()[1])
+    assert post.main(["divide", "--dir", str(tmp_path), "--record", str(CASES / name)]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert re.search(f"{name}.*{problem}", output.err)
 
 
 def test_command_line_prefix(tmp_path, monkeypatch, capsys):
