@@ -52,7 +52,7 @@ The nominal code is 7. It is set once, in `signoff/restria.toml` (`set nominal_c
 
 ## Tools
 
-The project needs the `signoff` command, which runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Besides it we use ngspice 45 with the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3.11 with numpy and pytest (matplotlib for the plot). `.ci/run` installs the Python packages into `build/venv`.
+The project needs the `signoff` command, which runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Besides it we use ngspice 45 with the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3.11 or later. The Makefile makes its own Python environment in `build/venv` (numpy, matplotlib, pytest and gdstk) on first use and puts it first on `PATH`, so the post scripts and command benches that signoff starts as `python3` run in it too. `.ci/run` installs make and python3-venv when they are missing, then calls `make test`.
 
 ## Commands
 
@@ -61,7 +61,7 @@ make sim     # divide bench at typical, prints lock, spacings and power, writes 
 make test    # unit tests, then signoff run signoff/restria.toml
 ```
 
-`make sizing` rebuilds the gm/ID, ring delay and node noise tables in `sizing/tables/` from their decks.
+Both make the Python environment they need, so a fresh clone needs only the tools above (`doc/fresh_clone.md` records `make sim` in one). `make unit` runs the unit tests alone, and `make sizing` rebuilds the gm/ID, ring delay and node noise tables in `sizing/tables/` from their decks. `make crossings` runs the crossing corners once, by hand and outside CI (`doc/crossings.md`).
 
 ## Files
 
