@@ -12,7 +12,7 @@ PYTHON := $(VENV)/bin/python
 PACKAGES := numpy matplotlib pytest gdstk
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv sim test unit signoff crossings sizing clean
+.PHONY: all venv sim test unit signoff crossings sizing layout clean
 
 all: test
 
@@ -42,6 +42,15 @@ crossings: venv
 
 sizing: venv
 	$(PYTHON) sizing/tables.py
+
+# drawn cores, with copies of their schematics that leave out the wire-estimate
+# capacitors, because LVS refuses ideal elements
+DRAWN := restria_ring restria_gm
+
+layout: venv
+	$(PYTHON) layout/draw.py
+	mkdir -p build/layout_schematic
+	for cell in $(DRAWN); do grep -v -i '^c' spice/$$cell.spice > build/layout_schematic/$$cell.spice; done
 
 clean:
 	rm -rf build

@@ -1,0 +1,381 @@
+"""Draws the Restria ring and transconductor cores into build/gds/."""
+import os
+import pathlib
+import subprocess
+
+import gdstk
+
+# ring sizes
+RING_PULL_DEVICE = "sky130_fd_pr__nfet_01v8_lvt"
+RING_PULL_FINGER_W = 5.0
+RING_PULL_FINGERS = 8
+RING_PULL_L = 0.3
+RING_LOAD_W = 2.85
+RING_LOAD_L = 10.0
+
+# transconductor sizes
+GM_AMP_DEVICE = "sky130_fd_pr__nfet_01v8"
+GM_AMP_FINGER_W = 3.0
+GM_AMP_FINGERS = 8
+GM_AMP_L = 0.15
+GM_LOAD_W = 5.73
+GM_LOAD_L = 3.4
+GM_MIM_W = 17.2
+GM_MIM_L = 17.2
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DEVICES = ROOT / "build" / "layout" / "devices"
+OUT = ROOT / "build" / "gds"
+
+# sky130 layers
+LI = (67, 20)
+MCON = (67, 44)
+M1 = (68, 20)
+VIA1 = (68, 44)
+M2 = (69, 20)
+VIA2 = (69, 44)
+M3 = (70, 20)
+VIA3 = (70, 44)
+M4 = (71, 20)
+TAP = (65, 44)
+LABEL = {LI: (67, 5), M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
+
+# cut size, lower pad and upper pad (x, y) for each via
+CUTS = {
+    MCON: (0.17, LI, (0.17, 0.17), M1, (0.23, 0.29)),
+    VIA1: (0.15, M1, (0.26, 0.32), M2, (0.26, 0.32)),
+    VIA2: (0.20, M2, (0.28, 0.37), M3, (0.33, 0.33)),
+    VIA3: (0.20, M3, (0.32, 0.38), M4, (0.33, 0.33)),
+}
+
+GRID = 0.005
+TRACK = 0.4
+TRACK_SPACE = 0.4
+WIRE = 0.4
+RAIL_STRAP = 1.2
+
+
+def resistor_device(width):
+    return "sky130_fd_pr__res_high_po_" + f"{width:.2f}".replace(".", "p")
+
+
+# device generation
+
+def generate(devices):
+    """Runs Magic's sky130 generators once for every (name, device, parameters)."""
+    DEVICES.mkdir(parents=True, exist_ok=True)
+    lines = [
+        "proc generate {name device parameters} {",
+        "    load $name -force",
+        "    set merged [dict merge [sky130::${device}_defaults] $parameters]",
+        "    sky130::${device}_draw $merged",
+        "    save $name",
+        "    gds write $name.gds",
+        "}",
+    ]
+    for name, device, parameters in devices:
+        pairs = " ".join(f"{key} {value}" for key, value in parameters.items())
+        lines.append(f"generate {name} {device} {{{pairs}}}")
+    lines.append("quit -noprompt")
+    (DEVICES / "generate.tcl").write_text("\n".join(lines) + "\n")
+    for name, _, _ in devices:
+        (DEVICES / f"{name}.gds").unlink(missing_ok=True)
+
+    rcfile = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    with open(DEVICES / "generate.log", "w") as log:
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "generate.tcl"],
+                       cwd=DEVICES, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                       check=True)
+
+    cells = {}
+    for name, _, _ in devices:
+        path = DEVICES / f"{name}.gds"
+        if not path.exists():
+            raise SystemExit(f"draw: Magic wrote no {path}, see {DEVICES / 'generate.log'}")
+        library = gdstk.read_gds(str(path))
+        cells[name] = library.top_level()[0]
+    return cells
+
+
+# drawing helpers
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    x0, y0, x1, y1 = snap(x0), snap(y0), snap(x1), snap(y1)
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def pad(cell, layer, x, y, size):
+    x, y = snap(x), snap(y)
+    box(cell, layer, x - size[0] / 2, y - size[1] / 2, x + size[0] / 2, y + size[1] / 2)
+
+
+def via(cell, cut, x, y):
+    side, lower, lower_pad, upper, upper_pad = CUTS[cut]
+    pad(cell, cut, x, y, (side, side))
+    pad(cell, lower, x, y, lower_pad)
+    pad(cell, upper, x, y, upper_pad)
+
+
+def via_row(cell, cut, x0, x1, y, pitch):
+    count = int((x1 - x0) // pitch) + 1
+    start = (x0 + x1) / 2 - (count - 1) * pitch / 2
+    for index in range(count):
+        via(cell, cut, start + index * pitch, y)
+
+
+def label(cell, layer, text, x, y):
+    cell.add(gdstk.Label(text, (x, y), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+
+def bounds(polygon):
+    (x0, y0), (x1, y1) = polygon.bounding_box()
+    return x0, y0, x1, y1
+
+
+# device geometry, read back from the generated cells
+
+class Transistor:
+    def __init__(self, cell):
+        self.cell = cell
+        (self.x0, self.y0), (self.x1, self.y1) = cell.bounding_box()
+        metal = [bounds(p) for p in cell.get_polygons(layer=M1[0], datatype=M1[1])]
+        self.strips = sorted((b for b in metal if b[3] - b[1] > 1.0), key=lambda b: b[0])
+        self.strip_y0 = self.strips[0][1]
+        self.strip_y1 = self.strips[0][3]
+        self.gate_pads = [b for b in metal if b[3] - b[1] <= 1.0 and b[1] > self.strip_y1]
+        self.bottom_pads = [b for b in metal if b[3] - b[1] <= 1.0 and b[3] < self.strip_y0]
+        taps = sorted((bounds(p) for p in cell.get_polygons(layer=TAP[0], datatype=TAP[1])),
+                      key=lambda b: b[0])
+        self.pitch = taps[-1][0] - taps[0][0]
+        rings = [bounds(p) for p in cell.get_polygons(layer=LI[0], datatype=LI[1])]
+        self.ring_bottom = min(rings, key=lambda b: b[1])
+        self.ring_x0 = min(b[0] for b in rings)
+        self.ring_x1 = max(b[2] for b in rings)
+
+    def sources(self):
+        return [(b[0] + b[2]) / 2 for b in self.strips[0::2]]
+
+    def drains(self):
+        return [(b[0] + b[2]) / 2 for b in self.strips[1::2]]
+
+
+class Resistor:
+    def __init__(self, cell):
+        self.cell = cell
+        (self.x0, self.y0), (self.x1, self.y1) = cell.bounding_box()
+        heads = sorted((bounds(p) for p in cell.get_polygons(layer=M1[0], datatype=M1[1])),
+                       key=lambda b: b[1])
+        self.bottom_head = heads[0]
+        self.top_head = heads[-1]
+
+
+def wire_transistor(cell, device, x, y, gate_x, drain_x):
+    """Straps one transistor's fingers: drain bar and gate bar on top, source plate below.
+
+    Returns the y of the drain bar, the gate via and the source plate's top.
+    """
+    drain_y = y + device.strip_y1 - 0.35
+    source_y = y + device.strip_y0 + 0.35
+    for strip in device.drains():
+        via(cell, VIA1, x + strip, drain_y)
+    for strip in device.sources():
+        via(cell, VIA1, x + strip, source_y)
+    box(cell, M2, x + device.drains()[0] - 0.2, drain_y - 0.2, x + device.drains()[-1] + 0.2, drain_y + 0.2)
+    box(cell, M2, x + drain_x - WIRE / 2, drain_y - 0.2, x + drain_x + WIRE / 2, drain_y + 0.2)
+
+    # gate bars over the finger pads, the top one tall enough for a via
+    pad_y0 = min(b[1] for b in device.gate_pads)
+    pad_x0 = min(b[0] for b in device.gate_pads)
+    pad_x1 = max(b[2] for b in device.gate_pads)
+    box(cell, M1, x + pad_x0, y + pad_y0, x + pad_x1, y + pad_y0 + 0.34)
+    bottom_y1 = max(b[3] for b in device.bottom_pads)
+    box(cell, M1, x + pad_x0, y + bottom_y1 - 0.34, x + pad_x1, y + bottom_y1)
+    gate_y = y + pad_y0 + 0.17
+    via(cell, VIA1, x + gate_x, gate_y)
+
+    source_top = source_y + 0.2
+    return drain_y, gate_y, source_top
+
+
+def ground_strap(cell, device, x0, x1, y):
+    """Ties the guard rings' bottom edge to a met2 vss strap under the row; returns its extent."""
+    ring_y0, ring_y1 = y + device.ring_bottom[1], y + device.ring_bottom[3]
+    band_y0 = ring_y0 - 0.35
+    middle = (band_y0 + ring_y1) / 2
+    box(cell, LI, x0, band_y0, x1, ring_y1)
+    box(cell, M1, x0, band_y0, x1, ring_y1)
+    via_row(cell, MCON, x0 + 0.3, x1 - 0.3, middle, 0.6)
+    via_row(cell, VIA1, x0 + 0.3, x1 - 0.3, middle, 0.6)
+    strap = (band_y0 - 0.5, ring_y1)
+    box(cell, M2, x0, strap[0], x1, strap[1])
+    return strap
+
+
+# restria_ring
+
+def draw_ring(devices):
+    cell = gdstk.Cell("restria_ring")
+    fet = Transistor(devices["ring_pull"])
+    load = Resistor(devices["ring_load"])
+    pitch = fet.pitch
+    columns = [index * pitch for index in range(5)]
+    stages = {1: ("n1", "n3"), 2: ("n2", "n1"), 3: ("n3", "n2")}
+    gate_x, drain_x = -1.0, 1.0
+    row_x0 = columns[0] + fet.ring_x0
+    row_x1 = columns[-1] + fet.ring_x1
+
+    # tracks, shields between and around the three nodes
+    track_names = ["vss", "n3", "vss", "n2", "vss", "n1", "vss"]
+    bundle_y0 = fet.y1 + 0.4
+    tracks = {}
+    for index, name in enumerate(track_names):
+        y0 = bundle_y0 + index * (TRACK + TRACK_SPACE)
+        box(cell, M3, row_x0, y0, row_x1, y0 + TRACK)
+        tracks.setdefault(name, []).append(y0 + TRACK / 2)
+    bundle_y1 = bundle_y0 + len(track_names) * (TRACK + TRACK_SPACE) - TRACK_SPACE
+
+    load_y = bundle_y1 + 0.5 - load.y0
+    strap = ground_strap(cell, fet, row_x0, row_x1, 0)
+
+    for column, x in enumerate(columns):
+        dummy = column not in stages
+        drain_node, gate_node = ("vss", "vss") if dummy else stages[column]
+        cell.add(gdstk.Reference(fet.cell, (x, 0)))
+        cell.add(gdstk.Reference(load.cell, (x, load_y)))
+        drain_y, gate_y, source_top = wire_transistor(cell, fet, x, 0, gate_x, drain_x)
+
+        # source plate down to the strap
+        box(cell, M2, x + fet.strips[0][0] - 0.05, strap[1] - 0.1, x + fet.strips[-1][2] + 0.05, source_top)
+
+        # verticals through the bundle, equal in every column
+        head_y = load_y + (load.bottom_head[1] + load.bottom_head[3]) / 2
+        box(cell, M2, x + drain_x - WIRE / 2, drain_y, x + drain_x + WIRE / 2, head_y + 0.3)
+        box(cell, M2, x + gate_x - WIRE / 2, gate_y - 0.16, x + gate_x + WIRE / 2, bundle_y1)
+        via(cell, VIA1, x + drain_x, head_y)
+        for y in tracks[drain_node]:
+            via(cell, VIA2, x + drain_x, y)
+        for y in tracks[gate_node]:
+            via(cell, VIA2, x + gate_x, y)
+
+        if dummy:
+            # drain onto the source plate, and the dummy load shorted across its heads
+            box(cell, M2, x + drain_x - WIRE / 2, source_top - 0.1, x + drain_x + WIRE / 2, drain_y)
+            box(cell, M1, x + load.bottom_head[0], load_y + load.bottom_head[1],
+                x + load.bottom_head[2], load_y + load.top_head[3])
+        else:
+            head = load.top_head
+            for row in range(3):
+                y = load_y + head[1] + (head[3] - head[1]) * (row + 1) / 4
+                via_row(cell, VIA1, x + head[0] + 0.3, x + head[2] - 0.3, y, 0.5)
+
+    # rail strap over the top heads
+    head = load.top_head
+    rail_y0, rail_y1 = load_y + head[1] + 0.05, load_y + head[3] - 0.05
+    box(cell, M2, row_x0, rail_y0, row_x1, rail_y1)
+
+    # ports
+    label(cell, M2, "rail", columns[2], (rail_y0 + rail_y1) / 2)
+    label(cell, M2, "vss", columns[2], (strap[0] + strap[1]) / 2)
+    for name in ("n1", "n2", "n3"):
+        label(cell, M3, name, row_x0 + 0.3, tracks[name][0])
+    return cell
+
+
+# restria_gm
+
+def draw_gm(devices):
+    cell = gdstk.Cell("restria_gm")
+    fet = Transistor(devices["gm_amp"])
+    load = Resistor(devices["gm_load"])
+    mim = devices["gm_inject"]
+    (mim_x0, mim_y0), (mim_x1, mim_y1) = mim.bounding_box()
+    plates = sorted((bounds(p) for p in mim.get_polygons(layer=M4[0], datatype=M4[1])),
+                    key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    top_plate = plates[-1]
+    mim_x = -mim_x0
+    rail_x0, rail_x1 = mim_x + top_plate[0], mim_x + top_plate[0] + RAIL_STRAP
+
+    # transistor right of the rail strap, clear of it with its gate wire
+    x = rail_x1 + 1.0 - fet.ring_x0
+    gate_x, drain_x = fet.drains()[0], fet.drains()[-1]
+    cell.add(gdstk.Reference(fet.cell, (x, 0)))
+    drain_y, gate_y, source_top = wire_transistor(cell, fet, x, 0, gate_x, drain_x)
+    strap = ground_strap(cell, fet, x + fet.ring_x0, x + fet.ring_x1, 0)
+    box(cell, M2, x + fet.strips[0][0] - 0.05, strap[1] - 0.1, x + fet.strips[-1][2] + 0.05, source_top)
+    gate_x += x
+    drain_x += x
+
+    # load beside the transistor, vdd at its bottom head, drain at its top
+    load_x = x + fet.x1 + 1.0 - load.x0
+    load_y = strap[0] - load.bottom_head[1]
+    cell.add(gdstk.Reference(load.cell, (load_x, load_y)))
+    bottom = [load_x + load.bottom_head[0], load_y + load.bottom_head[1],
+              load_x + load.bottom_head[2], load_y + load.bottom_head[3]]
+    top = [load_x + load.top_head[0], load_y + load.top_head[1],
+           load_x + load.top_head[2], load_y + load.top_head[3]]
+    for head in (bottom, top):
+        for row in range(3):
+            y = head[1] + (head[3] - head[1]) * (row + 1) / 4
+            via_row(cell, VIA1, head[0] + 0.3, head[2] - 0.3, y, 0.5)
+    box(cell, M2, bottom[0] + 0.05, bottom[1] + 0.05, bottom[2] - 0.05, bottom[3] - 0.05)
+    box(cell, M2, top[0] + 0.05, top[1] + 0.05, top[2] - 0.05, top[3] - 0.05)
+    box(cell, M2, drain_x - WIRE / 2, drain_y - 0.2, top[0] + 0.5, drain_y + 0.2)
+    if drain_y + 0.2 > top[3] - 0.05 or drain_y - 0.2 < top[1] + 0.05:
+        box(cell, M2, top[0] + 0.05, drain_y - 0.2, top[0] + 0.5, top[3] - 0.05)
+
+    # gate out to the left
+    gate_end = x + fet.ring_x0 - 0.5
+    box(cell, M2, gate_end, gate_y - 0.2, gate_x + WIRE / 2, gate_y + 0.2)
+
+    # injection capacitor above, its bottom plate reached on met3 from the load's top head
+    mim_y = max(fet.y1, top[3]) + 1.0 - mim_y0
+    cell.add(gdstk.Reference(mim, (mim_x, mim_y)))
+    plate = [bounds(p) for p in mim.get_polygons(layer=M3[0], datatype=M3[1])][0]
+    drop_x0, drop_x1 = top[0] + 0.3, top[2] - 0.3
+    box(cell, M3, drop_x0, top[1] + 0.3, drop_x1, mim_y + plate[1] + 0.1)
+    for row in range(3):
+        y = top[1] + (top[3] - top[1]) * (row + 1) / 4
+        via_row(cell, VIA2, drop_x0 + 0.3, drop_x1 - 0.3, y, 0.6)
+
+    # rail strap on met4 down the left side, joined to the top plate
+    box(cell, M4, rail_x0, strap[0], rail_x1, mim_y + top_plate[1] + 1.0)
+
+    # ports
+    label(cell, M2, "vss", x, (strap[0] + strap[1]) / 2)
+    label(cell, M2, "vdd", (bottom[0] + bottom[2]) / 2, (bottom[1] + bottom[3]) / 2)
+    label(cell, M2, "gate", gate_end + 0.2, gate_y)
+    label(cell, M4, "rail", (rail_x0 + rail_x1) / 2, strap[0] + 0.5)
+    return cell
+
+
+def write(cell, devices):
+    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    library.add(cell, *[devices[name] for name in devices])
+    path = OUT / f"{cell.name}.gds"
+    library.write_gds(str(path))
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{path.relative_to(ROOT)}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+
+
+def main():
+    devices = generate([
+        ("ring_pull", RING_PULL_DEVICE, {"w": RING_PULL_FINGER_W, "l": RING_PULL_L, "nf": RING_PULL_FINGERS}),
+        ("ring_load", resistor_device(RING_LOAD_W), {"w": RING_LOAD_W, "l": RING_LOAD_L, "guard": 0}),
+        ("gm_amp", GM_AMP_DEVICE, {"w": GM_AMP_FINGER_W, "l": GM_AMP_L, "nf": GM_AMP_FINGERS}),
+        ("gm_load", resistor_device(GM_LOAD_W), {"w": GM_LOAD_W, "l": GM_LOAD_L, "guard": 0}),
+        ("gm_inject", "sky130_fd_pr__cap_mim_m3_1", {"w": GM_MIM_W, "l": GM_MIM_L}),
+    ])
+    OUT.mkdir(parents=True, exist_ok=True)
+    ring = draw_ring(devices)
+    write(ring, {name: devices[name] for name in ("ring_pull", "ring_load")})
+    gm = draw_gm(devices)
+    write(gm, {name: devices[name] for name in ("gm_amp", "gm_load", "gm_inject")})
+
+
+if __name__ == "__main__":
+    main()
