@@ -1,6 +1,7 @@
 """Parameter order in the bench decks and the decks that the search benches write."""
 
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -106,3 +107,25 @@ def test_plain_decks_include_the_defaults_before_the_fixture(deck):
     includes = re.findall(r"^\.include\s+\$ROOT/(\S+)", (BENCHES / deck).read_text(), re.M)
     assert "benches/defaults.spice" in includes and "benches/fixture.spice" in includes
     assert includes.index("benches/defaults.spice") < includes.index("benches/fixture.spice")
+
+
+def shared_settings(config):
+    """Cells and spice settings, less the nominal code, which no crossing bench reads."""
+    spice = dict(config.get("spice", {}))
+    spice["init"] = [line for line in spice.get("init", []) if "nominal_code" not in line]
+    return config["library"], config.get("cell", []), spice
+
+
+def test_crossings_use_the_signoff_cells_settings_and_benches():
+    with open(ROOT / "signoff" / "restria.toml", "rb") as handle:
+        signoff = tomllib.load(handle)
+    with open(ROOT / "crossings" / "restria_crossings.toml", "rb") as handle:
+        crossings = tomllib.load(handle)
+    assert "include" not in crossings
+    assert shared_settings(crossings) == shared_settings(signoff), \
+        "crossings/restria_crossings.toml must follow the cells and [spice] of signoff/restria.toml"
+    benches = {bench["name"]: bench for bench in signoff["bench"]}
+    for bench in crossings["bench"]:
+        assert bench == benches[bench["name"]]
+    for corner in crossings["corner"]:
+        assert corner["params"]["vddo"] == corner["vdd"]
