@@ -45,6 +45,12 @@ DEVICES = {
     "pfet_01v8_lvt": (("xl035", 0.35), ("xl050", 0.5)),
 }
 
+# rail currents in tuning.sp, the supply at each CI corner, and the feed's headroom
+TUNING_CURRENTS_MA = (0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8)
+TUNING_SUPPLY = {"tt": 1.8, "ss": 1.62, "ff": 1.98}
+FEED_HEADROOM = 0.4
+TUNING_CELLS = ("restria_ring", "restria_buffer")
+
 # fet, resistor and capacitor files per corner
 CORNERS = {
     "tt": ("tt", "nom", "res_typical__cap_typical", 27),
@@ -361,6 +367,78 @@ def ring_table(ring):
     return "\n".join(out) + "\n"
 
 
+# ring tuning
+def read_tuning(path, corner):
+    if not path.is_file():
+        raise SizingError(f"ngspice wrote no tuning.txt for {corner}")
+    points = {}
+    for line in path.read_text().split("\n"):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            current = round(float(fields[0].rstrip("m")), 3)
+            if fields[1] == "none":
+                points[current] = None
+                continue
+            three_f0, rail, low, high, swing = (float(x) for x in fields[1:6])
+        except (ValueError, IndexError):
+            raise SizingError(f"bad tuning result for {corner}: {line!r}")
+        points[current] = (three_f0, rail, high - low, swing)
+    if set(points) != set(TUNING_CURRENTS_MA):
+        raise SizingError(f"tuning sweep for {corner} is incomplete")
+    return points
+
+
+def tuning_floor(points):
+    """Lowest 3 f0 over the currents that oscillate, with its current."""
+    running = [(point[0], current) for current, point in points.items() if point is not None]
+    if not running:
+        raise SizingError("the ring oscillates at no rail current")
+    return min(running)
+
+
+def tuning_top(points, rail):
+    """3 f0 at a given mean rail, interpolated on the rising side of the curve."""
+    _, floor_current = tuning_floor(points)
+    rising = sorted((point[1], point[0]) for current, point in points.items()
+                    if point is not None and current >= floor_current)
+    rails = [pair[0] for pair in rising]
+    if not rails or rail < rails[0] or rail > rails[-1]:
+        raise SizingError(f"a {rail} V rail lies outside the swept rising side")
+    return float(np.interp(rail, rails, [pair[1] for pair in rising]))
+
+
+def tuning_table(tuning):
+    floor, floor_current = tuning_floor(tuning["ff"])
+    top_rail = TUNING_SUPPLY["ss"] - FEED_HEADROOM
+    top = tuning_top(tuning["ss"], top_rail)
+    out = [BANNER.rstrip(),
+           "# spice/restria_ring.spice with its three restria_buffer loads and 50 fF switch",
+           "# gates, the rail fed from an ideal current source with 0.2 pF on it. 3f0 and the",
+           "# mean rail are taken from 20 to 40 ns, and swing is the peak to peak of one",
+           "# ring node. ss is 1.62 V and -40 C, ff 1.98 V and 85 C.",
+           "#",
+           f"# ff floor: 3f0 = {floor / 1e9:.3f} GHz at {floor_current:g} mA",
+           f"# ss top at a {top_rail:.2f} V rail (feed headroom {FEED_HEADROOM:g} V): "
+           f"3f0 = {top / 1e9:.3f} GHz",
+           f"# M = ss top / ff floor = {top / floor:.3f}",
+           ""]
+    rows = []
+    for corner in TUNING_SUPPLY:
+        for current in TUNING_CURRENTS_MA:
+            point = tuning[corner][current]
+            if point is None:
+                rows.append([corner, f"{current:.1f}", "none", "", ""])
+                continue
+            three_f0, rail, swing, _ = point
+            rows.append([corner, f"{current:.1f}", fixed(three_f0 / 1e9, 3), fixed(rail, 3),
+                         f"{swing * 1e3:.0f}"])
+    out += table_lines(["corner", "I_rail", "3f0", "V_rail", "swing"],
+                       ["", "mA", "GHz", "V", "mV"], rows)
+    return "\n".join(out) + "\n"
+
+
 # load noise
 def read_noise(folder, corner):
     path = folder / "load.txt"
@@ -470,6 +548,12 @@ def main():
             folder = scratch / f"noise_{corner}"
             prepare(folder, "noise.sp", corner)
             jobs.append((folder, "noise.sp", {}))
+        for corner, supply in TUNING_SUPPLY.items():
+            folder = scratch / f"tuning_{corner}"
+            prepare(folder, "tuning.sp", corner)
+            (folder / "cells.spice").write_text("".join(
+                f'.include "{SIZING.parent / "spice" / cell}.spice"\n' for cell in TUNING_CELLS))
+            jobs.append((folder, "tuning.sp", {"vdd": supply}))
 
         # Two workers at most, because the machine's cores are shared.
         with ThreadPoolExecutor(max_workers=2) as pool:
@@ -484,12 +568,15 @@ def main():
                 for rail in RAILS}
         noise = {corner: read_noise(scratch / f"noise_{corner}", corner)
                  for corner in CORNERS}
+        tuning = {corner: read_tuning(scratch / f"tuning_{corner}" / "tuning.txt", corner)
+                  for corner in TUNING_SUPPLY}
 
     outputs = {f"{device}_gmid.txt": gmid_table(device, instances, corner_sweeps["tt"])
                for device, instances in DEVICES.items()}
     outputs["thresholds.txt"] = threshold_table(corner_sweeps)
     outputs["ring_delay.txt"] = ring_table(ring)
     outputs["ring_node_noise.txt"] = noise_table(noise)
+    outputs["ring_tuning.txt"] = tuning_table(tuning)
 
     TABLES.mkdir(exist_ok=True)
     for name, text in outputs.items():

@@ -2,14 +2,14 @@
 .subckt restria_ring rail vss n1 n2 n3
 
 * loads, 2.85 um wide because the contact head mismatch only shrinks with width
-xload1 rail n1 vss sky130_fd_pr__res_high_po w=2.85 l=31
-xload2 rail n2 vss sky130_fd_pr__res_high_po w=2.85 l=31
-xload3 rail n3 vss sky130_fd_pr__res_high_po w=2.85 l=31
+xload1 rail n1 vss sky130_fd_pr__res_high_po w=2.85 l=10
+xload2 rail n2 vss sky130_fd_pr__res_high_po w=2.85 l=10
+xload3 rail n3 vss sky130_fd_pr__res_high_po w=2.85 l=10
 
-* pull-downs, 10/0.3 for threshold matching and gain above one at the lowest rail
-xpull1 n1 n3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpull2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpull3 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* pull-downs, lvt 40/0.3: strong against the loads so the tuning floor at ff sits low
+xpull1 n1 n3 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpull2 n2 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpull3 n3 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * wire estimate, 40 um of met1 a node track and 80 um of rail strap
 cwire1 n1 vss 4f
