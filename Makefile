@@ -51,6 +51,7 @@ layout: venv
 	$(PYTHON) layout/draw.py
 	mkdir -p build/layout_schematic
 	for cell in $(DRAWN); do grep -v -i '^c' spice/$$cell.spice > build/layout_schematic/$$cell.spice; done
+	klayout -zz -r layout/plot.py
 
 clean:
 	rm -rf build

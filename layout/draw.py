@@ -188,13 +188,21 @@ def wire_transistor(cell, device, x, y, gate_x, drain_x):
     box(cell, M2, x + device.drains()[0] - 0.2, drain_y - 0.2, x + device.drains()[-1] + 0.2, drain_y + 0.2)
     box(cell, M2, x + drain_x - WIRE / 2, drain_y - 0.2, x + drain_x + WIRE / 2, drain_y + 0.2)
 
-    # gate bars over the finger pads, the top one tall enough for a via
+    # gate bar over the top pads, tall enough for a via
+    strap_x1 = device.strips[0][0] - 0.165
+    strap_x0 = strap_x1 - 0.2
     pad_y0 = min(b[1] for b in device.gate_pads)
-    pad_x0 = min(b[0] for b in device.gate_pads)
-    pad_x1 = max(b[2] for b in device.gate_pads)
-    box(cell, M1, x + pad_x0, y + pad_y0, x + pad_x1, y + pad_y0 + 0.34)
     bottom_y1 = max(b[3] for b in device.bottom_pads)
-    box(cell, M1, x + pad_x0, y + bottom_y1 - 0.34, x + pad_x1, y + bottom_y1)
+    box(cell, M1, x + strap_x0, y + pad_y0, x + max(b[2] for b in device.gate_pads), y + pad_y0 + 0.34)
+
+    # Short fingers have their pads at alternate ends, so a bottom bar and a strap on the left
+    # join them. Otherwise the bottom pads are only grown to the met1 minimum area.
+    if len(device.gate_pads) < len(device.strips) - 1:
+        box(cell, M1, x + strap_x0, y + bottom_y1 - 0.34, x + max(b[2] for b in device.bottom_pads), y + bottom_y1)
+        box(cell, M1, x + strap_x0, y + bottom_y1 - 0.34, x + strap_x1, y + pad_y0 + 0.34)
+    else:
+        for b in device.bottom_pads:
+            box(cell, M1, x + b[0], y + b[3] - 0.3, x + b[2], y + b[3])
     gate_y = y + pad_y0 + 0.17
     via(cell, VIA1, x + gate_x, gate_y)
 
