@@ -78,8 +78,10 @@ def generate(devices):
         lines.append(f"generate {name} {device} {{{pairs}}}")
     lines.append("quit -noprompt")
     (DEVICES / "generate.tcl").write_text("\n".join(lines) + "\n")
+    # Magic's load reads a saved cell of the same name, and the generator would draw over it
     for name, _, _ in devices:
         (DEVICES / f"{name}.gds").unlink(missing_ok=True)
+        (DEVICES / f"{name}.mag").unlink(missing_ok=True)
 
     rcfile = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
     with open(DEVICES / "generate.log", "w") as log:
