@@ -35,7 +35,6 @@ VIA1 = (68, 44)
 M2 = (69, 20)
 VIA2 = (69, 44)
 M3 = (70, 20)
-VIA3 = (70, 44)
 M4 = (71, 20)
 TAP = (65, 44)
 LABEL = {LI: (67, 5), M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
@@ -45,7 +44,6 @@ CUTS = {
     MCON: (0.17, LI, (0.17, 0.17), M1, (0.23, 0.29)),
     VIA1: (0.15, M1, (0.26, 0.32), M2, (0.26, 0.32)),
     VIA2: (0.20, M2, (0.28, 0.37), M3, (0.33, 0.33)),
-    VIA3: (0.20, M3, (0.32, 0.38), M4, (0.33, 0.33)),
 }
 
 GRID = 0.005
@@ -234,6 +232,9 @@ def draw_ring(devices):
     load = Resistor(devices["ring_load"])
     pitch = fet.pitch
     columns = [index * pitch for index in range(5)]
+    # Stage k drives n_k from the gate node n_(k-1). Every column has its gate vertical on
+    # the left and its drain vertical on the right, so each node pair sits side by side
+    # exactly once and the three nodes see the same neighbours.
     stages = {1: ("n1", "n3"), 2: ("n2", "n1"), 3: ("n3", "n2")}
     gate_x, drain_x = -1.0, 1.0
     row_x0 = columns[0] + fet.ring_x0
@@ -303,7 +304,7 @@ def draw_gm(devices):
     fet = Transistor(devices["gm_amp"])
     load = Resistor(devices["gm_load"])
     mim = devices["gm_inject"]
-    (mim_x0, mim_y0), (mim_x1, mim_y1) = mim.bounding_box()
+    (mim_x0, mim_y0), _ = mim.bounding_box()
     plates = sorted((bounds(p) for p in mim.get_polygons(layer=M4[0], datatype=M4[1])),
                     key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
     top_plate = plates[-1]
