@@ -24,33 +24,31 @@ $(VENV)/installed: Makefile
 	touch $@
 
 # divide bench at typical, with a plot of the locked outputs
-sim: venv
+sim: venv layout
 	signoff sim $(CONFIG) divide --corner tt_1v80_27C --samples 0
 	$(PYTHON) -m restria.plot $(SIM_RUN) doc/divide_tt.png
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
-	signoff run $(CONFIG)
+# every configuration in signoff/, each to its own verdict, after the layout is drawn
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: venv layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit signoff
 
 # crossing corners, run by hand and never in CI
-crossings: venv
+crossings: venv layout
 	signoff run $(CROSSINGS)
 
 sizing: venv
 	$(PYTHON) sizing/tables.py
 
-# drawn cores, with copies of their schematics that leave out the wire-estimate
-# capacitors, because LVS refuses ideal elements
-DRAWN := restria_ring restria_gm
-
+# drawn cores and their pictures
 layout: venv
 	$(PYTHON) layout/draw.py
-	mkdir -p build/layout_schematic
-	for cell in $(DRAWN); do grep -v -i '^c' spice/$$cell.spice > build/layout_schematic/$$cell.spice; done
 	klayout -zz -r layout/plot.py
 
 clean:

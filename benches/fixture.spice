@@ -22,7 +22,7 @@ xswitch120 0 lo120 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.
 xswitch240 0 lo240 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * load resistor noise on the ring nodes
-* The density is 4kT/R of one 3.7 kohm load at 300 K, held for tnoise, which gives a
+* The density is 4kT/R of one ring load (rload) at 300 K, held for tnoise, which gives a
 * one-sided density of 2 sigma^2 tnoise. Without it the ring can sit at its balance point.
 .param inoise={sqrt(4*1.380649e-23*300/rload/(2*tnoise))}
 inoise1 0 xdut.n1 dc 0 trrandom(2 {tnoise} 0 {inoise} 0)

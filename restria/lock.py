@@ -3,9 +3,13 @@
 import math
 import os
 
-from restria.simulate import Testbench, report, run_command
+from restria.measure import OUTPUTS
+from restria.simulate import MeasurementError, Testbench, report, run_command
+from restria.waveform import read_record
 
 TARGETS_GHZ = (4.4, 4.725, 5.1)
+TOP_CODE = 15
+HEADROOM_CYCLES = 40
 TRIES = 3
 START_PHASES = (0.0, math.pi / 2, math.pi, 3 * math.pi / 2)
 
@@ -24,12 +28,30 @@ def largest_step_pct(table):
     return max(steps)
 
 
+def falling_codes(table):
+    """Number of codes whose 3 f0 lies below that of the code before."""
+    codes = sorted(table)
+    return sum(1 for low, high in zip(codes, codes[1:]) if table[high][0] < table[low][0])
+
+
+def feed_headroom(path, supply, fin, cycles=HEADROOM_CYCLES):
+    """Smallest V_SD of the feed over the last output cycles of a run: supply less the rail's peak."""
+    record = read_record(path, ("time", "rail"), OUTPUTS)
+    time, rail = record["time"], record["rail"]
+    window = time >= time[-1] - cycles * 3 / fin
+    if window.sum() < 10:
+        raise MeasurementError(f"{path}: too few points in the last {cycles} output cycles")
+    return supply - float(rail[window].max())
+
+
 def main():
     bench = Testbench()
     table = bench.free_running(range(16))
     figures = {f"code{code:02d}_three_f0_ghz": table[code][0] for code in sorted(table)}
     figures["largest_step_pct"] = largest_step_pct(table)
-    figures["feed_vsd_code15_v"] = float(os.environ["SIGNOFF_VDD"]) - table[15][1]
+    figures["falling_codes"] = falling_codes(table)
+    supply = float(os.environ["SIGNOFF_VDD"])
+    figures["feed_vsd_code15_v"] = supply - table[TOP_CODE][1]
 
     chosen = {}
     for target in TARGETS_GHZ:
@@ -42,6 +64,14 @@ def main():
                 figures[f"code_{key}"] = code
                 chosen[key] = (code, result)
                 break
+
+    # feed headroom at the top code with the input on, at the ripple's peak
+    if chosen.get("5100", (None,))[0] == TOP_CODE:
+        name = f"lock5100_code{TOP_CODE:02d}"
+    else:
+        name = "headroom"
+        bench.trial(name, TOP_CODE, 5.1e9)
+    figures["feed_vsd_code15_input_on_v"] = feed_headroom(bench.folder / f"{name}.txt", supply, 5.1e9)
 
     # lock time and spacing at 4.725 GHz, worst of four start phases
     if "4725" in chosen:

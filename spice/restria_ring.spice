@@ -10,10 +10,4 @@ xload3 rail n3 vss sky130_fd_pr__res_high_po w=2.85 l=10
 xpull1 n1 n3 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xpull2 n2 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xpull3 n3 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
-
-* wire estimate, 40 um of met1 a node track and 80 um of rail strap
-cwire1 n1 vss 4f
-cwire2 n2 vss 4f
-cwire3 n3 vss 4f
-cwirerail rail vss 8f
 .ends restria_ring
