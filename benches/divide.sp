@@ -20,6 +20,12 @@ meas tran power avg drawn from=$&from to=$&tstop
 let power_mw = power*1e3
 print power_mw
 
+* the three buffers' share, from vddo alone
+let drawn_out = -supply_out*i(vsupplyo)
+meas tran power_out avg drawn_out from=$&from to=$&tstop
+let buffer_power_mw = power_out*1e3
+print buffer_power_mw
+
 let lo000 = v(lo000)
 let lo120 = v(lo120)
 let lo240 = v(lo240)
