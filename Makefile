@@ -43,7 +43,8 @@ test: unit signoff
 crossings: venv layout
 	signoff run $(CROSSINGS)
 
-sizing: venv
+sizing: venv layout
+	signoff extract signoff/restria_ring.toml restria_ring
 	$(PYTHON) sizing/tables.py
 
 # drawn cores and their pictures

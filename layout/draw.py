@@ -11,7 +11,7 @@ RING_PULL_FINGER_W = 5.0
 RING_PULL_FINGERS = 8
 RING_PULL_L = 0.3
 RING_LOAD_W = 2.85
-RING_LOAD_L = 10.0
+RING_LOAD_L = 7.5
 
 # transconductor sizes
 GM_AMP_DEVICE = "sky130_fd_pr__nfet_01v8"

@@ -49,7 +49,8 @@ DEVICES = {
 TUNING_CURRENTS_MA = (0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8)
 TUNING_SUPPLY = {"tt": 1.8, "ss": 1.62, "ff": 1.98}
 FEED_HEADROOM = 0.4
-TUNING_CELLS = ("restria_ring", "restria_buffer")
+# the drawn ring as extracted (make sizing extracts it first), and the buffer's schematic
+TUNING_CELLS = ("build/extracted/restria_ring.spice", "spice/restria_buffer.spice")
 
 # fet, resistor and capacitor files per corner
 CORNERS = {
@@ -414,7 +415,7 @@ def tuning_table(tuning):
     top_rail = TUNING_SUPPLY["ss"] - FEED_HEADROOM
     top = tuning_top(tuning["ss"], top_rail)
     out = [BANNER.rstrip(),
-           "# spice/restria_ring.spice with its three restria_buffer loads and 50 fF switch",
+           "# The extracted restria_ring with its three restria_buffer loads and 50 fF switch",
            "# gates, the rail fed from an ideal current source with 0.2 pF on it. 3f0 and the",
            "# mean rail are taken from 20 to 40 ns, and swing is the peak to peak of one",
            "# ring node. ss is 1.62 V and -40 C, ff 1.98 V and 85 C.",
@@ -551,8 +552,11 @@ def main():
         for corner, supply in TUNING_SUPPLY.items():
             folder = scratch / f"tuning_{corner}"
             prepare(folder, "tuning.sp", corner)
-            (folder / "cells.spice").write_text("".join(
-                f'.include "{SIZING.parent / "spice" / cell}.spice"\n' for cell in TUNING_CELLS))
+            cells = [SIZING.parent / cell for cell in TUNING_CELLS]
+            for cell in cells:
+                if not cell.is_file():
+                    raise SizingError(f"missing {cell}; make sizing extracts the ring first")
+            (folder / "cells.spice").write_text("".join(f'.include "{cell}"\n' for cell in cells))
             jobs.append((folder, "tuning.sp", {"vdd": supply}))
 
         # Two workers at most, because the machine's cores are shared.

@@ -1,39 +1,39 @@
 * restria_dac: tuning ladder from the bias current to the feed gate
 .subckt restria_dac vdd vss ibias code0 code1 code2 code3 pgate pbias
 
-* diode, one tenth of the feed so code 0 sets about 0.2 mA
-xdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.5 ad=1.04 as=1.04 pd=7.98 ps=7.98
+* diode, 1/45 of the feed so code 0 sets about 0.9 mA, at the tuning floor at ff
+xdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.5 ad=1.28 as=1.28 pd=9.38 ps=9.38
 
-* ladder, unit segments of about 1 kohm, MSB at the top
-xr3a pbias t3a vss sky130_fd_pr__res_high_po w=2.85 l=2.8
-xr3b t3a t3b vss sky130_fd_pr__res_high_po w=2.85 l=2.8
-xr3c t3b t3c vss sky130_fd_pr__res_high_po w=2.85 l=2.8
-xr3d t3c t3d vss sky130_fd_pr__res_high_po w=2.85 l=2.8
-xr3e t3d t3e vss sky130_fd_pr__res_high_po w=2.85 l=2.8
-xr3f t3e t3f vss sky130_fd_pr__res_high_po w=2.85 l=2.8
-xr3g t3f t3g vss sky130_fd_pr__res_high_po w=2.85 l=2.8
-xr3h t3g tap3 vss sky130_fd_pr__res_high_po w=2.85 l=2.8
-xr2a tap3 t2a vss sky130_fd_pr__res_high_po w=2.85 l=2.8
-xr2b t2a t2b vss sky130_fd_pr__res_high_po w=2.85 l=2.8
-xr2c t2b t2c vss sky130_fd_pr__res_high_po w=2.85 l=2.8
-xr2d t2c tap2 vss sky130_fd_pr__res_high_po w=2.85 l=2.8
-xr1a tap2 t1a vss sky130_fd_pr__res_high_po w=2.85 l=2.8
-xr1b t1a tap1 vss sky130_fd_pr__res_high_po w=2.85 l=2.8
-xr0a tap1 pgate vss sky130_fd_pr__res_high_po w=2.85 l=2.8
+* ladder, unit segments of about 390 ohm (8 mV a step), MSB at the top
+xr3a pbias t3a vss sky130_fd_pr__res_high_po w=2.85 l=2.35
+xr3b t3a t3b vss sky130_fd_pr__res_high_po w=2.85 l=2.35
+xr3c t3b t3c vss sky130_fd_pr__res_high_po w=2.85 l=2.35
+xr3d t3c t3d vss sky130_fd_pr__res_high_po w=2.85 l=2.35
+xr3e t3d t3e vss sky130_fd_pr__res_high_po w=2.85 l=2.35
+xr3f t3e t3f vss sky130_fd_pr__res_high_po w=2.85 l=2.35
+xr3g t3f t3g vss sky130_fd_pr__res_high_po w=2.85 l=2.35
+xr3h t3g tap3 vss sky130_fd_pr__res_high_po w=2.85 l=2.35
+xr2a tap3 t2a vss sky130_fd_pr__res_high_po w=2.85 l=2.35
+xr2b t2a t2b vss sky130_fd_pr__res_high_po w=2.85 l=2.35
+xr2c t2b t2c vss sky130_fd_pr__res_high_po w=2.85 l=2.35
+xr2d t2c tap2 vss sky130_fd_pr__res_high_po w=2.85 l=2.35
+xr1a tap2 t1a vss sky130_fd_pr__res_high_po w=2.85 l=2.35
+xr1b t1a tap1 vss sky130_fd_pr__res_high_po w=2.85 l=2.35
+xr0a tap1 pgate vss sky130_fd_pr__res_high_po w=2.85 l=2.35
 
 * bypass switches, closed while their bit is low
 * The ladder sits 0.4 to 1.0 V below vdd over the corners, so each switch is a
 * complementary pair: the NMOS half carries at ss cold and the PMOS half at ff hot.
-* Widths roughly halve up the ladder to keep every switch under a fifth of its own
-* segment. The top pair gets extra width because its NMOS half has the least drive.
-xsn3 pbias bitn3 tap3 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xsp3 pbias code3 tap3 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xsn2 tap3 bitn2 tap2 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xsp2 tap3 code2 tap2 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xsn1 tap2 bitn1 tap1 vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xsp1 tap2 code1 tap1 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xsn0 tap1 bitn0 pgate vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.58 ps=320.58
-xsp0 tap1 code0 pgate vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 ad=46.4 as=46.4 pd=320.58 ps=320.58
+* Each pair is sized to stay under a fifth of its own segment at ss cold, where both
+* halves are weakest. The lower pairs sit nearest pgate, with the least gate drive.
+xsn3 pbias bitn3 tap3 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xsp3 pbias code3 tap3 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xsn2 tap3 bitn2 tap2 vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xsp2 tap3 code2 tap2 vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 ad=26.1 as=26.1 pd=180.58 ps=180.58
+xsn1 tap2 bitn1 tap1 vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 ad=43.5 as=43.5 pd=300.58 ps=300.58
+xsp1 tap2 code1 tap1 vdd sky130_fd_pr__pfet_01v8_lvt w=150 l=0.35 ad=43.5 as=43.5 pd=300.58 ps=300.58
+xsn0 tap1 bitn0 pgate vss sky130_fd_pr__nfet_01v8 w=280 l=0.15 ad=81.2 as=81.2 pd=560.58 ps=560.58
+xsp0 tap1 code0 pgate vdd sky130_fd_pr__pfet_01v8_lvt w=280 l=0.35 ad=81.2 as=81.2 pd=560.58 ps=560.58
 
 * code inverters, minimum size
 xin3 bitn3 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -46,7 +46,7 @@ xin0 bitn0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 xip0 bitn0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * series resistor to the pin, keeps the bias line's capacitance off pgate
-xriso pgate ibias vss sky130_fd_pr__res_high_po w=2.85 l=2.8
+xriso pgate ibias vss sky130_fd_pr__res_high_po w=2.85 l=2.35
 
 * wire estimate, 50 um of pgate to the feed
 cwire pgate vss 5f
