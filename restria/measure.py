@@ -18,6 +18,9 @@ SPACING_CYCLES = 20
 IN_PHASE_DEG = 30.0
 TIE_DEG = 1e-3
 
+RING_CYCLES = 10
+RING_SWING = 0.3
+
 STARTUP_WINDOW = 400e-9
 STARTUP_CYCLES = 20
 STARTUP_PERIOD_TOLERANCE = 0.02
@@ -358,3 +361,27 @@ def measure_startup(record, stimulus):
     if "pgate" in record:
         figures["pgate_settle_ns"] = 1e9 * settle_time(time, _column(record, "pgate"), name="pgate")
     return figures
+
+
+def measure_ring(record, cycles=RING_CYCLES):
+    """Free-running 3 f0, swing and node spacing error of the ring alone, over the record's second half.
+
+    Each node is read at its own mid-level, because the ring's swing does not
+    reach the buffers' levels.
+    """
+    time = _column(record, "time")
+    nodes = {name: _column(record, name) for name in RING_NODES}
+    start, stop = time[-1] / 2, time[-1]
+    late = time >= start
+    n1 = nodes["n1"][late]
+    swing = float(n1.max() - n1.min())
+    if swing < RING_SWING:
+        return {"swing": swing, "oscillates": 0}
+
+    edges = rising_edges(time, nodes["n1"], (n1.max() + n1.min()) / 2)
+    edges = edges[edges >= start]
+    f0 = free_running(edges, cycles)
+    spacings = ring_spacing(time, nodes, start, stop, cycles)
+    _check_apart(spacings, "in the ring")
+    return {"swing": swing, "oscillates": 1, "f3_ghz": 3 * f0 / 1e9,
+            "spacing_deg": worst_spacing(spacings)[0]}

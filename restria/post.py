@@ -6,11 +6,11 @@ import sys
 
 import numpy as np
 
-from restria.measure import OUTPUTS, RING_NODES, measure_divide, measure_free, measure_startup
+from restria.measure import OUTPUTS, RING_NODES, measure_divide, measure_free, measure_ring, measure_startup
 from restria.waveform import MeasurementError, read_record, read_stimulus
 
-REQUIRED = {"divide": RING_NODES, "free": (), "startup": ()}
-OPTIONAL = {"divide": ("rail",), "free": (), "startup": ("pgate",)}
+REQUIRED = {"divide": OUTPUTS + RING_NODES, "free": OUTPUTS, "startup": OUTPUTS, "ring": RING_NODES}
+OPTIONAL = {"divide": ("rail",), "free": (), "startup": ("pgate",), "ring": ("rail",)}
 
 
 def format_value(value):
@@ -20,8 +20,10 @@ def format_value(value):
 
 
 def _figures(kind, record_path, stimulus_path, cycles):
+    record = read_record(record_path, ("time",) + REQUIRED[kind], OPTIONAL[kind])
+    if kind == "ring":
+        return measure_ring(record)
     stimulus = read_stimulus(stimulus_path)
-    record = read_record(record_path, ("time",) + OUTPUTS + REQUIRED[kind], OPTIONAL[kind])
     if kind == "divide":
         return measure_divide(record, stimulus)
     if kind == "free":
@@ -33,7 +35,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m restria.post",
         description="Print the figures of a divider bench, one name = value a line.")
-    parser.add_argument("kind", choices=("divide", "free", "startup"))
+    parser.add_argument("kind", choices=("divide", "free", "startup", "ring"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder holding the record and stimulus.txt (default $SIGNOFF_DIR)")
     parser.add_argument("--record", help="record file name in DIR (default KIND.txt)")

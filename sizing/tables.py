@@ -30,11 +30,11 @@ RING_LENGTHS = (8, 12, 16, 24, 32)
 NOISE_TEMPS = (-40, 27, 85)
 NOISE_BAND = (100e6, 10e9)
 NOISE_FREQUENCY = 1.575e9
-NOISE_LOAD_LENGTH = 10
+NOISE_LOAD_LENGTH = 7.5
 
 # trrandom step and the load the transient benches size it from
 TNOISE = 10e-12
-BENCH_LOAD = 1.26e3
+BENCH_LOAD = 0.98e3
 BENCH_KELVIN = 300.0
 BOLTZMANN = 1.380649e-23
 
