@@ -1,5 +1,8 @@
 """Lock-range bench: both lock edges of the nominal code by bisection on the input frequency."""
 
+import threading
+from concurrent.futures import ThreadPoolExecutor
+
 from restria.simulate import MeasurementError, Testbench, nominal_code, report, run_command
 
 CENTER = 4.725e9
@@ -24,18 +27,30 @@ def edge(locks, inside, outside, resolution=RESOLUTION):
 
 
 def lock_range(locks, center=CENTER, reach=REACH, resolution=RESOLUTION):
-    """Lowest and highest locking input around center, and the range as a share of it."""
+    """Lowest and highest locking input around center, the range as a share of it, and the trial count.
+
+    The two edges are searched at once, one ngspice run each, because their
+    bisections share nothing but the centre.
+    """
     cache = {}
+    guard = threading.Lock()
 
     def cached(fin):
         key = round(fin)
-        if key not in cache:
-            cache[key] = locks(fin)
-        return cache[key]
+        with guard:
+            known = cache.get(key)
+        if known is None:
+            known = locks(fin)
+            with guard:
+                cache[key] = known
+        return known
 
-    low = edge(cached, center, center - reach, resolution)
-    high = edge(cached, center, center + reach, resolution)
-    return low, high, 100 * (high - low) / center
+    cached(center)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        low = pool.submit(edge, cached, center, center - reach, resolution)
+        high = pool.submit(edge, cached, center, center + reach, resolution)
+        low, high = low.result(), high.result()
+    return low, high, 100 * (high - low) / center, len(cache)
 
 
 def main():
@@ -43,15 +58,15 @@ def main():
     code = nominal_code()
 
     def locks(fin):
-        return bool(bench.trial(f"range{bench.count:02d}", code, fin, cycles=CYCLES)["locked"])
+        return bool(bench.trial(f"range_{fin / 1e6:.1f}MHz", code, fin, cycles=CYCLES)["locked"])
 
-    low, high, share = lock_range(locks)
+    low, high, share, trials = lock_range(locks)
     report({
         "range_pct": share,
         "low_ghz": low / 1e9,
         "high_ghz": high / 1e9,
         "code": code,
-        "trials": bench.count,
+        "trials": trials,
         "at_reach": int(low <= CENTER - REACH or high >= CENTER + REACH),
     })
 

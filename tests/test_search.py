@@ -11,11 +11,12 @@ def window(low, high):
 
 
 def test_lock_range_finds_both_edges():
-    low, high, share = lock_range(window(4.50e9, 4.95e9))
+    low, high, share, trials = lock_range(window(4.50e9, 4.95e9))
     assert low == pytest.approx(4.50e9, abs=0.0025 * 4.725e9)
     assert high == pytest.approx(4.95e9, abs=0.0025 * 4.725e9)
     assert low >= 4.50e9 and high <= 4.95e9
     assert share == pytest.approx(100 * 0.45 / 4.725, abs=0.5)
+    assert 10 <= trials <= 20
 
 
 def test_lock_range_uneven_edges_both_ways():
@@ -25,6 +26,17 @@ def test_lock_range_uneven_edges_both_ways():
     assert narrow_low[1] == pytest.approx(5.00e9, abs=0.012e9)
     assert narrow_high[0] == pytest.approx(4.45e9, abs=0.012e9)
     assert narrow_high[1] == pytest.approx(4.75e9, abs=0.012e9)
+
+
+def test_lock_range_runs_each_frequency_once():
+    tried = []
+
+    def locks(fin):
+        tried.append(fin)
+        return 4.40e9 <= fin <= 5.10e9
+
+    *_, trials = lock_range(locks)
+    assert len(tried) == len(set(round(fin) for fin in tried)) == trials
 
 
 def test_edge_reports_the_reach_when_all_locks():
