@@ -19,7 +19,7 @@ Findings R1 to R10
      - The spacing sigma budget counted one buffer and one stage for each output, which gives 2.0 to 2.2 degrees against 1.5.
      - serious
      - Budget set per spacing (0.92 degrees true sigma, 0.60 ring and 0.65 buffers). Loads are 2.85 um wide and ring pull-downs 10/0.3.
-     - ``spacing_sigma`` (30 samples, open at 1.75 degrees) and the signed-worst unit tests in ``tests/test_measure.py``
+     - ``spacing_sigma`` (30 samples) and the signed-worst unit tests in ``tests/test_measure.py``
    * - R2
      - Adler's equation fed with raw currents overstates the rail-injected lock range by 2.6 times or more.
      - serious
@@ -28,17 +28,17 @@ Findings R1 to R10
    * - R3
      - The feed's drain capacitance on the rail shunts most of the injected current at L = 1 um.
      - serious
-     - The feed is 40/0.5 (about 25 fF of drain) and the injection MIM is 0.6 pF. The divide bench prints the rail ripple.
-     - ``lock_range`` (9.2% at tt) and ``divide.rail_ripple_mv``
+     - The feed is about 0.5 um long and the injection MIM is 0.6 pF. The divide bench prints the rail ripple.
+     - ``lock_range`` and ``divide.rail_ripple_mv``
    * - R4
      - A class-A transconductor biased for the most current injects about 0.7 of the ring current and rectifies.
      - serious
-     - The transconductor is sized for the lock range (6/0.15 at about 0.5 mA). Power is taken with the input on.
+     - The transconductor is sized for the lock range, not for the most current. Power is taken with the input on.
      - ``power`` (input on) and ``lock_range``
    * - R5
      - Only ibias charges pgate at power-up, and a large feed gate misses the 400 ns start window.
      - serious
-     - The feed is 40/0.5 with no added filter capacitor. The start-up bench prints pgate's settling time.
+     - The feed is 0.5 um long with no added filter capacitor. The start-up bench prints pgate's settling time.
      - ``startup`` at codes 0 and 15 at every corner
    * - R6
      - NMOS-only ladder switches lose their gate drive at ff hot, and an on-resistance equal to a unit segment makes the 7 to 8 step 2.6 times the mean.
@@ -53,8 +53,8 @@ Findings R1 to R10
    * - R8
      - At ss cold the code-15 rail leaves too little voltage across the feed.
      - moderate
-     - The diode and feed are pfet_01v8_lvt. The lock bench prints the feed's V_SD at code 15, which is 0.18 V at ss cold in the first cut.
-     - ``lock_5100`` at ss cold (open) and ``lock.feed_vsd_code15_v``
+     - The diode and feed are pfet_01v8_lvt. The lock bench prints the feed's V_SD at code 15 on the mean rail and at the rail's peak with the input on.
+     - ``lock_5100`` at ss cold, ``lock.feed_vsd_code15_v`` and ``lock.feed_vsd_code15_input_on_v``
    * - R9
      - The CPU budget left out the lock search, the model's code sweep and the planted faults.
      - moderate
@@ -88,3 +88,61 @@ Second review
      - serious
      - The switches were complementary from the first cut. The first widths failed the fifth-of-a-segment rule (1.08 at tt), and the wider ones hold it at every corner.
      - ``dac_switch`` (own row, every corner)
+
+Third review: the first landing and the amended tuning plan
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R11
+     - The ff floor of the U-shaped tuning curve lay above the ss cold top, so nothing locked at ff and 5.1 GHz failed at ss.
+     - serious
+     - Pull-downs nfet_01v8_lvt 40/0.3 against 7.5 um loads. Code 0 sits at the ff floor and code 15 at the ss headroom. The ring's tuning is tabled from the extracted ring with its figure of merit M.
+     - ``lock_4400``, ``lock_4725`` and ``lock_5100`` at every corner on the extracted core, ``lock.falling_codes`` (0 at every corner), ``sizing/tables/ring_tuning.txt``
+   * - R12
+     - The buffers set the spacing sigma (1.75 degrees at the outputs, 0.36 at the ring nodes).
+     - serious
+     - Buffer first stages 8/16 um with a 0.40 pF coupling and 90 kohm feedback. The divide bench prints ``ring_spacing_error_deg`` beside the outputs' figure.
+     - ``spacing_sigma`` (30 samples), ``divide.ring_spacing_error_deg``
+   * - R13
+     - The fixture's own parameter defaults followed the sign-off header, so ``--at amplitude`` never reached the search benches.
+     - moderate
+     - The defaults are in ``benches/defaults.spice``, which the search decks include ahead of the header.
+     - ``tests/test_decks.py``, and the lock range at half and full amplitude in ``doc/lock_range_amplitude.md``
+   * - R14
+     - The README's commands failed on a fresh machine for want of matplotlib and pytest.
+     - moderate
+     - The Makefile makes its own environment in ``build/venv``, and ``.ci/run`` calls ``make test``.
+     - ``doc/fresh_clone.md``, and every CI run
+   * - R15
+     - At ss cold and code 15 the ripple's peak drives the feed into triode, where it takes the injection.
+     - serious
+     - The feed is 200/0.5 for a low V_Dsat, and the lock bench prints its V_SD at the ripple's peak. It is 0.16 V at ss cold, so the fix is only partial, and ``doc/design_notes.md`` keeps it open.
+     - ``lock_5100`` at ss cold, ``lock.feed_vsd_code15_input_on_v``
+   * - R16
+     - A stronger ring lowers the rail's impedance, and the first cut's transconductor would give 4 to 7% of lock range.
+     - serious
+     - The transconductor is 24/0.15 at about 1.6 mA from a 1/30 replica, so it grows with the ring's current.
+     - ``lock_range``, ``power`` and ``divide.rail_ripple_mv``
+   * - R17
+     - The loads' temperature coefficient makes ss hot the slowest point and ff cold the fastest, which no CI corner visits.
+     - moderate
+     - Both points are among the crossings, run once outside CI.
+     - ``make crossings``, recorded in ``doc/crossings.md``
+   * - R18
+     - The model would count the whole MIM current as injection.
+     - serious
+     - The model must take the 4.725 GHz current through the three loads. The model is not built yet.
+     - open: the model bench, ``model_agreement_pct``
+   * - R19
+     - The plan described a bisection on the code, which picks a wrong code on a U-shaped curve.
+     - not a fault
+     - The lock bench runs all 16 codes free-running in one session and tries the nearest codes in turn.
+     - the lock rows, and ``tests/test_search.py``

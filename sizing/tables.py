@@ -121,7 +121,7 @@ def run_ngspice(job):
     command.append(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(command, cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=300)
+                            capture_output=True, text=True, timeout=1800)
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SizingError(f"ngspice failed in {folder.name} "

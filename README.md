@@ -14,6 +14,8 @@ Restria is a divide-by-three injection-locked ring divider for SKY130. It takes 
 
 A PMOS feed sets the rail current and so the free-running frequency. Its gate comes from a four-bit resistor ladder fed by the 20 uA bias current, so the code and not the supply sets the feed. The input is terminated in 50 ohm, AC-coupled into a common-source transconductor, and coupled onto the rail through a 0.6 pF MIM capacitor. Each output buffer is AC-coupled, self-biased and tapered to drive 50 fF of mixer switch gate.
 
+The ring's pull-downs are nfet_01v8_lvt 40/0.3 against 2.85 x 7.5 um loads. A resistor-loaded ring's frequency is U-shaped in its rail current, so the ladder puts code 0 at the bottom of that curve at the fast corner and code 15 at the highest rail that the feed's headroom allows at the slow corner. The codes then reach 4.4, 4.725 and 5.1 GHz at every corner. The ring core (restria_ring) and the transconductor (restria_gm) are drawn by `layout/draw.py`, and every lock, lock-range and phase figure is simulated on their extracted netlists.
+
 ## Results
 
 Every figure below is from the schematic (there is no drawn layout yet) and comes from the CI run named in the last column. Only a `SIGNOFF PASS` line from `signoff run` means signed off, and this design is not signed off yet: the open rows are listed in `signoff/pending`.
@@ -48,29 +50,31 @@ The corners are tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C. "CI 2724075" is the c
 | rfin | input | 300 mV peak at 4.725 GHz from 50 ohm, AC-coupled inside |
 | lo000, lo120, lo240 | output | rail to rail on vddo, each into 50 fF |
 
-The nominal code is 7. It is set once, in `signoff/restria.toml` (`set nominal_code`), and every bench reads it there.
+The nominal code is 12. It is set once, in `signoff/restria.toml` (`set nominal_code`), and every bench reads it there.
 
 ## Tools
 
-The project needs the `signoff` command, which runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Besides it we use ngspice 45 with the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3.11 or later. The Makefile makes its own Python environment in `build/venv` (numpy, matplotlib, pytest and gdstk) on first use and puts it first on `PATH`, so the post scripts and command benches that signoff starts as `python3` run in it too. `.ci/run` installs make and python3-venv when they are missing, then calls `make test`.
+The project needs the `signoff` command, which runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Besides it we use ngspice 45 with the sky130A PDK under `$PDK_ROOT`, Magic (its sky130 device generators and extraction), KLayout and Netgen, which signoff runs for the drawn cells, GNU make and Python 3.11 or later. The Makefile makes its own Python environment in `build/venv` (numpy, matplotlib, pytest and gdstk) on first use and puts it first on `PATH`, so the post scripts and command benches that signoff starts as `python3` run in it too. `.ci/run` installs make and python3-venv when they are missing, then calls `make test`.
 
 ## Commands
 
 ```
 make sim     # divide bench at typical, prints lock, spacings and power, writes doc/divide_tt.png
-make test    # unit tests, then signoff run signoff/restria.toml
+make test    # unit tests, the drawn cores, then signoff run on each configuration in signoff/
 ```
 
-Both make the Python environment they need, so a fresh clone needs only the tools above (`doc/fresh_clone.md` records `make sim` in one). `make unit` runs the unit tests alone, and `make sizing` rebuilds the gm/ID, ring delay and node noise tables in `sizing/tables/` from their decks. `make crossings` runs the crossing corners once, by hand and outside CI (`doc/crossings.md`).
+Both make the Python environment they need, so a fresh clone needs only the tools above (`doc/fresh_clone.md` records `make sim` in one). `make unit` runs the unit tests alone, `make layout` draws the ring and transconductor into `build/gds/` with their pictures in `doc/`, and `make sizing` rebuilds the gm/ID, ring delay, node noise and ring tuning tables in `sizing/tables/` from their decks. `make crossings` runs the crossing corners once, by hand and outside CI (`doc/crossings.md`).
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit per block, and the top level `restria.spice` (instances only) |
-| `benches/` | ngspice decks and the shared testbench fixture |
+| `layout/` | the script that draws restria_ring and restria_gm, and the one that pictures them |
+| `benches/` | ngspice decks, the testbench defaults and the shared fixture |
 | `restria/` | measurement code, the lock and lock-range searches and the plot |
-| `sizing/` | gm/ID, delay and noise decks with their generated tables |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes, bench times and plots |
-| `tests/` | unit tests, with hand-written inputs in `tests/cases/` |
+| `sizing/` | gm/ID, delay, noise and ring tuning decks with their generated tables |
+| `signoff/` | the product's configuration, the drawn cores' own configurations, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing corners, run outside CI |
+| `doc/` | design review, design notes, crossings, bench times and plots |
+| `tests/` | unit tests, hand-written inputs in `tests/cases/` and planted faults in `tests/faults/` |

@@ -22,10 +22,26 @@ The first complementary switches (8/0.15 and 8/0.35) had an on-resistance of 1.0
 
 An unlocked start phase first printed lock_cycles as -1, on the belief that the sign-off command fails a negative figure against a lone max. It only does that when the magnitude alone would miss, so -1 cycles passed the 100-cycle row at ff hot, where nothing locks (CI run of the first cut). The lock bench and the divide measurement now leave out a lock time that does not exist, and the row fails as not measured.
 
-## Open: tuning range and corners
+## The tuning range did not span the corners
 
-The first cut covers 4.52 to 5.48 GHz at tt, 3.58 to 4.85 GHz at ss cold and 5.40 to 5.94 GHz at ff hot (lock bench, CI run of the first cut). The spread between the slow and fast corners is larger than the tuning range, so no code reaches 5.1 GHz at ss cold and none reaches 4.725 GHz at ff hot. Below code 4 the frequency also rises again as the code falls, at tt and ff. At a low rail the ring leaves its large-signal regime, its gain and so its Miller load drop, and the ring speeds up. The feed's V_SD at code 15 is 0.18 V at ss cold, below the 0.25 V target. These are left for the corner work.
+The first cut covered 4.52 to 5.48 GHz at tt, 3.58 to 4.85 GHz at ss cold and 5.40 to 5.94 GHz at ff hot (lock bench, CI run of the first cut), so nothing locked at ff and 5.1 GHz failed at ss. A resistor-loaded ring's frequency against its rail current is U-shaped, and the floor of the U at ff sat above the top that the feed's headroom allows at ss. The fix was a stronger ring against its loads. The pull-downs are now nfet_01v8_lvt 40/0.3, which puts the ff floor near 4.5 GHz, and the ladder and feed were sized so that code 0 sits at that floor at ff and code 15 reaches the headroom at ss cold. On the schematic with 10 um loads the ring's figure of merit M (the ss top at a 1.22 V rail over the ff floor) came to 1.10, and every lock row was met at the three corners (lock bench, `signoff sim` of commit 4537240's circuits).
 
-## Open: phase spacing sigma
+## The extracted ring ran 8% slow
 
-The 30-sample mismatch run gives a spacing sigma of 1.75 degrees against 1.5 (divide bench, tt_1v80_27C, CI run of the first cut). The split between the ring and the buffer chains has not been measured yet.
+Each drawn ring node extracts about 21.4 fF of wiring and finger routing, where the schematic had a 4 fF estimate. The nodes match within 0.23 fF, but the free-running 3 f0 fell by about 8% at every corner (ring bench on the extracted ring against the schematic, 1.2 mA). The lock bench on the extracted core then found tt running 3.59 to 4.65 GHz and ss topping out at 4.61 GHz. The lock, lock-range and phase rows now run on the extracted ring and transconductor, and the loads were shortened to make the frequency back.
+
+## The larger buffers slowed the ring by 15%
+
+To bring the spacing sigma down, the buffers' first stages went from 2/4 to 8/16 um with a 0.40 pF coupling capacitor. A buffer input then loads its ring node with about 33 fF instead of about 6 fF, and the free-running 3 f0 fell from 5.52 to 4.67 GHz at code 11 (tt, extracted ring, 7.5 um loads). The first 30-sample draw with the new buffers ran on the 10 um loads and locked none of its 30 samples, because code 11 then ran at 3.61 GHz. The loads are now 7.5 um long. The price is a little of M: the shorter loads raise the ff floor faster than the ss top, and the extracted tuning table in `sizing/tables/ring_tuning.txt` gives M with these loads.
+
+## Smaller ladder segments broke the switch rule at ss cold
+
+With the unit segment cut from 1 kohm to 390 ohm for the new current range, the old switch widths gave an on-resistance of 0.26 of a segment at ss cold (dac bench, ss_1v62_m40C), against the limit of a fifth. Both halves of a switch are weakest there. The pairs are now 280, 150, 90 and 60 um from the least to the most significant bit, and the worst ratio is 0.158 at ss cold (dac bench, `signoff sim`, every corner).
+
+## The buffers carried most of the spacing sigma
+
+The first cut gave 1.75 degrees over 30 samples, and the ring nodes alone only 0.36 degrees (divide bench, tt_1v80_27C, CI run of the first cut). The buffers' self-bias cancels only part of the first stage's offset, and the ring's edge is slow at the buffer's input (about 4.6 mV/ps), so the first stage's area sets the buffer's share. With 8/16 um first stages the 30-sample draw reads 1.17 degrees, with the ring nodes at 0.23 degrees (`signoff sim` of the divide bench with 30 samples, on the circuits of commit 8953df5 at code 11). A second draw with another seed has not been run. The old buffer's coupling corner was also wrong. Its comment assumed an inverter gain of 5, but the gain is about 9.4, so the corner sat near 103 MHz, only 15 times below 1.575 GHz. The new one sits near 48 MHz (46 MHz from an AC run at tt).
+
+## Open: the feed leaves saturation at the ripple's peak at ss cold
+
+At ss_1v62_m40C and code 15 the feed has 0.35 V across it on the mean rail, but only 0.16 V at the rail's peak with the input on at 5.1 GHz (lock bench, `lock.feed_vsd_code15_input_on_v`, circuits of commit 8953df5). There the feed sits near triode for part of each cycle and takes some of the injected current. 5.1 GHz still locks at ss cold, because code 15 runs free at 5.10 GHz and needs no pull. Holding 0.4 V at the peak would cost about 0.3 GHz of the ss top, which the present M cannot give up.
