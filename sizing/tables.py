@@ -300,15 +300,17 @@ def threshold_table(corner_sweeps):
     return "\n".join(out) + "\n"
 
 
+def result_rows(path, missing):
+    """Fields of each non-blank line of a result file that a deck echoes to."""
+    if not path.is_file():
+        raise SizingError(missing)
+    return [line.split() for line in path.read_text().split("\n") if line.strip()]
+
+
 # ring delay
 def read_ring(path, rail):
-    if not path.is_file():
-        raise SizingError(f"ngspice wrote no ring.txt for the {rail} V rail")
     points = {}
-    for line in path.read_text().split("\n"):
-        fields = line.split()
-        if not fields:
-            continue
+    for fields in result_rows(path, f"ngspice wrote no ring.txt for the {rail} V rail"):
         try:
             width, length = int(fields[0]), int(fields[1])
             if fields[3:] == ["none"]:
@@ -316,7 +318,7 @@ def read_ring(path, rail):
                 continue
             f0, current, low, high, resistance = (float(x) for x in fields[3:8])
         except (ValueError, IndexError):
-            raise SizingError(f"bad ring result for the {rail} V rail: {line!r}")
+            raise SizingError(f"bad ring result for the {rail} V rail: {' '.join(fields)!r}")
         points[width, length] = (f0, abs(current), low, high, resistance)
     expected = {(w, l) for w in RING_WIDTHS for l in RING_LENGTHS}
     if set(points) != expected:
@@ -370,13 +372,8 @@ def ring_table(ring):
 
 # ring tuning
 def read_tuning(path, corner):
-    if not path.is_file():
-        raise SizingError(f"ngspice wrote no tuning.txt for {corner}")
     points = {}
-    for line in path.read_text().split("\n"):
-        fields = line.split()
-        if not fields:
-            continue
+    for fields in result_rows(path, f"ngspice wrote no tuning.txt for {corner}"):
         try:
             current = round(float(fields[0].rstrip("m")), 3)
             if fields[1] == "none":
@@ -384,7 +381,7 @@ def read_tuning(path, corner):
                 continue
             three_f0, rail, low, high, swing = (float(x) for x in fields[1:6])
         except (ValueError, IndexError):
-            raise SizingError(f"bad tuning result for {corner}: {line!r}")
+            raise SizingError(f"bad tuning result for {corner}: {' '.join(fields)!r}")
         points[current] = (three_f0, rail, high - low, swing)
     if set(points) != set(TUNING_CURRENTS_MA):
         raise SizingError(f"tuning sweep for {corner} is incomplete")

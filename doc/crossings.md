@@ -49,18 +49,22 @@ A crossing that fails is mended, then kept as a row of `signoff/restria.toml` (a
 
 ## Results
 
-No crossing has been run yet. `make crossings` has not been started, because the ring and transconductor are being resized, and the table below waits for that run.
+`make crossings` was run once on the circuits of commit bca33be, with the ring and transconductor drawn and extracted. The ring-noise default changed from a 1.26 to a 0.98 kohm load while the run was under way, so some trials used one and some the other. It finished with `SIGNOFF FAIL restria_crossings` and two misses: lock_4400 at ss_rclow_1v62_m40C and lock_5100 at ss_1v62_85C. Every other row held at every point.
 
-| Corner | lock_4400 | lock_4725 | lock_5100 | phase_error (deg) | lock_time (cycles) | startup, code 0 | startup, code 15 | Commit |
+| Corner | 3 f0 at codes 0 and 15 (GHz) | lock_4400 (code) | lock_4725 (code) | lock_5100 (code) | phase_error (deg) | lock_time (cycles) | feed V_SD at the ripple's peak (V) | startup at codes 0 and 15 |
 |---|---|---|---|---|---|---|---|---|
-| ff_1v62_85C | not run | not run | not run | not run | not run | not run | not run | |
-| ss_1v62_85C | not run | not run | not run | not run | not run | not run | not run | |
-| ff_1v98_m40C | not run | not run | not run | not run | not run | not run | not run | |
-| ss_rclow_1v62_m40C | not run | not run | not run | not run | not run | not run | not run | |
-| ss_rclow_1v62_85C | not run | not run | not run | not run | not run | not run | not run | |
-| ff_rchigh_1v98_m40C | not run | not run | not run | not run | not run | not run | not run | |
-| ff_rchigh_1v98_85C | not run | not run | not run | not run | not run | not run | not run | |
+| ff_1v62_85C | 4.58 to 5.15 | 1 (1) | 1 (7) | 1 (14) | 0.065 | 17 | 0.44 | both start |
+| ss_1v62_85C | 3.53 to 4.58 | 1 (12) | 1 (15) | **0** | 0.062 | 54 | 0.21 | both start |
+| ff_1v98_m40C | 4.39 to 5.51 | 1 (1) | 1 (7) | 1 (11) | 0.061 | 21 | 0.68 | both start |
+| ss_rclow_1v62_m40C | 4.87 to 5.45 | **0** | 1 (1) | 1 (10) | 0.062 | 10 | 0.37 | both start |
+| ss_rclow_1v62_85C | 4.89 to 5.09 | 1 (5) | 1 (5) | 1 (15) | 0.065 | 16 | 0.41 | both start |
+| ff_rchigh_1v98_m40C | 3.51 to 5.42 | 1 (7) | 1 (10) | 1 (13) | 0.076 | 49 | 0.35 | both start |
+| ff_rchigh_1v98_85C | 3.61 to 4.96 | 1 (9) | 1 (12) | 1 (15) | 0.070 | 40 | 0.44 | both start |
 
-### Trial of the configuration
+The two misses are the two ends of the tuning range, where the present M runs out:
 
-To prove that the configuration runs, the start-up bench alone was run at ss_rclow_1v62_m40C with `signoff sim` on commit 5ada6f9, whose cells are still the first cut. Code 15 started at 96.6 ns with pgate settled at 115.8 ns. Code 0 did not start: from 300 ns to the end of the 400 ns window all three outputs sat between 1.60 and 1.65 V, with pgate settled at 0.712 V by 102.4 ns. This is the first cut's behaviour, not a crossing result, but it marks code 0 at ss with low passives as the start-up point to watch after the resizing.
+- At ss_1v62_85C the loads are at their highest (ss resistors, and the body's temperature coefficient at 85 C), so code 15 runs at only 4.58 GHz. Codes 13, 14 and 15 were tried at 5.1 GHz and none locked. This is the slowest point that R17 of the design review predicted.
+- At ss_rclow_1v62_m40C slow transistors meet low loads, the floor of the tuning curve rises, and code 0 already runs at 4.87 GHz. Codes 0, 1 and 2 were tried at 4.4 GHz and none locked.
+- At ss_rclow_1v62_85C the codes still lock every target, but five codes fall below the code before (`falling_codes` = 5), because the low codes sit under the floor of the U there. The tuning is monotonic at every other point.
+
+Both misses are listed in `signoff/pending` with these figures. Mending them needs a wider tuning range than the ring's figure of merit gives now, which is the same limit that sets the feed's headroom at ss cold (`doc/design_notes.md`).
