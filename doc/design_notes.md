@@ -45,3 +45,7 @@ The first cut gave 1.75 degrees over 30 samples, and the ring nodes alone only 0
 ## Open: the feed leaves saturation at the ripple's peak at ss cold
 
 At ss_1v62_m40C and code 15 the feed has 0.35 V across it on the mean rail, but only 0.16 V at the rail's peak with the input on at 5.1 GHz (lock bench, `lock.feed_vsd_code15_input_on_v`, circuits of commit 8953df5). There the feed sits near triode for part of each cycle and takes some of the injected current. 5.1 GHz still locks at ss cold, because code 15 runs free at 5.10 GHz and needs no pull. Holding 0.4 V at the peak would cost about 0.3 GHz of the ss top, which the present M cannot give up.
+
+## Open: two crossings fall outside the tuning range
+
+The crossing run of bca33be (`make crossings`, `doc/crossings.md`) met every row at five of its seven points, but missed lock_5100 at ss_1v62_85C and lock_4400 at ss_rclow_1v62_m40C. At ss and 85 C the loads are at their highest, so code 15 runs at only 4.58 GHz, about 11% short of 5.1 GHz. With slow transistors against low loads at -40 C, code 0 runs at 4.87 GHz, about 10% above 4.4 GHz. Together these two points span more than the whole tuning range at any one corner, so no retuning of the ladder alone can mend both. A fix needs more range than the ring's figure of merit gives, for example a coarse band switch on the loads, and that is an architecture change for the next review. Both misses are listed in `signoff/pending`. No attempt to mend them has been made yet.
