@@ -32,7 +32,7 @@ Each drawn ring node extracts about 21.4 fF of wiring and finger routing, where 
 
 ## The larger buffers slowed the ring by 15%
 
-To bring the spacing sigma down, the buffers' first stages went from 2/4 to 8/16 um with a 0.40 pF coupling capacitor. A buffer input then loads its ring node with about 33 fF instead of about 6 fF, and the free-running 3 f0 fell from 5.52 to 4.67 GHz at code 11 (tt, extracted ring, 7.5 um loads). The first 30-sample draw with the new buffers ran on the 10 um loads and locked none of its 30 samples, because code 11 then ran at 3.61 GHz. The loads are now 7.5 um long. The price is a little of M: the shorter loads raise the ff floor faster than the ss top, and the extracted tuning table in `sizing/tables/ring_tuning.txt` gives M with these loads.
+To bring the spacing sigma down, the buffers' first stages went from 2/4 to 8/16 um with a 0.40 pF coupling capacitor. A buffer input then loads its ring node with about 33 fF instead of about 6 fF, and the free-running 3 f0 fell from 5.52 to 4.67 GHz at code 11 (tt, extracted ring, 7.5 um loads). The first 30-sample draw with the new buffers ran on the 10 um loads and locked none of its 30 samples, because code 11 then ran at 3.61 GHz. The loads are now 7.5 um long. The price is a little of M: the shorter loads raise the ff floor faster than the ss top, and the tuning table of the extracted ring (`sizing/tables/ring_tuning.txt`, made by `make sizing` on the circuits of 606b710) gives M = 1.084 with these loads, against 1.10 for the schematic ring with 10 um loads.
 
 ## Smaller ladder segments broke the switch rule at ss cold
 
