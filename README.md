@@ -18,25 +18,27 @@ The ring's pull-downs are nfet_01v8_lvt 40/0.3 against 2.85 x 7.5 um loads. A re
 
 ## Results
 
-Every figure below is from the schematic (there is no drawn layout yet) and comes from the CI run named in the last column. Only a `SIGNOFF PASS` line from `signoff run` means signed off, and this design is not signed off yet: the open rows are listed in `signoff/pending`.
+Every figure below comes from the clean-clone `.ci/run` of commit 606b710 (CI 606b710 in the last column), which ran `signoff run` on the three configurations in `signoff/`. The ring (restria_ring) and transconductor (restria_gm) are simulated from their extracted layouts and the other blocks from their schematics, which signoff reports as "met on the schematic" because not every block is drawn. restria_ring and restria_gm each ended in `SIGNOFF PASS` (DRC, LVS, extraction and their own rows). restria ended in `SIGNOFF OPEN`, because the model bench behind the goal model_agreement_pct is not built yet. Only a `SIGNOFF PASS` line from `signoff run` means signed off, and the product is not signed off yet. The open items are listed in `signoff/pending`.
 
 | Figure | Limit | Result | Corner | View | Run |
 |---|---|---|---|---|---|
-| Divide-by-3 lock at 4.725 GHz, nominal code | locked | locked, ratio 3.0002 | tt | schematic | CI 2724075 |
-| Lock at 4.4 GHz with some code | every corner | tt (code 4) and ss (code 7), not ff | all three | schematic | CI 2724075 |
-| Lock at 4.725 GHz with some code | every corner | tt (code 7) and ss (code 12), not ff | all three | schematic | CI 2724075 |
-| Lock at 5.1 GHz with some code | every corner | tt (code 11) only | all three | schematic | CI 2724075 |
-| Input lock range at code 7 | at least 8% | 8.98% (4.457 to 4.882 GHz) | tt | schematic | CI 2724075 |
-| Phase spacing error sigma, 30 samples | at most 1.5 deg | 1.75 deg | tt | schematic | CI 2724075 |
-| Phase spacing error, no mismatch | at most 1 deg | 0.018 (tt), 0.019 (ss), not locked at ff | all three | schematic | CI 2724075 |
-| Lock time, worst of four start phases | at most 100 cycles | 7 (tt), 10 (ss), not locked at ff | all three | schematic | CI 2724075 |
-| Start-up at codes 0 and 15 | starts | starts within 97 ns, pgate settled by 124 ns | all three | schematic | CI 2724075 |
-| Total power, locked, code 7 | at most 14 mW | 4.20 mW | tt | schematic | CI 2724075 |
-| Ladder switch over its segment | at most 0.2 | 0.178 (worst at ss) | all three | schematic | CI 2724075 |
-| ibias pin voltage | at least 0.25 V | 0.40 V (worst at ss) | all three | schematic | CI 2724075 |
+| Divide-by-3 lock at 4.725 GHz, nominal code 12 | locked | locked, ratio 3.0001, 31 cycles | tt | extracted core | CI 606b710 |
+| Lock at 4.4 GHz with some code | every corner | tt code 8, ss code 9, ff code 0 | all three | extracted core | CI 606b710 |
+| Lock at 4.725 GHz with some code | every corner | tt code 12, ss code 11, ff code 6 | all three | extracted core | CI 606b710 |
+| Lock at 5.1 GHz with some code | every corner | tt code 15, ss code 15, ff code 13 | all three | extracted core | CI 606b710 |
+| Input lock range at code 12 | at least 8% | 15.23% (4.384 to 5.103 GHz) | tt | extracted core | CI 606b710 |
+| Phase spacing error sigma, 30 samples | at most 1.5 deg | 1.04 deg (ring nodes alone 0.27 deg) | tt | extracted core, schematic buffers | CI 606b710 |
+| Phase spacing error, no mismatch | at most 1 deg | 0.076 deg at worst | all three | extracted core | CI 606b710 |
+| Lock time, worst of four start phases | at most 100 cycles | 39 (tt), 47 (ss), 13 (ff) | all three | extracted core | CI 606b710 |
+| Start-up at codes 0 and 15 | starts | starts within 134 ns, pgate settled by 218 ns | all three | extracted core | CI 606b710 |
+| Total power, locked, code 12 | at most 14 mW | 9.85 mW (buffers 2.63 mW) | tt | extracted core | CI 606b710 |
+| Ladder switch over its segment | at most 0.2 | 0.158 (worst at ss) | all three | schematic | CI 606b710 |
+| ibias pin voltage | at least 0.25 V | 0.62 V (worst at ss) | all three | schematic | CI 606b710 |
+| Free-running 3 f0 over the codes | monotonic | 3.87 to 5.04 (tt), 3.63 to 5.10 (ss), 4.52 to 5.26 GHz (ff), no falling code | all three | extracted core | CI 606b710 |
+| Ring node spacing, free-running ring alone | at most 1 deg | 0.07 deg | all three | extracted ring | CI 606b710 |
 | Model lock range and its agreement | within 20% | model not built | tt | model | none |
 
-The corners are tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C. "CI 2724075" is the clean-clone `.ci/run` of that commit, whose verdict was `SIGNOFF OPEN`.
+The corners are tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C. The crossing corners outside CI are in `doc/crossings.md`, where two of them miss a lock row, and the lock range at half input amplitude (8.40%) is in `doc/lock_range_amplitude.md`.
 
 ## Pins
 
