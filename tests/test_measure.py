@@ -55,12 +55,17 @@ SPACINGS = [(124.0, 118.5, 117.5), (116.0, 121.5, 122.5)]
 ORDERS = [(0, 1, 2), (1, 2, 0), (2, 0, 1), (2, 1, 0), (1, 0, 2), (0, 2, 1)]
 
 
+def skewed(values, order):
+    """Offsets that give the spacings in the given order, and the signed worst of them."""
+    spacing_a, spacing_b, _ = (values[index] for index in order)
+    return (0, spacing_a, spacing_a + spacing_b), max(values, key=lambda value: abs(value - 120)) - 120
+
+
 @pytest.mark.parametrize("order", ORDERS)
 @pytest.mark.parametrize("values", SPACINGS)
 def test_worst_spacing(values, order):
-    spacing_a, spacing_b, _ = (values[index] for index in order)
-    figures = measure_divide(*records.divider(offsets=(0, spacing_a, spacing_a + spacing_b)))
-    expected = max(values, key=lambda value: abs(value - 120)) - 120
+    offsets, expected = skewed(values, order)
+    figures = measure_divide(*records.divider(offsets=offsets))
     assert figures["phase_error_deg"] == pytest.approx(abs(expected), abs=0.05)
     assert figures["spacing_error_deg"] == pytest.approx(expected, abs=0.05)
 
@@ -97,9 +102,8 @@ def test_ring_spacing_apart_from_outputs():
 @pytest.mark.parametrize("order", ORDERS)
 @pytest.mark.parametrize("values", SPACINGS)
 def test_worst_ring_spacing(values, order):
-    spacing_a, spacing_b, _ = (values[index] for index in order)
-    figures = measure_divide(*records.divider(ring=(0, spacing_a, spacing_a + spacing_b)))
-    expected = max(values, key=lambda value: abs(value - 120)) - 120
+    offsets, expected = skewed(values, order)
+    figures = measure_divide(*records.divider(ring=offsets))
     assert figures["ring_spacing_error_deg"] == pytest.approx(expected, abs=0.05)
 
 
