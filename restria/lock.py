@@ -66,10 +66,8 @@ def main():
                 break
 
     # feed headroom at the top code with the input on, at the ripple's peak
-    if chosen.get("5100", (None,))[0] == TOP_CODE:
-        name = f"lock5100_code{TOP_CODE:02d}"
-    else:
-        name = "headroom"
+    name = f"lock5100_code{TOP_CODE:02d}"
+    if not (bench.folder / f"{name}.txt").is_file():
         bench.trial(name, TOP_CODE, 5.1e9)
     figures["feed_vsd_code15_input_on_v"] = feed_headroom(bench.folder / f"{name}.txt", supply, 5.1e9)
 
