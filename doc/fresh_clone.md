@@ -21,3 +21,9 @@ It made `build/venv` with `/root/.pyenv/shims/python3` (Python 3.11.7), installe
 The clone's schematics are the committed ones, not the resizing then under way in the working tree.
 
 `make test` was not run in full, because its `signoff run` takes about 40 core minutes. Its first step, `make unit`, was run the same way in another clone with no `build/` folder (53 passed), and so was a copy of `.ci/run` that ends in `make unit` instead of `make test`, started with `HOME=` empty and `CI=true` (exit 0, 53 passed). Neither run had to install a system package, since make and a working `python3 -m venv` were already on this machine, so the apt-get step of `.ci/run` has not been exercised.
+
+## Run with the drawn core
+
+`make sim` now draws the ring and transconductor first, because the divide bench simulates them from their extracted layouts. It was run again the same way in a fresh clone of commit 3d10c7b, with an empty home folder. It made `build/venv`, drew both cores, ran the divide bench at tt_1v80_27C and wrote `doc/divide_tt.png` (the copy in the repository is that plot). It exited 0 after 2 min 45 s, with locked = 1, ratio 3.0001, lock_cycles 31, phase_error_deg 0.058 and power_mw 9.85.
+
+`make test` itself was run from a fresh clone of 606b710 through `.ci/run`, with HOME empty and CI=true. It gave 87 passed, then `SIGNOFF OPEN` for restria and `SIGNOFF PASS` for restria_gm and restria_ring, in 25 min 44 s.
