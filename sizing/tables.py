@@ -45,7 +45,8 @@ DEVICES = {
     "pfet_01v8_lvt": (("xl035", 0.35), ("xl050", 0.5)),
 }
 
-# rail currents in tuning.sp, the supply at each CI corner, and the feed's headroom
+# rail currents in tuning.sp (these must match its foreach), the supply at each CI
+# corner, and the feed's headroom
 TUNING_CURRENTS_MA = (0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8)
 TUNING_SUPPLY = {"tt": 1.8, "ss": 1.62, "ff": 1.98}
 FEED_HEADROOM = 0.4
@@ -379,10 +380,10 @@ def read_tuning(path, corner):
             if fields[1] == "none":
                 points[current] = None
                 continue
-            three_f0, rail, low, high, swing = (float(x) for x in fields[1:6])
+            three_f0, rail, low, high, _ = (float(x) for x in fields[1:6])
         except (ValueError, IndexError):
             raise SizingError(f"bad tuning result for {corner}: {' '.join(fields)!r}")
-        points[current] = (three_f0, rail, high - low, swing)
+        points[current] = (three_f0, rail, high - low)
     if set(points) != set(TUNING_CURRENTS_MA):
         raise SizingError(f"tuning sweep for {corner} is incomplete")
     return points
@@ -429,7 +430,7 @@ def tuning_table(tuning):
             if point is None:
                 rows.append([corner, f"{current:.1f}", "none", "", ""])
                 continue
-            three_f0, rail, swing, _ = point
+            three_f0, rail, swing = point
             rows.append([corner, f"{current:.1f}", fixed(three_f0 / 1e9, 3), fixed(rail, 3),
                          f"{swing * 1e3:.0f}"])
     out += table_lines(["corner", "I_rail", "3f0", "V_rail", "swing"],
