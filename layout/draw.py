@@ -7,11 +7,11 @@ import gdstk
 
 # ring sizes
 RING_PULL_DEVICE = "sky130_fd_pr__nfet_01v8_lvt"
-RING_PULL_FINGER_W = 5.0
-RING_PULL_FINGERS = 8
-RING_PULL_L = 0.3
+RING_PULL_FINGER_W = 8.0
+RING_PULL_FINGERS = 10
+RING_PULL_L = 0.2
 RING_LOAD_W = 2.85
-RING_LOAD_L = 7.5
+RING_LOAD_L = 4.8
 
 # transconductor sizes
 GM_AMP_DEVICE = "sky130_fd_pr__nfet_01v8"

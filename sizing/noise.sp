@@ -10,7 +10,7 @@ Thermal noise current of one res_high_po ring load
 
 * load
 vrail rail 0 1.2 ac 1
-xload rail node 0 sky130_fd_pr__res_high_po w=2.85 l=7.5
+xload rail node 0 sky130_fd_pr__res_high_po w=2.85 l=4.8
 
 * The 0 V source holds the node and carries the short-circuit noise current.
 * hsense turns that current into a voltage at 1 V/A, so the output density

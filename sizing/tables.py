@@ -30,11 +30,11 @@ RING_LENGTHS = (8, 12, 16, 24, 32)
 NOISE_TEMPS = (-40, 27, 85)
 NOISE_BAND = (100e6, 10e9)
 NOISE_FREQUENCY = 1.575e9
-NOISE_LOAD_LENGTH = 7.5
+NOISE_LOAD_LENGTH = 4.8
 
 # trrandom step and the load the transient benches size it from
 TNOISE = 10e-12
-BENCH_LOAD = 0.98e3
+BENCH_LOAD = 0.69e3
 BENCH_KELVIN = 300.0
 BOLTZMANN = 1.380649e-23
 
@@ -47,7 +47,8 @@ DEVICES = {
 
 # rail currents in tuning.sp (these must match its foreach), the supply at each CI
 # corner, and the feed's headroom
-TUNING_CURRENTS_MA = (0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8)
+TUNING_CURRENTS_MA = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.6, 1.8, 2.0, 2.2,
+                      2.4, 2.6, 2.8, 3.0)
 TUNING_SUPPLY = {"tt": 1.8, "ss": 1.62, "ff": 1.98}
 FEED_HEADROOM = 0.4
 # the drawn ring as extracted (make sizing extracts it first), and the buffer's schematic

@@ -30,7 +30,7 @@ if $?vdd
 end
 
 * Frequency and rail are averaged over 20 to 40 ns, after the rail has settled.
-foreach current 0.4m 0.5m 0.6m 0.7m 0.8m 0.9m 1.0m 1.1m 1.2m 1.3m 1.4m 1.5m 1.6m 1.7m 1.8m
+foreach current 0.5m 0.6m 0.7m 0.8m 0.9m 1.0m 1.1m 1.2m 1.3m 1.4m 1.6m 1.8m 2.0m 2.2m 2.4m 2.6m 2.8m 3.0m
   alterparam irail = $current
   reset
   tran 2p 40n 0 2p

@@ -1,25 +1,25 @@
 * restria_dac: tuning ladder from the bias current to the feed gate
 .subckt restria_dac vdd vss ibias code0 code1 code2 code3 pgate pbias
 
-* diode, 1/45 of the feed so code 0 sets about 0.9 mA, at the tuning floor at ff
+* diode, 1/68 of the feed so code 0 sets about 1.5 mA, near the tuning floor at ss with low loads
 xdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.5 ad=1.28 as=1.28 pd=9.38 ps=9.38
 
-* ladder, unit segments of about 390 ohm (8 mV a step), MSB at the top
-xr3a pbias t3a vss sky130_fd_pr__res_high_po w=2.85 l=2.35
-xr3b t3a t3b vss sky130_fd_pr__res_high_po w=2.85 l=2.35
-xr3c t3b t3c vss sky130_fd_pr__res_high_po w=2.85 l=2.35
-xr3d t3c t3d vss sky130_fd_pr__res_high_po w=2.85 l=2.35
-xr3e t3d t3e vss sky130_fd_pr__res_high_po w=2.85 l=2.35
-xr3f t3e t3f vss sky130_fd_pr__res_high_po w=2.85 l=2.35
-xr3g t3f t3g vss sky130_fd_pr__res_high_po w=2.85 l=2.35
-xr3h t3g tap3 vss sky130_fd_pr__res_high_po w=2.85 l=2.35
-xr2a tap3 t2a vss sky130_fd_pr__res_high_po w=2.85 l=2.35
-xr2b t2a t2b vss sky130_fd_pr__res_high_po w=2.85 l=2.35
-xr2c t2b t2c vss sky130_fd_pr__res_high_po w=2.85 l=2.35
-xr2d t2c tap2 vss sky130_fd_pr__res_high_po w=2.85 l=2.35
-xr1a tap2 t1a vss sky130_fd_pr__res_high_po w=2.85 l=2.35
-xr1b t1a tap1 vss sky130_fd_pr__res_high_po w=2.85 l=2.35
-xr0a tap1 pgate vss sky130_fd_pr__res_high_po w=2.85 l=2.35
+* ladder, unit segments of about 560 ohm (11 mV a step), MSB at the top
+xr3a pbias t3a vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr3b t3a t3b vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr3c t3b t3c vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr3d t3c t3d vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr3e t3d t3e vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr3f t3e t3f vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr3g t3f t3g vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr3h t3g tap3 vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr2a tap3 t2a vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr2b t2a t2b vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr2c t2b t2c vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr2d t2c tap2 vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr1a tap2 t1a vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr1b t1a tap1 vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+xr0a tap1 pgate vss sky130_fd_pr__res_high_po w=2.85 l=3.8
 
 * bypass switches, closed while their bit is low
 * The ladder sits 0.4 to 1.0 V below vdd over the corners, so each switch is a

@@ -2,12 +2,13 @@
 .subckt restria_ring rail vss n1 n2 n3
 
 * loads, 2.85 um wide because the contact head mismatch only shrinks with width
-xload1 rail n1 vss sky130_fd_pr__res_high_po w=2.85 l=7.5
-xload2 rail n2 vss sky130_fd_pr__res_high_po w=2.85 l=7.5
-xload3 rail n3 vss sky130_fd_pr__res_high_po w=2.85 l=7.5
+xload1 rail n1 vss sky130_fd_pr__res_high_po w=2.85 l=4.8
+xload2 rail n2 vss sky130_fd_pr__res_high_po w=2.85 l=4.8
+xload3 rail n3 vss sky130_fd_pr__res_high_po w=2.85 l=4.8
 
-* pull-downs, lvt 40/0.3: strong against the loads so the tuning floor at ff sits low
-xpull1 n1 n3 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xpull2 n2 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xpull3 n3 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* pull-downs, lvt 80/0.2: strong against the loads, so the tuning floor stays low at every
+* corner while ss hot still reaches 5.1 GHz. At L=0.15 the ff floor rises above 5 GHz.
+xpull1 n1 n3 vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xpull2 n2 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xpull3 n3 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 .ends restria_ring

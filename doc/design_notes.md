@@ -46,6 +46,12 @@ The first cut gave 1.75 degrees over 30 samples, and the ring nodes alone only 0
 
 At ss_1v62_m40C and code 15 the feed has 0.35 V across it on the mean rail, but only 0.16 V at the rail's peak with the input on at 5.1 GHz (lock bench, `lock.feed_vsd_code15_input_on_v`, circuits of commit 8953df5). There the feed sits near triode for part of each cycle and takes some of the injected current. 5.1 GHz still locks at ss cold, because code 15 runs free at 5.10 GHz and needs no pull. Holding 0.4 V at the peak would cost about 0.3 GHz of the ss top, which the present M cannot give up.
 
-## Open: two crossings fall outside the tuning range
+## Two crossings fell outside the tuning range
 
-The crossing run of bca33be (`make crossings`, `doc/crossings.md`) met every row at five of its seven points, but missed lock_5100 at ss_1v62_85C and lock_4400 at ss_rclow_1v62_m40C. At ss and 85 C the loads are at their highest, so code 15 runs at only 4.58 GHz, about 11% short of 5.1 GHz. With slow transistors against low loads at -40 C, code 0 runs at 4.87 GHz, about 10% above 4.4 GHz. Together these two points span more than the whole tuning range at any one corner, so no retuning of the ladder alone can mend both. A fix needs more range than the ring's figure of merit gives, for example a coarse band switch on the loads, and that is an architecture change for the next review. Both misses are listed in `signoff/pending`. No attempt to mend them has been made yet.
+The crossing run of bca33be (`make crossings`) missed lock_5100 at ss_1v62_85C, where code 15 ran at 4.58 GHz, and lock_4400 at ss_rclow_1v62_m40C, where code 0 ran at 4.87 GHz. The figure that decides both is the lowest top over the highest floor among all the points: the top is 3 f0 at a 1.22 V rail at ss and 85 C, and the floor is the bottom of the U at ss with low passives at -40 C or at ff and 85 C. We read it from `sizing/tuning.sp` (the ring and its buffers fed from an ideal rail current) at those corners, run by hand outside signoff. For the 40/0.3 ring with 7.5 um loads, extracted, it was 0.94. Three attempts followed.
+
+1. Longer loads (8.6 um, schematic ring) raised it only to 0.99, and every corner ran slower.
+2. Wider pull-downs at L = 0.3 um (schematic ring, 8.6 um loads) gave 1.11 at 60 um and 1.21 at 80 um, but the ss hot top fell to 4.0 and 3.3 GHz. Winning the speed back with 5 um loads at 80 um left 1.11.
+3. Shorter pull-downs, drawn and extracted. At L = 0.15 um, 80 um with 5.5 um loads gave 1.15 between the two crossings, but the floor at ff and 85 C rose to 5.12 GHz, so the CI ff corner would have lost 4.4 GHz. At L = 0.25 um it was 1.11. At L = 0.2 um, 80 um with 4.8 um loads gave 1.14, with the ff floor (4.26 GHz) below the floor of ss with low passives (4.38 GHz) and the ss hot top at 4.98 GHz.
+
+The third is the ring now. It runs at more current (the floors sit at 1.2 to 1.6 mA and the ss hot top near 2.7 mA), so the feed went from 200 to 300 um, which puts code 0 near 1.4 mA at every corner, and the ladder's unit segment from 390 to 560 ohm, so that code 15 reaches 5.31 GHz at ss and 85 C. At 590 ohm the largest step at ss cold was 5.02%, over the 5% we allow, and 560 ohm brings it to about 4.8%. The nominal code moved from 12 to 7. The crossings and CI results are in `doc/crossings.md` and the README.
