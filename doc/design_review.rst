@@ -104,7 +104,7 @@ Third review: the first landing and the amended tuning plan
    * - R11
      - The ff floor of the U-shaped tuning curve lay above the ss cold top, so nothing locked at ff and 5.1 GHz failed at ss.
      - serious
-     - Pull-downs nfet_01v8_lvt 40/0.3 against 7.5 um loads. Code 0 sits at the ff floor and code 15 at the ss headroom. The ring's tuning is tabled from the extracted ring with its figure of merit M.
+     - Pull-downs nfet_01v8_lvt 80/0.2 against 4.8 um loads, after 40/0.3 against 7.5 um loads met the CI corners but not the crossings. Code 0 sits near the floor and code 15 at the ss hot headroom. The ring's tuning is tabled from the extracted ring with its figure of merit M.
      - ``lock_4400``, ``lock_4725`` and ``lock_5100`` at every corner on the extracted core, ``lock.falling_codes`` (0 at every corner), ``sizing/tables/ring_tuning.txt``
    * - R12
      - The buffers set the spacing sigma (1.75 degrees at the outputs, 0.36 at the ring nodes).
