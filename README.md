@@ -14,7 +14,7 @@ Restria is a divide-by-three injection-locked ring divider for SKY130. It takes 
 
 A PMOS feed sets the rail current and so the free-running frequency. Its gate comes from a four-bit resistor ladder fed by the 20 uA bias current, so the code and not the supply sets the feed. The input is terminated in 50 ohm, AC-coupled into a common-source transconductor, and coupled onto the rail through a 0.6 pF MIM capacitor. Each output buffer is AC-coupled, self-biased and tapered to drive 50 fF of mixer switch gate.
 
-The ring's pull-downs are nfet_01v8_lvt 40/0.3 against 2.85 x 7.5 um loads. A resistor-loaded ring's frequency is U-shaped in its rail current, so the ladder puts code 0 at the bottom of that curve at the fast corner and code 15 at the highest rail that the feed's headroom allows at the slow corner. The codes then reach 4.4, 4.725 and 5.1 GHz at every corner. The ring core (restria_ring) and the transconductor (restria_gm) are drawn by `layout/draw.py`, and every lock, lock-range and phase figure is simulated on their extracted netlists.
+The ring's pull-downs are nfet_01v8_lvt 80/0.2 against 2.85 x 4.8 um loads. A resistor-loaded ring's frequency is U-shaped in its rail current, so the ladder puts code 0 near the bottom of that curve and code 15 at the highest rail that the feed's headroom allows at ss and 85 C, the slowest point. The codes then reach 4.4, 4.725 and 5.1 GHz at every CI corner and at every crossing corner (`doc/crossings.md`). The ring core (restria_ring) and the transconductor (restria_gm) are drawn by `layout/draw.py`, and every lock, lock-range and phase figure is simulated on their extracted netlists.
 
 ## Results
 
@@ -52,7 +52,7 @@ The corners are tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C. The crossing corners 
 | rfin | input | 300 mV peak at 4.725 GHz from 50 ohm, AC-coupled inside |
 | lo000, lo120, lo240 | output | rail to rail on vddo, each into 50 fF |
 
-The nominal code is 12. It is set once, in `signoff/restria.toml` (`set nominal_code`), and every bench reads it there.
+The nominal code is 7. It is set once, in `signoff/restria.toml` (`set nominal_code`), and every bench reads it there.
 
 ## Tools
 

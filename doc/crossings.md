@@ -49,22 +49,20 @@ A crossing that fails is mended, then kept as a row of `signoff/restria.toml` (a
 
 ## Results
 
-`make crossings` was run once on the circuits of commit bca33be, with the ring and transconductor drawn and extracted. The ring-noise default changed from a 1.26 to a 0.98 kohm load while the run was under way, so some trials used one and some the other. It finished with `SIGNOFF FAIL restria_crossings` and two misses: lock_4400 at ss_rclow_1v62_m40C and lock_5100 at ss_1v62_85C. Every other row held at every point.
+`make crossings` was last run on the circuits of commit 937e0ee, with the 80/0.2 ring against 4.8 um loads, the 300 um feed and 560 ohm ladder segments, the ring and transconductor drawn and extracted. It finished with `SIGNOFF PASS restria_crossings` (all six rows at all seven points, 2378 s for the spec group on 8 cores, shared with other runs). Every point locks all three targets, the tuning is monotonic everywhere (`falling_codes` = 0), and both ends start at every point.
 
-| Corner | 3 f0 at codes 0 and 15 (GHz) | lock_4400 (code) | lock_4725 (code) | lock_5100 (code) | phase_error (deg) | lock_time (cycles) | feed V_SD at the ripple's peak (V) | startup at codes 0 and 15 |
+| Corner | 3 f0 at codes 0 and 15 (GHz) | lock_4400 (code) | lock_4725 (code) | lock_5100 (code) | phase_error (deg) | lock_time (cycles) | feed V_SD at the ripple's peak, code 15 (V) | largest step (%) |
 |---|---|---|---|---|---|---|---|---|
-| ff_1v62_85C | 4.58 to 5.15 | 1 (1) | 1 (7) | 1 (14) | 0.065 | 17 | 0.44 | both start |
-| ss_1v62_85C | 3.53 to 4.58 | 1 (12) | 1 (15) | **0** | 0.062 | 54 | 0.21 | both start |
-| ff_1v98_m40C | 4.39 to 5.51 | 1 (1) | 1 (7) | 1 (11) | 0.061 | 21 | 0.68 | both start |
-| ss_rclow_1v62_m40C | 4.87 to 5.45 | **0** | 1 (1) | 1 (10) | 0.062 | 10 | 0.37 | both start |
-| ss_rclow_1v62_85C | 4.89 to 5.09 | 1 (5) | 1 (5) | 1 (15) | 0.065 | 16 | 0.41 | both start |
-| ff_rchigh_1v98_m40C | 3.51 to 5.42 | 1 (7) | 1 (10) | 1 (13) | 0.076 | 49 | 0.35 | both start |
-| ff_rchigh_1v98_85C | 3.61 to 4.96 | 1 (9) | 1 (12) | 1 (15) | 0.070 | 40 | 0.44 | both start |
+| ff_1v62_85C | 4.32 to 5.91 | 1 (1) | 1 (5) | 1 (8) | 0.053 | 22 | 0.42 | 2.6 |
+| ss_1v62_85C | 3.46 to 5.31 | 1 (7) | 1 (9) | 1 (12) | 0.050 | 53 | 0.20 | 3.7 |
+| ff_1v98_m40C | 4.16 to 6.67 | 1 (2) | 1 (5) | 1 (7) | 0.054 | 20 | 0.61 | 3.7 |
+| ss_rclow_1v62_m40C | 4.37 to 6.17 | 1 (2) | 1 (6) | 1 (9) | 0.045 | 22 | 0.32 | 3.1 |
+| ss_rclow_1v62_85C | 4.32 to 5.64 | 1 (3) | 1 (7) | 1 (10) | 0.050 | 23 | 0.39 | 2.4 |
+| ff_rchigh_1v98_m40C | 3.55 to 6.93 | 1 (4) | 1 (6) | 1 (7) | 0.051 | 47 | 0.26 | 5.4 |
+| ff_rchigh_1v98_85C | 3.72 to 6.21 | 1 (4) | 1 (6) | 1 (8) | 0.055 | 44 | 0.36 | 3.9 |
 
-The two misses are the two ends of the tuning range, where the present M runs out:
+The two ends of the band are now held with some margin. At ss_1v62_85C, the slowest point, 5.1 GHz locks at code 12 and code 15 still runs free at 5.31 GHz. At ss_rclow_1v62_m40C, where the floor of the tuning curve sits highest, code 0 runs at 4.37 GHz and 4.4 GHz locks at code 2. The one figure over our 5% step guide is at ff_rchigh_1v98_m40C, where strong transistors against high loads spread the codes to 3.55 to 6.93 GHz and one step is 5.4%. That point's lock range still covers the step, since every target locked with the nearest code.
 
-- At ss_1v62_85C the loads are at their highest (ss resistors, and the body's temperature coefficient at 85 C), so code 15 runs at only 4.58 GHz. Codes 13, 14 and 15 were tried at 5.1 GHz and none locked. This is the slowest point that R17 of the design review predicted.
-- At ss_rclow_1v62_m40C slow transistors meet low loads, the floor of the tuning curve rises, and code 0 already runs at 4.87 GHz. Codes 0, 1 and 2 were tried at 4.4 GHz and none locked.
-- At ss_rclow_1v62_85C the codes still lock every target, but five codes fall below the code before (`falling_codes` = 5), because the low codes sit under the floor of the U there. The tuning is monotonic at every other point.
+### The earlier run
 
-Both misses are listed in `signoff/pending` with these figures. Mending them needs a wider tuning range than the ring's figure of merit gives now, which is the same limit that sets the feed's headroom at ss cold (`doc/design_notes.md`).
+The first run, on the circuits of bca33be (40/0.3 pull-downs against 7.5 um loads), missed two rows. At ss_1v62_85C code 15 ran at only 4.58 GHz, so 5.1 GHz did not lock, and at ss_rclow_1v62_m40C code 0 ran at 4.87 GHz, so 4.4 GHz did not lock. `doc/design_notes.md` gives the attempts that led to the present ring.
