@@ -124,7 +124,7 @@ Third review: the first landing and the amended tuning plan
    * - R15
      - At ss cold and code 15 the ripple's peak drives the feed into triode, where it takes the injection.
      - serious
-     - The feed is 200/0.5 for a low V_Dsat, and the lock bench prints its V_SD at the ripple's peak. It is 0.16 V at ss cold, so the fix is only partial, and ``doc/design_notes.md`` keeps it open.
+     - The feed is 300/0.5 for a low V_Dsat, and the lock bench prints its V_SD at the ripple's peak. Code 15 still reaches 0.13 V there at ss cold, but since the ring was re-sized 5.1 GHz locks with code 9 at ss cold, whose mean rail leaves 0.42 V (``doc/design_notes.md``).
      - ``lock_5100`` at ss cold, ``lock.feed_vsd_code15_input_on_v``
    * - R16
      - A stronger ring lowers the rail's impedance, and the first cut's transconductor would give 4 to 7% of lock range.
@@ -134,7 +134,7 @@ Third review: the first landing and the amended tuning plan
    * - R17
      - The loads' temperature coefficient makes ss hot the slowest point and ff cold the fastest, which no CI corner visits.
      - moderate
-     - Both points are among the crossings, run once outside CI.
+     - Both points are among the crossings, run once outside CI. The first run missed 5.1 GHz at ss hot and 4.4 GHz at ss with low passives cold, so the ring was re-sized to 80/0.2 against 4.8 um loads, and the run of 937e0ee met every row at all seven points.
      - ``make crossings``, recorded in ``doc/crossings.md``
    * - R18
      - The model would count the whole MIM current as injection.

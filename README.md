@@ -18,27 +18,27 @@ The ring's pull-downs are nfet_01v8_lvt 80/0.2 against 2.85 x 4.8 um loads. A re
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 606b710 (CI 606b710 in the last column), which ran `signoff run` on the three configurations in `signoff/`. The ring (restria_ring) and transconductor (restria_gm) are simulated from their extracted layouts and the other blocks from their schematics, which signoff reports as "met on the schematic" because not every block is drawn. restria_ring and restria_gm each ended in `SIGNOFF PASS` (DRC, LVS, extraction and their own rows). restria ended in `SIGNOFF OPEN`, because the model bench behind the goal model_agreement_pct is not built yet. Only a `SIGNOFF PASS` line from `signoff run` means signed off, and the product is not signed off yet. The open items are listed in `signoff/pending`.
+Every figure below comes from the clean-clone `.ci/run` of commit 1860da1 (CI 1860da1 in the last column), which ran `signoff run` on the three configurations in `signoff/`. The ring (restria_ring) and transconductor (restria_gm) are simulated from their extracted layouts and the other blocks from their schematics, which signoff reports as "met on the schematic" because not every block is drawn. restria_ring and restria_gm each ended in `SIGNOFF PASS` (DRC, LVS, extraction and their own rows). restria ended in `SIGNOFF OPEN`, because the model bench behind the goal model_agreement_pct is not built yet. Only a `SIGNOFF PASS` line from `signoff run` means signed off, and the product is not signed off yet. The open items are listed in `signoff/pending`.
 
 | Figure | Limit | Result | Corner | View | Run |
 |---|---|---|---|---|---|
-| Divide-by-3 lock at 4.725 GHz, nominal code 12 | locked | locked, ratio 3.0001, 31 cycles | tt | extracted core | CI 606b710 |
-| Lock at 4.4 GHz with some code | every corner | tt code 8, ss code 9, ff code 0 | all three | extracted core | CI 606b710 |
-| Lock at 4.725 GHz with some code | every corner | tt code 12, ss code 11, ff code 6 | all three | extracted core | CI 606b710 |
-| Lock at 5.1 GHz with some code | every corner | tt code 15, ss code 15, ff code 13 | all three | extracted core | CI 606b710 |
-| Input lock range at code 12 | at least 8% | 15.23% (4.384 to 5.103 GHz) | tt | extracted core | CI 606b710 |
-| Phase spacing error sigma, 30 samples | at most 1.5 deg | 1.04 deg (ring nodes alone 0.27 deg) | tt | extracted core, schematic buffers | CI 606b710 |
-| Phase spacing error, no mismatch | at most 1 deg | 0.076 deg at worst | all three | extracted core | CI 606b710 |
-| Lock time, worst of four start phases | at most 100 cycles | 39 (tt), 47 (ss), 13 (ff) | all three | extracted core | CI 606b710 |
-| Start-up at codes 0 and 15 | starts | starts within 134 ns, pgate settled by 218 ns | all three | extracted core | CI 606b710 |
-| Total power, locked, code 12 | at most 14 mW | 9.85 mW (buffers 2.63 mW) | tt | extracted core | CI 606b710 |
-| Ladder switch over its segment | at most 0.2 | 0.158 (worst at ss) | all three | schematic | CI 606b710 |
-| ibias pin voltage | at least 0.25 V | 0.62 V (worst at ss) | all three | schematic | CI 606b710 |
-| Free-running 3 f0 over the codes | monotonic | 3.87 to 5.04 (tt), 3.63 to 5.10 (ss), 4.52 to 5.26 GHz (ff), no falling code | all three | extracted core | CI 606b710 |
-| Ring node spacing, free-running ring alone | at most 1 deg | 0.07 deg | all three | extracted ring | CI 606b710 |
+| Divide-by-3 lock at 4.725 GHz, nominal code 7 | locked | locked, ratio 3.0001, 32 cycles | tt | extracted core | CI 1860da1 |
+| Lock at 4.4 GHz with some code | every corner | tt code 5, ss code 5, ff code 1 | all three | extracted core | CI 1860da1 |
+| Lock at 4.725 GHz with some code | every corner | tt code 7, ss code 7, ff code 4 | all three | extracted core | CI 1860da1 |
+| Lock at 5.1 GHz with some code | every corner | tt code 9, ss code 9, ff code 7 | all three | extracted core | CI 1860da1 |
+| Input lock range at code 7 | at least 8% | 12.70% (4.430 to 5.030 GHz) | tt | extracted core | CI 1860da1 |
+| Phase spacing error sigma, 30 samples | at most 1.5 deg | 1.18 deg (ring nodes alone 0.38 deg) | tt | extracted core, schematic buffers | CI 1860da1 |
+| Phase spacing error, no mismatch | at most 1 deg | 0.050 deg at worst | all three | extracted core | CI 1860da1 |
+| Lock time, worst of four start phases | at most 100 cycles | 42 (tt), 60 (ss), 18 (ff) | all three | extracted core | CI 1860da1 |
+| Start-up at codes 0 and 15 | starts | starts within 142 ns, pgate settled by 225 ns | all three | extracted core | CI 1860da1 |
+| Total power, locked, code 7 | at most 14 mW | 11.02 mW (buffers 2.63 mW) | tt | extracted core | CI 1860da1 |
+| Ladder switch over its segment | at most 0.2 | 0.112 (worst at ss) | all three | schematic | CI 1860da1 |
+| ibias pin voltage | at least 0.25 V | 0.56 V (worst at ss) | all three | schematic | CI 1860da1 |
+| Free-running 3 f0 over the codes | monotonic | 3.74 to 6.11 (tt), 3.45 to 5.89 (ss), 4.36 to 6.15 GHz (ff), no falling code, largest step 4.8% (ss) | all three | extracted core | CI 1860da1 |
+| Ring node spacing, free-running ring alone | at most 1 deg | 0.05 deg | all three | extracted ring | CI 1860da1 |
 | Model lock range and its agreement | within 20% | model not built | tt | model | none |
 
-The corners are tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C. The crossing corners outside CI are in `doc/crossings.md`, where two of them miss a lock row, and the lock range at half input amplitude (8.40%) is in `doc/lock_range_amplitude.md`.
+The corners are tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C. The seven crossing corners outside CI all met every lock and start-up row in the run of 937e0ee (`doc/crossings.md`), and the lock range at half input amplitude (6.84%) is in `doc/lock_range_amplitude.md`.
 
 ## Pins
 

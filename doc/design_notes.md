@@ -42,9 +42,9 @@ With the unit segment cut from 1 kohm to 390 ohm for the new current range, the 
 
 The first cut gave 1.75 degrees over 30 samples, and the ring nodes alone only 0.36 degrees (divide bench, tt_1v80_27C, CI run of the first cut). The buffers' self-bias cancels only part of the first stage's offset, and the ring's edge is slow at the buffer's input (about 4.6 mV/ps), so the first stage's area sets the buffer's share. With 8/16 um first stages the 30-sample draw reads 1.17 degrees, with the ring nodes at 0.23 degrees (`signoff sim` of the divide bench with 30 samples, on the circuits of commit 8953df5 at code 11). A second draw with another seed has not been run. The old buffer's coupling corner was also wrong. Its comment assumed an inverter gain of 5, but the gain is about 9.4, so the corner sat near 103 MHz, only 15 times below 1.575 GHz. The new one sits near 48 MHz (46 MHz from an AC run at tt).
 
-## Open: the feed leaves saturation at the ripple's peak at ss cold
+## The feed left saturation at the ripple's peak at ss cold
 
-At ss_1v62_m40C and code 15 the feed has 0.35 V across it on the mean rail, but only 0.16 V at the rail's peak with the input on at 5.1 GHz (lock bench, `lock.feed_vsd_code15_input_on_v`, circuits of commit 8953df5). There the feed sits near triode for part of each cycle and takes some of the injected current. 5.1 GHz still locks at ss cold, because code 15 runs free at 5.10 GHz and needs no pull. Holding 0.4 V at the peak would cost about 0.3 GHz of the ss top, which the present M cannot give up.
+With the 40/0.3 ring, 5.1 GHz needed code 15 at ss_1v62_m40C, where the feed had 0.35 V across it on the mean rail but only 0.16 V at the rail's peak with the input on (lock bench, `lock.feed_vsd_code15_input_on_v`, circuits of commit 8953df5). There the feed sits near triode for part of each cycle and takes some of the injected current. The re-sized ring of the next note reaches the band with room to spare, so 5.1 GHz now locks with code 9 at ss cold (CI run of 1860da1), whose mean rail of 1.20 V leaves 0.42 V across the feed (free-running codes of the lock bench, run outside signoff on the circuits of 937e0ee). Code 15 still drops to 0.13 V at the ripple's peak at ss cold (CI run of 1860da1), but it runs free at 5.89 GHz there and no target needs it.
 
 ## Two crossings fell outside the tuning range
 
@@ -54,4 +54,4 @@ The crossing run of bca33be (`make crossings`) missed lock_5100 at ss_1v62_85C, 
 2. Wider pull-downs at L = 0.3 um (schematic ring, 8.6 um loads) gave 1.11 at 60 um and 1.21 at 80 um, but the ss hot top fell to 4.0 and 3.3 GHz. Winning the speed back with 5 um loads at 80 um left 1.11.
 3. Shorter pull-downs, drawn and extracted. At L = 0.15 um, 80 um with 5.5 um loads gave 1.15 between the two crossings, but the floor at ff and 85 C rose to 5.12 GHz, so the CI ff corner would have lost 4.4 GHz. At L = 0.25 um it was 1.11. At L = 0.2 um, 80 um with 4.8 um loads gave 1.14, with the ff floor (4.26 GHz) below the floor of ss with low passives (4.38 GHz) and the ss hot top at 4.98 GHz.
 
-The third is the ring now. It runs at more current (the floors sit at 1.2 to 1.6 mA and the ss hot top near 2.7 mA), so the feed went from 200 to 300 um, which puts code 0 near 1.4 mA at every corner, and the ladder's unit segment from 390 to 560 ohm, so that code 15 reaches 5.31 GHz at ss and 85 C. At 590 ohm the largest step at ss cold was 5.02%, over the 5% we allow, and 560 ohm brings it to about 4.8%. The nominal code moved from 12 to 7. The crossings and CI results are in `doc/crossings.md` and the README.
+The third is the ring now. It runs at more current (the floors sit at 1.2 to 1.6 mA and the ss hot top near 2.7 mA), so the feed went from 200 to 300 um, which puts code 0 near 1.4 mA at every corner, and the ladder's unit segment from 390 to 560 ohm, so that code 15 reaches 5.31 GHz at ss and 85 C (crossing run of 937e0ee). With 590 ohm segments the lock bench, run outside signoff on the same ring, gave a largest step of 5.02% at ss cold, over the 5% we allow, and 560 ohm brings it to 4.8% (free-running codes of the same bench). The nominal code moved from 12 to 7. The crossing run of 937e0ee then met every row at all seven points (`doc/crossings.md`), and the tuning table of the extracted ring (`make sizing` on 937e0ee) gives M = 1.21 between the CI corners, against 1.08 before.
