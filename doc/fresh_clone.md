@@ -24,6 +24,6 @@ The clone's schematics are the committed ones, not the resizing then under way i
 
 ## Run with the drawn core
 
-`make sim` now draws the ring and transconductor first, because the divide bench simulates them from their extracted layouts. It was run again the same way in a fresh clone of commit 3d10c7b, with an empty home folder. It made `build/venv`, drew both cores, ran the divide bench at tt_1v80_27C and wrote `doc/divide_tt.png` (the copy in the repository is that plot). It exited 0 after 2 min 45 s, with locked = 1, ratio 3.0001, lock_cycles 31, phase_error_deg 0.058 and power_mw 9.85.
+`make sim` now draws the ring and transconductor first, because the divide bench simulates them from their extracted layouts. It was last run the same way in a fresh clone of commit 095ba59, with an empty home folder, after the ring was re-sized to 80/0.2 against 4.8 um loads. It made `build/venv`, drew both cores, ran the divide bench at tt_1v80_27C and wrote `doc/divide_tt.png` (the copy in the repository is that plot). It exited 0 after 1 min 47 s, with locked = 1, ratio 3.0001, lock_cycles 32, phase_error_deg 0.047 and power_mw 11.02, the same figures as the CI run of 1860da1.
 
-`make test` itself was run from a fresh clone of 606b710 through `.ci/run`, with HOME empty and CI=true. It gave 87 passed, then `SIGNOFF OPEN` for restria and `SIGNOFF PASS` for restria_gm and restria_ring, in 25 min 44 s.
+`make test` itself was last run from a fresh clone of 1860da1 through `.ci/run`, with HOME empty and CI=true. It gave 87 passed, then `SIGNOFF OPEN` for restria and `SIGNOFF PASS` for restria_gm and restria_ring, in 22 min 22 s.
