@@ -1,5 +1,6 @@
 CONFIG := signoff/restria.toml
 CROSSINGS := crossings/restria_crossings.toml
+SWEEPS := sweeps/restria_sweeps.toml
 SIM_RUN := build/signoff/restria.sim.divide/spec/divide/tt_1v80_27C
 
 # own Python environment
@@ -12,7 +13,7 @@ PYTHON := $(VENV)/bin/python
 PACKAGES := numpy matplotlib pytest gdstk
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv sim test unit signoff crossings sizing layout clean
+.PHONY: all venv sim test unit signoff crossings sweeps sizing layout datasheet clean
 
 all: test
 
@@ -43,6 +44,13 @@ test: unit signoff
 crossings: venv layout
 	signoff run $(CROSSINGS)
 
+# lock range against amplitude and the model's coverage at each crossing, run by hand
+SWEEP_RUN ?= make sweeps in this checkout
+sweeps: venv layout
+	signoff run $(SWEEPS)
+	signoff sim $(CROSSINGS) model --out build/signoff/restria_crossings_model
+	$(PYTHON) -m restria.sweeps --run "$(SWEEP_RUN)"
+
 sizing: venv layout
 	signoff extract signoff/restria_ring.toml restria_ring
 	$(PYTHON) sizing/tables.py
@@ -51,6 +59,11 @@ sizing: venv layout
 layout: venv
 	$(PYTHON) layout/draw.py
 	klayout -zz -r layout/plot.py
+
+# datasheet plots from the last signoff run of restria
+RUN ?= local signoff run in build/signoff/restria
+datasheet: venv
+	$(PYTHON) -m restria.figures --run "$(RUN)"
 
 clean:
 	rm -rf build

@@ -18,6 +18,11 @@ SPACING_CYCLES = 20
 IN_PHASE_DEG = 30.0
 TIE_DEG = 1e-3
 
+SHAPE_CYCLES = 20
+EDGE_LOW = 0.1
+EDGE_HIGH = 0.9
+DUTY_TIE_PCT = 1e-3
+
 RING_CYCLES = 10
 RING_SWING = 0.3
 
@@ -39,6 +44,11 @@ def rising_edges(time, voltage, level):
     index = np.flatnonzero((voltage[:-1] < level) & (voltage[1:] >= level))
     before, after = voltage[index], voltage[index + 1]
     return time[index] + (level - before) / (after - before) * (time[index + 1] - time[index])
+
+
+def falling_edges(time, voltage, level):
+    """Times at which voltage falls through level, interpolated between samples."""
+    return rising_edges(time, -np.asarray(voltage, dtype=float), -level)
 
 
 def output_phase(edges, fin):
@@ -185,6 +195,57 @@ def _check_apart(spacings, where):
             f"the outputs toggle in phase {where} (the ring sits at its balance point)")
 
 
+# Output shape
+
+def output_shape(time, voltage, vddo, cycles=SHAPE_CYCLES, name="the output"):
+    """Duty cycle in percent and mean 10-90% rise time in seconds of one output over its last cycles.
+
+    The duty cycle is read at the vddo / 2 crossings.
+    """
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    rises = rising_edges(time, voltage, vddo / 2)
+    if len(rises) < cycles + 1:
+        raise MeasurementError(
+            f"only {max(len(rises) - 1, 0)} {name} cycles for the duty cycle and rise time; {cycles} are needed")
+    rises = rises[-(cycles + 1):]
+    window = time >= rises[0]
+    if not np.all(np.isfinite(voltage[window])):
+        raise MeasurementError(f"{name} is not finite in the last {cycles} cycles")
+
+    # one fall in each cycle
+    falls = falling_edges(time, voltage, vddo / 2)
+    before = np.searchsorted(falls, rises)
+    if np.any(np.diff(before) != 1):
+        raise MeasurementError(f"{name} does not fall exactly once in each of its last {cycles} cycles")
+    high = falls[before[:-1]] - rises[:-1]
+    duty = 100 * high.sum() / (rises[-1] - rises[0])
+
+    # Each rise is taken from the last 10% crossing before the mid-level to the first
+    # 90% crossing after it, and both must lie between the falls around that rise,
+    # so that a ringing or short edge can never be paired with another cycle.
+    lows = rising_edges(time, voltage, EDGE_LOW * vddo)
+    highs = rising_edges(time, voltage, EDGE_HIGH * vddo)
+    start = np.searchsorted(lows, rises[:-1], side="right") - 1
+    end = np.searchsorted(highs, rises[:-1])
+    previous = np.where(before[:-1] > 0, falls[np.maximum(before[:-1] - 1, 0)], -np.inf)
+    if np.any(start < 0) or np.any(lows[np.maximum(start, 0)] <= previous):
+        raise MeasurementError(f"{name} does not fall below {EDGE_LOW:.0%} of vddo in every cycle")
+    if np.any(end >= len(highs)) or np.any(highs[np.minimum(end, len(highs) - 1)] >= falls[before[:-1]]):
+        raise MeasurementError(f"{name} does not rise above {EDGE_HIGH:.0%} of vddo in every cycle")
+    rise = float(np.mean(highs[end] - lows[start]))
+    return float(duty), rise
+
+
+def worst_duty(duties, tie=DUTY_TIE_PCT):
+    """Duty cycle farthest from 50%, as its own value."""
+    duties = np.asarray(duties, dtype=float)
+    largest = np.max(np.abs(duties - 50))
+
+    # 47 and 53 percent are equally bad, so we take the higher to keep the pick independent of order.
+    return float(np.max(duties[np.abs(duties - 50) >= largest - tie]))
+
+
 # Supplies
 
 def ripple(time, voltage, start, stop):
@@ -293,7 +354,7 @@ def _edges(record, vddo):
     return {name: rising_edges(time, _column(record, name), vddo / 2) for name in OUTPUTS}
 
 
-def measure_divide(record, stimulus):
+def measure_divide(record, stimulus, shape=True):
     """Lock, ratio, lock time, phase spacing and rail ripple of a divide record.
 
     A record with the ring nodes also gives their own signed spacing error.
@@ -330,6 +391,13 @@ def measure_divide(record, stimulus):
             nodes = {name: _column(record, name) for name in RING_NODES}
             ring = ring_spacing(_column(record, "time"), nodes, start, stop)
             figures["ring_spacing_error_deg"] = worst_spacing(ring)[1]
+
+        # duty cycle and rise time into the switch gates
+        if shape:
+            time = _column(record, "time")
+            shapes = [output_shape(time, _column(record, name), vddo, name=name) for name in OUTPUTS]
+            figures["duty_worst_pct"] = worst_duty([duty for duty, _ in shapes])
+            figures["rise_worst_ps"] = 1e12 * max(rise for _, rise in shapes)
 
     if "rail" in record:
         start, stop = lo000[-(FINAL_CYCLES + 1)], lo000[-1]

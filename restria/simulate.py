@@ -38,7 +38,8 @@ def _write_record(path):
             f"wrdata {path} {' '.join(OUTPUTS)} rail"]
 
 
-def deck_text(name, control, header, netlist, root=ROOT):
+def deck_text(name, control, header, netlist, root=ROOT, top=None, extra=(),
+              saved="v(lo000) v(lo120) v(lo240) v(xdut.rail)"):
     """Text of one search deck around its control lines."""
     # The defaults come before the sign-off header, because ngspice keeps the last
     # definition of a parameter and signoff repeats nothing after a command's deck.
@@ -47,12 +48,13 @@ def deck_text(name, control, header, netlist, root=ROOT):
         f".include {root}/benches/defaults.spice",
         f".include {header}",
         f".include {netlist}",
-        f".include {root}/spice/restria.spice",
+        f".include {top or root / 'spice' / 'restria.spice'}",
         f".include {root}/benches/fixture.spice",
+        *extra,
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(lo000) v(lo120) v(lo240) v(xdut.rail)",
+        f"save {saved}",
         *control,
         ".endc",
         ".end",
@@ -70,9 +72,9 @@ class Testbench:
         self.count = 0
         (self.folder / ".spiceinit").write_text(SPICEINIT)
 
-    def _run(self, name, control):
+    def _run(self, name, control, **options):
         deck = self.folder / f"{name}.sp"
-        deck.write_text(deck_text(name, control, self.header, self.netlist))
+        deck.write_text(deck_text(name, control, self.header, self.netlist, **options))
         log = self.folder / f"{name}.log"
         with open(log, "w") as handle:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
@@ -127,7 +129,8 @@ class Testbench:
         ])
         stimulus = self._stimulus(name, fin=fin, t_on=ton, vddo=self.vddo)
         record = read_record(self.folder / f"{name}.txt", ("time",) + OUTPUTS, ("rail",))
-        return measure_divide(record, stimulus)
+        # A search trial needs the lock alone, so an odd edge near a lock edge cannot stop it.
+        return measure_divide(record, stimulus, shape=False)
 
 
 def report(figures):

@@ -15,21 +15,30 @@ def sample_times(stop, step, seed=3):
     return time[time <= stop]
 
 
-def trapezoid(time, rises, falls, edge, vddo=VDDO):
-    """Square wave with linear edges of the given width, centred on the crossing times."""
-    half = edge / 2
-    corners = np.column_stack([rises - half, rises + half, falls - half, falls + half]).ravel()
+def trapezoid(time, rises, falls, edge, vddo=VDDO, fall_edge=None):
+    """Square wave with linear edges of the given widths, centred on the crossing times.
+
+    The falling edges are as wide as the rising ones unless fall_edge is given.
+    """
+    rise_half = edge / 2
+    fall_half = (edge if fall_edge is None else fall_edge) / 2
+    corners = np.column_stack([rises - rise_half, rises + rise_half, falls - fall_half, falls + fall_half]).ravel()
     levels = np.tile([0.0, vddo, vddo, 0.0], len(rises))
     return np.interp(time, corners, levels)
 
 
-def outputs(time, lo000, offsets, duties, edge):
-    """Three outputs placed at fractions of each lo000 cycle."""
+def outputs(time, lo000, offsets, duties, edges, fall_edges=None):
+    """Three outputs placed at fractions of each lo000 cycle.
+
+    The edge widths are one value for all three outputs or one for each.
+    """
     periods = np.diff(lo000)
+    edges = np.broadcast_to(edges, 3)
+    fall_edges = edges if fall_edges is None else np.broadcast_to(fall_edges, 3)
     waves = {}
-    for name, offset, duty in zip(("lo000", "lo120", "lo240"), offsets, duties):
+    for name, offset, duty, edge, fall_edge in zip(("lo000", "lo120", "lo240"), offsets, duties, edges, fall_edges):
         rises = lo000[:-1] + offset / 360 * periods
-        waves[name] = trapezoid(time, rises, rises + duty * periods, edge)
+        waves[name] = trapezoid(time, rises, rises + duty * periods, edge, fall_edge=fall_edge)
     return waves
 
 
@@ -53,14 +62,16 @@ def ring_nodes(time, lo000, offsets, duties, levels=RING_LEVELS, edge=150e-12, l
 
 def divider(offsets=(0, 120, 240), duties=(0.5, 0.5, 0.5), ratio=3, t_on=20e-9, cycles=120,
             settle_deg=0.0, settle_cycles=8.0, wobble=0.0, ripple_mv=None,
-            ring=None, ring_duties=(0.5, 0.5, 0.5), ring_levels=RING_LEVELS):
+            ring=None, ring_duties=(0.5, 0.5, 0.5), ring_levels=RING_LEVELS,
+            edges=40e-12, fall_edges=None):
     """Record and stimulus of a ring that runs at F0 and then follows FIN / ratio from t_on.
 
     The phase against the input starts settle_deg away from its final value
     and decays with a time constant of settle_cycles output cycles. A wobble
     makes the periods alternate between (1 + wobble) and (1 - wobble) times
     the nominal one. With ring offsets given, the record also holds the ring
-    nodes n1, n3 and n2 at those offsets.
+    nodes n1, n3 and n2 at those offsets. The outputs' linear edges are edges
+    wide, and fall_edges wide on the way down when given.
     """
     free = np.arange(0.3e-9, t_on, 1 / F0)
     period = ratio / FIN
@@ -70,7 +81,7 @@ def divider(offsets=(0, 120, 240), duties=(0.5, 0.5, 0.5), ratio=3, t_on=20e-9, 
     lo000 = np.concatenate([free, after])
 
     time = sample_times(lo000[-1], 6e-12)
-    record = {"time": time, **outputs(time, lo000, offsets, duties, 40e-12)}
+    record = {"time": time, **outputs(time, lo000, offsets, duties, edges, fall_edges)}
     if ripple_mv is not None:
         record["rail"] = VDDO + ripple_mv / 2e3 * np.sin(2 * np.pi * FIN * time)
     if ring is not None:

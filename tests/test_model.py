@@ -1,0 +1,246 @@
+"""Tests of the lock model's equations and block readers."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from restria import model
+from restria.model import ModelError
+from restria.waveform import MeasurementError, read_record
+
+CASES = Path(__file__).parent / "cases"
+
+
+# Adler's equation
+
+def test_adler_weak_injection():
+    # 0.1 of the oscillation current with Q 0.5 pulls 1 GHz by 100 MHz each way
+    half = model.adler_half_range(1e9, 0.5, 0.1e-3, 1e-3)
+    assert half == pytest.approx(1e9 / (2 * 0.5) * 0.1 / math.sqrt(0.99), rel=1e-9)
+    assert half == pytest.approx(100.5e6, rel=1e-3)
+
+
+def test_adler_range_is_both_sides():
+    low, high = model.input_band(1.575e9, 50e6)
+    assert (low, high) == pytest.approx((3 * 1.525e9, 3 * 1.625e9))
+    assert model.range_pct(low, high) == pytest.approx(100 * 3 * 100e6 / 4.725e9)
+
+
+def test_adler_strong_injection_grows():
+    # the square root in Adler's equation, 0.6 of the oscillation current
+    assert model.adler_half_range(1e9, 1.0, 0.6, 1.0) == pytest.approx(1e9 / 2 * 0.6 / 0.8)
+
+
+def test_adler_no_solution():
+    with pytest.raises(ModelError, match="no lock range"):
+        model.adler_half_range(1e9, 0.65, 1.2e-3, 1e-3)
+    with pytest.raises(ModelError):
+        model.adler_half_range(1e9, 0.65, -1e-4, 1e-3)
+    with pytest.raises(ModelError):
+        model.adler_half_range(1e9, 0.0, 1e-4, 1e-3)
+
+
+def test_linear_q_of_three_stages():
+    assert model.Q_LINEAR == pytest.approx(0.6495, abs=1e-4)
+
+
+def test_ring_q_inverts_adler():
+    half = model.adler_half_range(1.5e9, 0.9, 0.2e-3, 1.2e-3)
+    assert model.ring_q(1.5e9, 0.2e-3, 1.2e-3, half) == pytest.approx(0.9)
+
+
+def test_impulse_half_range():
+    # 4e12 rad/C and 0.3 mA: 600 Mrad/s, so 95.5 MHz
+    assert model.impulse_half_range(4e12, 0.3e-3) == pytest.approx(600e6 / (2 * math.pi))
+    with pytest.raises(ModelError):
+        model.impulse_half_range(0.0, 0.3e-3)
+
+
+# Harmonic ratios
+
+PHASE = np.arange(512) / 512 * 2 * math.pi
+
+
+def test_slope_ratio_of_pure_tone():
+    assert model.slope_harmonic_ratio(np.sin(PHASE)) == pytest.approx(0, abs=1e-9)
+
+
+def test_slope_ratio_of_third_harmonic():
+    # sin x + 0.05 sin 3x has a slope of cos x + 0.15 cos 3x
+    assert model.slope_harmonic_ratio(np.sin(PHASE) + 0.05 * np.sin(3 * PHASE + 1)) == pytest.approx(0.15)
+
+
+def test_slope_ratio_of_triangle():
+    # a triangle's slope is a square wave, whose third harmonic is a third of its first
+    triangle = np.interp(PHASE, [0, math.pi, 2 * math.pi], [-1, 1, -1])
+    assert model.slope_harmonic_ratio(triangle) == pytest.approx(1 / 3, rel=1e-2)
+
+
+def test_slope_ratio_needs_a_fundamental():
+    with pytest.raises(ModelError):
+        model.slope_harmonic_ratio(np.ones(64))
+    with pytest.raises(ModelError):
+        model.slope_harmonic_ratio([0.0, 1.0, 0.0])
+
+
+def test_third_harmonic_sensitivity():
+    # 6 instants over a third of the period: a third harmonic of 2 mrad/fC over an offset
+    instants = np.arange(6) / 18
+    shifts = 1e-3 + 2e-3 * np.cos(2 * math.pi * 3 * instants + 0.4) + 0.5e-3 * np.cos(2 * math.pi * 6 * instants)
+    assert model.third_harmonic_sensitivity(shifts, 1e-15) == pytest.approx(2e12)
+    with pytest.raises(ModelError):
+        model.third_harmonic_sensitivity(shifts[:4], 1e-15)
+
+
+def test_sensitivity_rms_of_sine():
+    # three sine-shaped nodes have no third harmonic at all
+    with pytest.raises(ModelError):
+        model.sensitivity_rms(np.sin(PHASE), 1e12)
+    wave = np.sin(PHASE) + 0.1 * np.sin(3 * PHASE)
+    rms = model.sensitivity_rms(wave, 3e12)
+    # slope amplitudes 1 and 0.3 (scaled alike), third harmonic per node 1e12
+    assert rms == pytest.approx(1e12 / 0.3 * math.sqrt((1 + 0.09) / 2), rel=1e-3)
+
+
+# Coverage
+
+def test_coverage_without_gap():
+    bands = [(4.3, 4.6), (4.55, 4.9), (4.85, 5.2)]
+    assert model.coverage(bands) == (4.3, 5.2, 1)
+    assert model.coverage(bands[::-1]) == (4.3, 5.2, 1)
+
+
+def test_coverage_with_gap():
+    bands = [(4.85, 5.2), (4.3, 4.6), (4.62, 4.9)]
+    low, high, gapless = model.coverage(bands)
+    assert (low, high, gapless) == (4.62, 5.2, 0)
+    assert model.coverage(list(reversed(bands))) == (4.62, 5.2, 0)
+
+
+def test_coverage_short_of_the_band():
+    assert model.coverage([(4.45, 4.8), (4.7, 5.2)]) == (4.45, 5.2, 0)
+
+
+def test_coverage_without_the_centre():
+    # nothing locks 4.725 GHz, so the widest stretch stands
+    assert model.coverage([(4.0, 4.5), (4.8, 4.9)]) == (4.0, 4.5, 0)
+
+
+def test_coverage_rejects_empty_bands():
+    with pytest.raises(ModelError):
+        model.coverage([(4.6, 4.5)])
+    with pytest.raises(ModelError):
+        model.coverage([])
+
+
+# Phase noise
+
+def test_locked_noise_inside_bandwidth():
+    assert model.locked_phase_noise_dbc(1e6, -120, -100, 1e9) == pytest.approx(-120 - 20 * math.log10(3), abs=0.01)
+
+
+def test_locked_noise_outside_bandwidth():
+    assert model.locked_phase_noise_dbc(1e9, -120, -100, 1e6) == pytest.approx(-100, abs=0.01)
+
+
+def test_free_noise_scales_with_offset():
+    near = model.free_phase_noise_dbc(1e12, 1e-22, 1e6)
+    far = model.free_phase_noise_dbc(1e12, 1e-22, 1e7)
+    assert near - far == pytest.approx(20)
+    assert near == pytest.approx(10 * math.log10(3 * 1e24 * 1e-22 / (2 * (2 * math.pi * 1e6) ** 2)))
+
+
+# The whole model on made-up block figures
+
+def block(f0, oscillation=1.2e-3, ratio=0.2, load=690.0):
+    wave = np.sin(PHASE) + 0.07 * np.sin(3 * PHASE)
+    return {"f0": f0, "load_ohm": load, "amplitude": 0.4, "ratio": ratio, "oscillation": oscillation, "wave": wave}
+
+
+def test_lock_model_nominal_range():
+    free = {code: block(1.3e9 + code * 0.04e9) for code in range(16)}
+    figures = model.lock_model(free, 7, 4e12, 0.23, 1e-26)
+    per_node = 0.23 / 690
+    half = 4e12 * per_node / (4 * math.pi)
+    assert figures["lock_range_pct"] == pytest.approx(100 * 6 * half / 4.725e9)
+    assert figures["injection_ma"] == pytest.approx(3e3 * per_node)
+    assert figures["code07_range_pct"] == pytest.approx(figures["lock_range_pct"])
+    assert figures["code07_three_f0_ghz"] == pytest.approx(3 * 1.58)
+    assert figures["pn_excess_db"] == pytest.approx(-20 * math.log10(3), abs=0.01)
+
+
+def test_lock_model_gap():
+    # codes 30% apart in frequency cannot cover the band
+    free = {code: block(1.0e9 * 1.3 ** code) for code in range(3)}
+    figures = model.lock_model(free, 1, 4e12, 0.23, 1e-22)
+    assert figures["gapless_4400_5100"] == 0
+
+
+def test_lock_model_without_nominal_code():
+    with pytest.raises(ModelError):
+        model.lock_model({0: block(1.5e9)}, 7, 4e12, 0.23, 1e-22)
+
+
+# Block records
+
+def test_probed_top():
+    text = (Path(model.ROOT) / "spice" / "restria.spice").read_text()
+    probed = model.probed_top(text)
+    assert "xring rail_xring vss n1 n2 n3 restria_ring" in probed
+    assert "vprobe_ring rail rail_xring 0" in probed
+    assert probed.count("vprobe_") == 5
+    with pytest.raises(ModelError, match="xgm"):
+        model.probed_top(text.replace("xgm", "xamp"))
+
+
+def free_record(tmp_path, swing=0.8, f0=1.5e9, stop=25e-9, current=2.2e-3):
+    time = np.arange(0, stop, 2e-12)
+    lines = ["time n1 n2 n3 rail iring"]
+    for t in time:
+        nodes = [0.5 + swing / 2 * math.sin(2 * math.pi * f0 * t - 2 * math.pi * k / 3) for k in range(3)]
+        lines.append(" ".join(f"{value:.9g}" for value in (t, *nodes, 1.0, current)))
+    path = tmp_path / "free.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return read_record(path, ("time", "n1", "n2", "n3", "rail", "iring"))
+
+
+def test_free_figures_of_known_ring(tmp_path):
+    figures = model.free_figures(free_record(tmp_path))
+    assert figures["f0"] == pytest.approx(1.5e9, rel=1e-4)
+    assert figures["load_ohm"] == pytest.approx(3 * 0.5 / 2.2e-3, rel=1e-3)
+    assert figures["amplitude"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["ratio"] == pytest.approx(0, abs=1e-3)
+    # pull-down current leads the node by 60 degrees, so it is twice the load's
+    assert figures["oscillation"] == pytest.approx(2 * 0.4 / figures["load_ohm"], rel=1e-3)
+
+
+def test_free_figures_of_stopped_ring(tmp_path):
+    with pytest.raises(ModelError, match="not running"):
+        model.free_figures(free_record(tmp_path, swing=0.01))
+
+
+def test_free_figures_of_short_run(tmp_path):
+    with pytest.raises(ModelError, match="fewer than"):
+        model.free_figures(free_record(tmp_path, stop=9e-9))
+
+
+def test_phase_shift_sign():
+    reference = np.arange(20) * 1e-9 / 1.5
+    earlier = reference - 2e-12
+    shift = model.phase_shift(reference, earlier, 1.5e9, 5e-9)
+    assert shift == pytest.approx(2 * math.pi * 1.5e9 * 2e-12)
+    with pytest.raises(ModelError):
+        model.phase_shift(reference, earlier[:5], 1.5e9, 5e-9)
+
+
+@pytest.mark.parametrize("case", ["empty.txt", "model_garbled.txt", "model_ragged.txt", "missing.txt"])
+def test_bad_block_record(case):
+    with pytest.raises(MeasurementError):
+        model.free_figures(read_record(CASES / case, ("time", "n1", "n2", "n3", "rail", "iring")))
+
+
+def test_block_record_without_ring_current():
+    with pytest.raises(MeasurementError, match="iring"):
+        read_record(CASES / "model_no_iring.txt", ("time", "n1", "n2", "n3", "rail", "iring"))
