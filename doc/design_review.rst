@@ -23,8 +23,8 @@ Findings R1 to R10
    * - R2
      - Adler's equation fed with raw currents overstates the rail-injected lock range by 2.6 times or more.
      - serious
-     - The model must weight the injection by the third-to-first harmonic ratio of the impulse sensitivity. The model is not built yet.
-     - open: the model bench, ``model_agreement_pct``
+     - The model weights the injection by the third harmonic of the impulse sensitivity. Its first form took the ratio from the node's slope with the linear ring's Q and read 78% high, so the third harmonic is now measured by kicking the three nodes at six instants of a free-running run (``doc/design_notes.md``).
+     - ``model_agreement_pct``, and ``tests/test_model.py`` on waveforms with known ratios
    * - R3
      - The feed's drain capacitance on the rail shunts most of the injected current at L = 1 um.
      - serious
@@ -81,8 +81,8 @@ Second review
    * - S1
      - The model counts the whole MIM current as injection, but only the part through the three loads reaches the ring, so its lock range reads about 2.7 times high.
      - serious
-     - The model's injection current must be the 4.725 GHz current that the transconductor adds through the three load resistors, taken from the block run. The model is not built yet.
-     - open: the model bench, ``model_agreement_pct``
+     - The model's injection is the current that the rail's 4.725 GHz swing drives through the three loads, taken from a locked block run, never the MIM's current. It is counted with the nodes held, because the impulse runs keep the loads in place.
+     - ``model_agreement_pct``
    * - S2
      - A pfet_01v8_lvt diode leaves the NMOS ladder switches with too little gate drive at ff hot, and code 0 moves up.
      - serious
@@ -139,8 +139,8 @@ Third review: the first landing and the amended tuning plan
    * - R18
      - The model would count the whole MIM current as injection.
      - serious
-     - The model must take the 4.725 GHz current through the three loads. The model is not built yet.
-     - open: the model bench, ``model_agreement_pct``
+     - The model takes the 4.725 GHz swing of the rail through the three loads, as in S1.
+     - ``model_agreement_pct``
    * - R19
      - The plan described a bisection on the code, which picks a wrong code on a U-shaped curve.
      - not a fault

@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from restria import model, plot
-from restria.waveform import MeasurementError
+from restria.waveform import MeasurementError, read_text
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "build" / "signoff" / "restria" / "spec"
@@ -41,15 +41,7 @@ LIMIT_BYTES = 200_000
 def read_figures(path):
     """Figures of one bench log, one name = value a line."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: no such file") from None
-    except UnicodeDecodeError:
-        raise MeasurementError(f"{path}: not a text file") from None
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot be read ({error.strerror})") from None
-
+    text = read_text(path)
     figures = {}
     for number, line in enumerate(text.splitlines(), start=1):
         # a command bench's notes share its log with the figures

@@ -43,7 +43,7 @@ def _is_number(text):
     return True
 
 
-def _read_text(path):
+def read_text(path):
     try:
         with open(path) as handle:
             return handle.read()
@@ -59,7 +59,7 @@ def _read_text(path):
 
 def read_record(path, columns, optional=()):
     """Read the named columns of a wrdata record, plus any optional ones it has."""
-    lines = [(number, line.split()) for number, line in enumerate(_read_text(path).splitlines(), 1)]
+    lines = [(number, line.split()) for number, line in enumerate(read_text(path).splitlines(), 1)]
     lines = [(number, fields) for number, fields in lines if fields]
     if not lines:
         raise MeasurementError(f"{path}: empty record")
@@ -114,7 +114,7 @@ def read_record(path, columns, optional=()):
 def read_stimulus(path):
     """Read the name = value settings of a bench run as floats."""
     settings = {}
-    for number, line in enumerate(_read_text(path).splitlines(), 1):
+    for number, line in enumerate(read_text(path).splitlines(), 1):
         content = line.split("#", 1)[0].strip()
         if not content:
             continue

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from restria.figures import main, read_lock_range, read_spacings, read_tuning
+from restria.figures import main, read_lock_range, read_noise, read_spacings, read_tuning
 from restria.waveform import MeasurementError
 
 
@@ -97,3 +97,23 @@ def test_main_fails_plainly_on_an_empty_spec(tmp_path, capsys):
     assert main(["--run", "test", "--spec", str(tmp_path), "--out", str(tmp_path / "out")]) == 1
     assert "error:" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
+
+
+def test_noise_reads_the_model_log(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("lock_range_pct = 13.6\nnote: the spacing estimate is left out\npn_free_dbc_1mhz = -94.5\n"
+                    "lock_bandwidth_mhz = 107\npn_locked_dbc_1mhz = -119.4\n")
+    assert read_noise(path)["lock_bandwidth_mhz"] == pytest.approx(107)
+
+
+def test_noise_fails_without_the_bandwidth(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("pn_free_dbc_1mhz = -94.5\npn_locked_dbc_1mhz = -119.4\n")
+    with pytest.raises(MeasurementError, match="lock_bandwidth_mhz"):
+        read_noise(path)
+
+
+def test_commented_lock_range_table(tmp_path):
+    path = tmp_path / "table.csv"
+    path.write_text("# made by hand for this test\namplitude_mv,view,range_pct,run\n300,model,13.6,run a\n")
+    assert read_lock_range(path) == [(300.0, "model", 13.6, "run a")]

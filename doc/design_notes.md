@@ -55,3 +55,15 @@ The crossing run of bca33be (`make crossings`) missed lock_5100 at ss_1v62_85C, 
 3. Shorter pull-downs, drawn and extracted. At L = 0.15 um, 80 um with 5.5 um loads gave 1.15 between the two crossings, but the floor at ff and 85 C rose to 5.12 GHz, so the CI ff corner would have lost 4.4 GHz. At L = 0.25 um it was 1.11. At L = 0.2 um, 80 um with 4.8 um loads gave 1.14, with the ff floor (4.26 GHz) below the floor of ss with low passives (4.38 GHz) and the ss hot top at 4.98 GHz.
 
 The third is the ring now. It runs at more current (the floors sit at 1.2 to 1.6 mA and the ss hot top near 2.7 mA), so the feed went from 200 to 300 um, which puts code 0 near 1.4 mA at every corner, and the ladder's unit segment from 390 to 560 ohm, so that code 15 reaches 5.31 GHz at ss and 85 C (crossing run of 937e0ee). With 590 ohm segments the lock bench, run outside signoff on the same ring, gave a largest step of 5.02% at ss cold, over the 5% we allow, and 560 ohm brings it to 4.8% (free-running codes of the same bench). The nominal code moved from 12 to 7. The crossing run of 937e0ee then met every row at all seven points (`doc/crossings.md`), and the tuning table of the extracted ring (`make sizing` on 937e0ee) gives M = 1.21 between the CI corners, against 1.08 before.
+
+## The linear ring's Q put the model's lock range 1.8 times too high
+
+The lock model first followed the plan as written. Adler's equation took the open-loop Q of a linear three-stage ring, (N/4) sin(2 pi / N) = 0.65, the third-to-first harmonic ratio of the node's slope as the weight of the rail's 4.725 GHz tone, the 4.725 GHz current through the three loads as the injection, and a stage's current at f0 as the oscillation current. At code 7, tt_1v80_27C, the block runs gave a ratio of 0.22, 0.77 mA through the loads in a locked run and 1.19 mA for the stage (the node's 0.41 V fundamental over the 690 ohm load, with the pull-down's current leading the node by 60 degrees). That is a lock range of 22.6%, against 12.70% from the transistor search, 78% high. These runs were made by hand outside signoff on the circuits of 03eb85f, with the model's own probed top level. We checked the stage current on the same run: the node capacitance read off the rising edge, where the pull-down is off, is 240 fF against the 253 fF that a 60 degree lead implies, so the pull-down's fundamental is 1.15 mA and the current is not the error.
+
+We then measured the impulse sensitivity directly, with 5 fC kicks at 32 instants of a free-running run (same decks and commit). On n1 alone its fundamental is 8.5e12 rad/C and its third harmonic 0.18 of that, against 0.22 from the slope. With all three nodes kicked together the third harmonic is 4.1e12 rad/C. Two things were wrong with the plan's form. The slope ratio reads about 20% high, and the ring's phase responds to a current at f0 only two thirds as much as a linear RC ring with the same stage current does, so its effective Q is about 1.0 and not 0.65. Taking the measured ratio and keeping Q at 0.65 still gave 18%, 44% high.
+
+The model now uses Adler's equation in its impulse-sensitivity form at the nominal code. The phase equation is d(theta)/dt = dw - (G3 I / 2) sin(theta), where G3 is the third harmonic of the three nodes' impulse sensitivity, taken from six kicks spread over a third of a period, and I is the current that the rail's 4.725 GHz swing drives through one load with its node held. At tt that is 0.34 mA a node and a lock range of 13.65%, 7.5% above the transistors (`signoff sim signoff/restria.toml model`, working tree of 9a3f92a before its last edits to the run lengths). The Q that this implies for the plan's form (1.40 at tt, which also takes up the slope ratio's error and the held-node current) then carries Adler's equation to the other codes, with each code's own slope ratio and stage current. The plan's linear-Q figure is still printed beside it as `lock_range_linear_q_pct` (29.5% at tt), so a reader can see the gap. The current through the loads in the locked run (0.77 mA for all three) would give 10.5%. We use the held-node current because the impulse runs are made with the loads in place, so the node's own response to the rail is already inside the sensitivity.
+
+## The mismatch model finds most of the spacing sigma in the ring
+
+The lock model's mismatch estimate reads each device's share of the spacing from the slopes of the locked run. A threshold shift moves an edge by its size over the slope at the device's gate, and a load's shift moves its node's rise by the same fraction of the rise time. The sigmas are the kit's matching constants, including the contact heads of res_high_po. At tt it gives 1.36 degrees, 1.27 from the ring and 0.49 from the buffers, against the 1.18 degrees of the 30-sample run (model bench at tt on 9a3f92a, divide bench in the CI run of 1860da1). That contradicts the earlier note that the buffers carry most of it. The outputs follow the ring nodes' falling edges, which move with the pull-down's threshold and with the load of the node on its gate. The 0.38 degrees printed for the ring nodes is read on their rising edges at mid-level, so it is not the ring's share at the outputs. Single-device shifts of 20 mV or 2% in a locked run, made by hand outside signoff on the same circuits, put the ring's share at 1.09 degrees and the buffers' at 0.63. The load resistors' heads dominate, so a wider load would cut the sigma most. We have not changed the circuit, because the row is met (1.18 against 1.5 degrees) and a second 30-sample draw with another seed has not been run.
