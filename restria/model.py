@@ -30,7 +30,7 @@ IMPULSE_CHARGE = 5e-15
 IMPULSE_PHASES = 6
 IMPULSE_AT = 14e-9
 IMPULSE_SETTLE = 2e-9
-IMPULSE_STOP = 21e-9
+IMPULSE_STOP = 21.003e-9
 INJECTION_ON = 10e-9
 INJECTION_CYCLES = 70
 WINDOW_CYCLES = 10
@@ -323,6 +323,8 @@ def probed_top(text, probes=PROBES):
 
 
 class ModelBench(Testbench):
+    # The kicked runs stop off the 10 ps grid of the ring noise, because ngspice once
+    # failed with a vanishing time step on a run that ended on one of its breakpoints.
     """The model's block runs at the corner that signoff hands the command."""
 
     def __init__(self, folder=None):

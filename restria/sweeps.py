@@ -63,7 +63,8 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="run named in every row, e.g. 'make sweeps on 1a2b3c4'")
     parser.add_argument("--lockrange", type=Path, default=SWEEPS / "lockrange", help="transistor lock-range runs")
     parser.add_argument("--model", type=Path, default=SWEEPS / "model", help="model runs at the same amplitudes")
-    parser.add_argument("--crossings", type=Path, default=CROSSINGS)
+    parser.add_argument("--crossings", type=Path, nargs="+", default=[CROSSINGS],
+                        help="model runs at the crossings, one or more spec folders")
     parser.add_argument("--out", type=Path, default=DOC)
     args = parser.parse_args(argv)
     if not args.run.strip():
@@ -72,7 +73,7 @@ def main(argv=None):
     try:
         transistor = amplitude_points(args.lockrange, "range_pct")
         model = amplitude_points(args.model, "lock_range_pct")
-        coverage = coverage_rows(args.crossings / "model")
+        coverage = [row for folder in args.crossings for row in coverage_rows(folder / "model")]
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -81,7 +82,7 @@ def main(argv=None):
     rows += [[amplitude, "model", value, args.run] for amplitude, value in sorted(model.items())]
     write_table(args.out / "lock_range_amplitude.csv", CSV_HEADER, rows, f"{args.lockrange} and {args.model}")
     write_table(args.out / "coverage_crossings.csv", COVERAGE_HEADER, [row + [args.run] for row in coverage],
-                args.crossings)
+                " and ".join(map(str, args.crossings)))
     return 0
 
 
