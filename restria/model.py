@@ -30,6 +30,8 @@ IMPULSE_CHARGE = 5e-15
 IMPULSE_PHASES = 6
 IMPULSE_AT = 14e-9
 IMPULSE_SETTLE = 2e-9
+# off the ring noise's 10 ps grid: a kicked run that ended on one of its breakpoints
+# once failed in ngspice with a vanishing time step
 IMPULSE_STOP = 21.003e-9
 INJECTION_ON = 10e-9
 INJECTION_CYCLES = 70
@@ -323,8 +325,6 @@ def probed_top(text, probes=PROBES):
 
 
 class ModelBench(Testbench):
-    # The kicked runs stop off the 10 ps grid of the ring noise, because ngspice once
-    # failed with a vanishing time step on a run that ended on one of its breakpoints.
     """The model's block runs at the corner that signoff hands the command."""
 
     def __init__(self, folder=None):
@@ -358,7 +358,7 @@ class ModelBench(Testbench):
         extra += [f"ikick{node[1]} 0 xdut.{node} pulse(0 {{kick_current}} {{kick_at}} 4p 4p 6p 1)" for node in NODES]
         # The pulse is 10 ps wide at its half height, so it carries charge / 10 ps times that.
         control = ["alterparam amplitude = 0", f"alterparam code = {code}", f"alterparam kick_at = {at:.6g}",
-                   f"alterparam kick_current = {charge / 10e-12:.6g}", "reset", f"tran 2p {IMPULSE_STOP:.4g}"]
+                   f"alterparam kick_current = {charge / 10e-12:.6g}", "reset", f"tran 2p {IMPULSE_STOP:.7g}"]
         record = self.run(name, ("n1",), control, extra)
         n1 = record["n1"]
         late = record["time"] > IMPULSE_AT / 2
