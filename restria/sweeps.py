@@ -51,8 +51,8 @@ def coverage_rows(folder):
     return rows
 
 
-def write_table(path, header, rows, source):
-    lines = [f"# made by python3 -m restria.sweeps from {source}", ",".join(header)]
+def write_table(path, header, rows):
+    lines = ["# made by python3 -m restria.sweeps", ",".join(header)]
     lines += [",".join(f"{value:.4g}" if isinstance(value, float) else str(value) for value in row) for row in rows]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -80,9 +80,8 @@ def main(argv=None):
 
     rows = [[amplitude, "transistor", value, args.run] for amplitude, value in sorted(transistor.items())]
     rows += [[amplitude, "model", value, args.run] for amplitude, value in sorted(model.items())]
-    write_table(args.out / "lock_range_amplitude.csv", CSV_HEADER, rows, f"{args.lockrange} and {args.model}")
-    write_table(args.out / "coverage_crossings.csv", COVERAGE_HEADER, [row + [args.run] for row in coverage],
-                " and ".join(map(str, args.crossings)))
+    write_table(args.out / "lock_range_amplitude.csv", CSV_HEADER, rows)
+    write_table(args.out / "coverage_crossings.csv", COVERAGE_HEADER, [row + [args.run] for row in coverage])
     return 0
 
 

@@ -65,7 +65,7 @@ make sim     # divide bench at typical, prints lock, spacings and power, writes 
 make test    # unit tests, the drawn cores, then signoff run on each configuration in signoff/
 ```
 
-Both make the Python environment they need, so a fresh clone needs only the tools above (`doc/fresh_clone.md` records `make sim` in one). `make unit` runs the unit tests alone, `make layout` draws the ring and transconductor into `build/gds/` with their pictures in `doc/`, and `make sizing` rebuilds the gm/ID, ring delay, node noise and ring tuning tables in `sizing/tables/` from their decks. `make crossings` runs the crossing corners once, by hand and outside CI (`doc/crossings.md`).
+Both make the Python environment they need, so a fresh clone needs only the tools above (`doc/fresh_clone.md` records `make sim` in one). `make unit` runs the unit tests alone, `make layout` draws the ring and transconductor into `build/gds/` with their pictures in `doc/`, and `make sizing` rebuilds the gm/ID, ring delay, node noise and ring tuning tables in `sizing/tables/` from their decks. Three targets run by hand, outside CI, and their results are recorded in `doc/`. `make crossings` runs the crossing corners (`doc/crossings.md`). `make sweeps` runs the lock range against input amplitude on transistors and in the model, and the model's coverage at every crossing (`doc/lock_range_amplitude.md`). `make datasheet RUN="..."` remakes the datasheet's plots from the last `signoff run signoff/restria.toml` in `build/signoff/restria/`, naming that run in every caption.
 
 ## Files
 
@@ -74,9 +74,10 @@ Both make the Python environment they need, so a fresh clone needs only the tool
 | `spice/` | one subcircuit per block, and the top level `restria.spice` (instances only) |
 | `layout/` | the script that draws restria_ring and restria_gm, and the one that pictures them |
 | `benches/` | ngspice decks, the testbench defaults and the shared fixture |
-| `restria/` | measurement code, the lock and lock-range searches and the plot |
+| `restria/` | measurement code, the lock and lock-range searches, the lock model, the mismatch estimate and the plots |
 | `sizing/` | gm/ID, delay, noise and ring tuning decks with their generated tables |
 | `signoff/` | the product's configuration, the drawn cores' own configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
-| `doc/` | design review, design notes, crossings, bench times and plots |
+| `sweeps/` | the configuration of the amplitude sweep, run outside CI |
+| `doc/` | datasheet, design review, design notes, crossings, sweeps, bench times and plots |
 | `tests/` | unit tests, hand-written inputs in `tests/cases/` and planted faults in `tests/faults/` |

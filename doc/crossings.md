@@ -63,6 +63,22 @@ A crossing that fails is mended, then kept as a row of `signoff/restria.toml` (a
 
 The two ends of the band are now held with some margin. At ss_1v62_85C, the slowest point, 5.1 GHz locks at code 12 and code 15 still runs free at 5.31 GHz. At ss_rclow_1v62_m40C, where the floor of the tuning curve sits highest, code 0 runs at 4.37 GHz and 4.4 GHz locks at code 2. The one figure over our 5% step guide is at ff_rchigh_1v98_m40C, where strong transistors against high loads spread the codes to 3.55 to 6.93 GHz and one step is 5.4%. That point's lock range still covers the step, since every target locked with the nearest code.
 
+### Model coverage at the crossings
+
+The model bench ran at every crossing with `signoff sim crossings/restria_crossings.toml model` on 9a3f92a (six points) and, after a kicked run at ff_rchigh_1v98_85C had failed in ngspice with a vanishing time step at its stop time, again at that point on 2df403d, whose kicked runs stop off the ring noise's time grid. The failed run is recorded here and not used. `python3 -m restria.sweeps` wrote the figures to `coverage_crossings.csv`. Each code's lock band is Adler's equation with that point's own kicked runs, free-running codes and locked run, so the model's coverage is a model figure (stretch rows coverage_low, coverage_high and coverage_gapless).
+
+| Corner | Coverage low (GHz) | Coverage high (GHz) | 4.4 to 5.1 GHz without gaps | Model lock range at code 7 |
+|---|---|---|---|---|
+| ff_1v62_85C | 4.09 | 6.35 | yes | 9.1% |
+| ss_1v62_85C | 3.39 | 5.67 | yes | 9.8% |
+| ff_1v98_m40C | 3.58 | 7.80 | yes | 23.4% |
+| ss_rclow_1v62_m40C | 3.57 | 7.02 | yes | 15.9% |
+| ss_rclow_1v62_85C | 3.66 | 6.40 | yes | 13.6% |
+| ff_rchigh_1v98_m40C | 3.39 | 7.67 | yes | 19.7% |
+| ff_rchigh_1v98_85C | 3.51 | 6.88 | yes | 19.6% |
+
+Every point covers 4.2 to 5.3 GHz in the model. The narrowest margins are at ff_1v62_85C at the low end (4.09 against 4.2 GHz), where the code-7 lock range is only 9.1% because the slope's third harmonic is weakest there (0.12), and at ss_1v62_85C at the high end (5.67 against 5.3 GHz). The model's lock range at the nominal code spans 9.1 to 23.4% over these points, so none would miss the 8% bar of the lock-range row, which the transistors hold at typical only.
+
 ### The earlier run
 
 The first run, on the circuits of bca33be (40/0.3 pull-downs against 7.5 um loads), missed two rows. At ss_1v62_85C code 15 ran at only 4.58 GHz, so 5.1 GHz did not lock, and at ss_rclow_1v62_m40C code 0 ran at 4.87 GHz, so 4.4 GHz did not lock. `doc/design_notes.md` gives the attempts that led to the present ring.
