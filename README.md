@@ -18,27 +18,30 @@ The ring's pull-downs are nfet_01v8_lvt 80/0.2 against 2.85 x 4.8 um loads. A re
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 1860da1 (CI 1860da1 in the last column), which ran `signoff run` on the three configurations in `signoff/`. The ring (restria_ring) and transconductor (restria_gm) are simulated from their extracted layouts and the other blocks from their schematics, which signoff reports as "met on the schematic" because not every block is drawn. restria_ring and restria_gm each ended in `SIGNOFF PASS` (DRC, LVS, extraction and their own rows). restria ended in `SIGNOFF OPEN`, because the model bench behind the goal model_agreement_pct is not built yet. Only a `SIGNOFF PASS` line from `signoff run` means signed off, and the product is not signed off yet. The open items are listed in `signoff/pending`.
+The figures below come from the release run, `signoff run signoff/restria.toml --release` on commit 2df403d (`doc/release_run.md`), which ended in `SIGNOFF PASS restria` with both of its planted faults caught. The drawn cores' own configurations ended in `SIGNOFF PASS` in the clean-clone CI run of 1860da1, whose layouts are the same. The ring (restria_ring) and transconductor (restria_gm) are simulated from their extracted layouts and the other blocks from their schematics, which signoff reports as "met on the schematic" because not every block is drawn. Only a `SIGNOFF PASS` line from `signoff run` means signed off. `doc/datasheet.md` gives every row with its view and run, the power of each block, the input match and the outputs' edges.
 
 | Figure | Limit | Result | Corner | View | Run |
 |---|---|---|---|---|---|
-| Divide-by-3 lock at 4.725 GHz, nominal code 7 | locked | locked, ratio 3.0001, 32 cycles | tt | extracted core | CI 1860da1 |
-| Lock at 4.4 GHz with some code | every corner | tt code 5, ss code 5, ff code 1 | all three | extracted core | CI 1860da1 |
-| Lock at 4.725 GHz with some code | every corner | tt code 7, ss code 7, ff code 4 | all three | extracted core | CI 1860da1 |
-| Lock at 5.1 GHz with some code | every corner | tt code 9, ss code 9, ff code 7 | all three | extracted core | CI 1860da1 |
-| Input lock range at code 7 | at least 8% | 12.70% (4.430 to 5.030 GHz) | tt | extracted core | CI 1860da1 |
-| Phase spacing error sigma, 30 samples | at most 1.5 deg | 1.18 deg (ring nodes alone 0.38 deg) | tt | extracted core, schematic buffers | CI 1860da1 |
-| Phase spacing error, no mismatch | at most 1 deg | 0.050 deg at worst | all three | extracted core | CI 1860da1 |
-| Lock time, worst of four start phases | at most 100 cycles | 42 (tt), 60 (ss), 18 (ff) | all three | extracted core | CI 1860da1 |
-| Start-up at codes 0 and 15 | starts | starts within 142 ns, pgate settled by 225 ns | all three | extracted core | CI 1860da1 |
-| Total power, locked, code 7 | at most 14 mW | 11.02 mW (buffers 2.63 mW) | tt | extracted core | CI 1860da1 |
-| Ladder switch over its segment | at most 0.2 | 0.112 (worst at ss) | all three | schematic | CI 1860da1 |
-| ibias pin voltage | at least 0.25 V | 0.56 V (worst at ss) | all three | schematic | CI 1860da1 |
-| Free-running 3 f0 over the codes | monotonic | 3.74 to 6.11 (tt), 3.45 to 5.89 (ss), 4.36 to 6.15 GHz (ff), no falling code, largest step 4.8% (ss) | all three | extracted core | CI 1860da1 |
-| Ring node spacing, free-running ring alone | at most 1 deg | 0.05 deg | all three | extracted ring | CI 1860da1 |
-| Model lock range and its agreement | within 20% | model not built | tt | model | none |
+| Divide-by-3 lock at 4.725 GHz, nominal code 7 | locked | locked, ratio 3.0001, 32 cycles | tt | extracted core | release run |
+| Lock at 4.4 GHz with some code | every corner | tt code 5, ss code 5, ff code 1 | all three | extracted core | release run |
+| Lock at 4.725 GHz with some code | every corner | tt code 7, ss code 7, ff code 4 | all three | extracted core | release run |
+| Lock at 5.1 GHz with some code | every corner | tt code 9, ss code 9, ff code 7 | all three | extracted core | release run |
+| Input lock range at code 7 | at least 8% | 12.70% (4.430 to 5.030 GHz) | tt | extracted core | release run |
+| Phase spacing error sigma, 30 samples | at most 1.5 deg | 1.18 deg | tt | extracted core, schematic buffers | release run |
+| Phase spacing error, no mismatch | at most 1 deg | 0.050 deg at worst | all three | extracted core | release run |
+| Lock time, worst of four start phases | at most 100 cycles | 42 (tt), 60 (ss), 18 (ff) | all three | extracted core | release run |
+| Start-up at codes 0 and 15 | starts | starts within 142 ns, pgate settled by 225 ns | all three | extracted core | release run |
+| Total power, locked, code 7 | at most 14 mW | 11.02 mW | tt | extracted core | release run |
+| Model lock range at code 7, and its agreement | within 20% | 13.59% against 12.70%, 7.0% apart | tt | model | release run |
+| Model lock range at code 7 (own row) | at least 8% | 13.59%, 8.42%, 11.87% | all three | model | release run |
+| Locked phase noise less the input's, 1 MHz (stretch) | -10.5 to -8.5 dB | -9.49 to -9.31 dB | all three | model estimate | release run |
+| Gap-free lock coverage (stretch) | 4.2 to 5.3 GHz | 3.58 to 6.70 (tt), 3.40 to 6.20 (ss), 4.17 to 6.68 GHz (ff) | all three | model | release run |
+| Ladder switch over its segment | at most 0.2 | 0.112 (worst at ss) | all three | schematic | release run |
+| ibias pin voltage | at least 0.25 V | 0.56 V (worst at ss) | all three | schematic | release run |
+| Ring node spacing, drawn ring alone | at most 1 deg | 0.05 deg | all three | extracted ring | CI 1860da1 |
+| Transconductor into a held rail, drawn | at least 1500 uA | 2276 uA | all three | extracted transconductor | CI 1860da1 |
 
-The corners are tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C. The seven crossing corners outside CI all met every lock and start-up row in the run of 937e0ee (`doc/crossings.md`), and the lock range at half input amplitude (6.84%) is in `doc/lock_range_amplitude.md`.
+The corners are tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C. The seven crossing corners outside CI met every lock and start-up row in the run of 937e0ee, and the model covers 4.2 to 5.3 GHz at all of them (`doc/crossings.md`). The lock range against input amplitude, with the model beside the transistors, is in `doc/lock_range_amplitude.md`.
 
 ## Pins
 

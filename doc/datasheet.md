@@ -1,0 +1,143 @@
+# Restria datasheet
+
+Restria divides a 4.725 GHz oscillator by three and gives the harmonic-rejection mixer of a GNSS L1 receiver three 1.575 GHz phases, 120 degrees apart. It is a ring of three resistor-loaded NMOS inverters on one shared rail. The input is converted to a current and coupled onto that rail through a MIM capacitor, so no device hangs on a ring node and the three stages stay identical. The rail's tone reaches all three nodes in phase and locks the ring's third harmonic. A PMOS feed sets the rail current and so the free-running frequency, and a four-bit resistor ladder sets the feed's gate from the 20 uA bias current.
+
+```
+               code0..3
+                  |
+  ibias --> [restria_dac] --pgate--> [restria_feed] --+-- rail --+
+                  | pbias                            |          |
+                  v                                  |   [restria_ring] -- n1 --> [restria_buffer] --> lo000
+  rfin --> [restria_input] --gate--> [restria_gm] ---+          |     \-- n3 --> [restria_buffer] --> lo120
+                                     (MIM onto rail)            |      \- n2 --> [restria_buffer] --> lo240
+```
+
+| Block | Contents |
+|---|---|
+| restria_dac | pfet_01v8_lvt 4.4/0.5 diode at ibias, then res_high_po segments of 1, 2, 4 and 8 units (560 ohm each unit), each shorted by a complementary switch when its bit is 0 |
+| restria_feed | pfet_01v8_lvt 300/0.5, 68 times the diode |
+| restria_ring | three nfet_01v8_lvt 80/0.2 pull-downs (10 fingers of 8 um) against res_high_po 2.85 x 4.8 um loads, drawn |
+| restria_gm | nfet_01v8 24/0.15 common-source stage at about 1.6 mA with a res_high_po load, and a 0.6 pF cap_mim_m3_1 onto the rail, drawn |
+| restria_input | 50 ohm generic-poly termination, 1 pF MIM coupling, gate bias from a 1/30 replica |
+| restria_buffer | 0.40 pF MIM coupling, a self-biased 8/16 inverter, then two inverters tapered to 50 fF |
+
+The ring core and the transconductor are drawn by `layout/draw.py` and every lock, lock-range and phase figure is simulated on their extracted netlists, with the other blocks as schematics. The pictures of the drawn cores are `restria_ring.png` and `restria_gm.png` in this folder.
+
+## Pins
+
+| Pin | Kind | Level |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V, for the DAC, feed, input and transconductor |
+| vddo | supply | 1.62 to 1.98 V, for the three buffers only |
+| vss | ground | 0 V, tapped to the substrate |
+| ibias | input | 20 uA drawn out of the pin, which stays at 0.25 V or more |
+| code0 to code3 | input | static CMOS on vdd, code0 is the LSB, code 0 is the lowest frequency |
+| rfin | input | 300 mV peak at 4.725 GHz from 50 ohm, AC-coupled inside |
+| lo000, lo120, lo240 | output | rail to rail on vddo, each into 50 fF of mixer switch gate |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supplies vdd and vddo | 1.62 to 1.98 V |
+| Temperature | -40 to 85 C |
+| Input | 300 mV peak at 4.4 to 5.1 GHz, from a 50 ohm source |
+| Input phase noise, for the model's phase-noise figure | -110 dBc/Hz at 1 MHz, falling 20 dB a decade (an assumed source, not a measurement) |
+| Bias | 20 uA into ibias |
+| Load | 50 fF on each output |
+| Tuning | static code; nominal code 7 |
+
+The CI corners are tt_1v80_27C, ss_1v62_m40C (slow, cold, low supply, passives high) and ff_1v98_85C (fast, hot, high supply, passives low). Seven crossing corners outside CI are in `crossings.md`.
+
+## Performance
+
+The transistor rows come from the release run, `signoff run signoff/restria.toml --release` on commit 2df403d (release run in the last column), whose output is in `release_run.md`. The drawn cores' own rows come from the clean-clone CI run of 1860da1, whose layouts are the same. The view is "extracted core" where the ring and transconductor are simulated from their extracted layouts with the other blocks as schematics, "schematic" where only schematic blocks take part, and "model" for the lock model.
+
+| Row | Limit | Result | Corner | View | Run |
+|---|---|---|---|---|---|
+| divide_tt: divide by 3 at 4.725 GHz, code 7 | locked | locked, ratio 3.0001, lock in 32 cycles | tt | extracted core | release run |
+| lock_4400: lock at 4.4 GHz with some code | every corner | codes 5, 5 and 1 | tt, ss, ff | extracted core | release run |
+| lock_4725: lock at 4.725 GHz with some code | every corner | codes 7, 7 and 4 | tt, ss, ff | extracted core | release run |
+| lock_5100: lock at 5.1 GHz with some code | every corner | codes 9, 9 and 7 | tt, ss, ff | extracted core | release run |
+| lock_range: input lock range at code 7 | at least 8% | 12.70% (4.430 to 5.030 GHz) | tt | extracted core | release run |
+| spacing_sigma: spacing error sigma, 30 mismatch samples | at most 1.5 deg | 1.18 deg | tt | extracted core, schematic buffers | release run |
+| phase_error: spacing error without mismatch | at most 1 deg | 0.046, 0.046 and 0.050 deg | tt, ss, ff | extracted core | release run |
+| lock_time: worst of four start phases | at most 100 cycles | 42, 60 and 18 cycles | tt, ss, ff | extracted core | release run |
+| startup: codes 0 and 15 from power-up | starts | starts by 142 ns, pgate settled by 225 ns | tt, ss, ff | extracted core | release run |
+| power: total, locked at code 7 | at most 14 mW | 11.02 mW | tt | extracted core | release run |
+| model_lock_range: model lock range at code 7 | none (printed) | 13.59% | tt | model | release run |
+| model_agreement_pct (goal) | at most 20% | 7.0% (13.59% against 12.70%) | tt | model and extracted core | release run |
+| phase_noise: locked phase noise at 1 MHz less the input's (stretch) | -10.5 to -8.5 dB | -9.43, -9.49 and -9.31 dB | tt, ss, ff | model estimate | release run |
+| coverage_low: lowest input of gap-free coverage (stretch) | at most 4.2 GHz | 3.58, 3.40 and 4.17 GHz | tt, ss, ff | model | release run |
+| coverage_high: highest input of gap-free coverage (stretch) | at least 5.3 GHz | 6.70, 6.20 and 6.68 GHz | tt, ss, ff | model | release run |
+| coverage_gapless: 4.4 to 5.1 GHz without gaps (stretch) | 1 | 1 at every corner | tt, ss, ff | model | release run |
+| model_lock_range_corners: model lock range at code 7 | at least 8% | 13.59, 8.42 and 11.87% | tt, ss, ff | model | release run |
+| dac_switch: ladder switch over its segment | at most 0.2 | 0.053, 0.112 and 0.040 | tt, ss, ff | schematic | release run |
+| ibias_compliance: lowest ibias pin voltage | at least 0.25 V | 0.93, 0.56 and 1.29 V | tt, ss, ff | schematic | release run |
+| ring_oscillates: drawn ring alone, free-running | runs | runs | tt, ss, ff | extracted ring | CI 1860da1 |
+| ring_spacing: drawn ring alone, node spacing | at most 1 deg | 0.05 deg | tt, ss, ff | extracted ring | CI 1860da1 |
+| gm_injection: drawn transconductor into a held rail | at least 1500 uA | 2276 uA | tt, ss, ff | extracted transconductor | CI 1860da1 |
+
+The free-running tuning is monotonic at every corner. Over the 16 codes 3 f0 runs from 3.77 to 6.14 GHz at tt, 3.48 to 5.91 GHz at ss and 4.37 to 6.17 GHz at ff (model bench, release run), and the largest step is 3.8%, 4.8% and 2.7% (lock bench, release run). The feed keeps 0.35 V at the ripple's peak at tt with code 15, and 0.13 V at ss, where no target needs code 15. The seven crossing corners outside CI lock all three targets and start (`crossings.md`).
+
+## Power
+
+The model bench's locked run at code 7 reads the current of each block's vdd pin through a zero-volt source in its own copy of the top level, and the buffers' from vddo.
+
+| Block | tt (mW) | ss (mW) |
+|---|---|---|
+| restria_dac | 0.04 | 0.03 |
+| restria_feed and restria_ring | 4.05 | 3.88 |
+| restria_input | 0.10 | 0.08 |
+| restria_gm | 4.21 | 3.60 |
+| three restria_buffer | 2.64 | 1.92 |
+| Total | 11.03 | 9.51 |
+
+These come from the release run. The total at tt agrees with the divide bench's 11.02 mW. At ff the nominal code runs free at 5.08 GHz and does not lock 4.725 GHz, so its block figures are left out here.
+
+## Input and outputs
+
+The input stage's `.ac` bench (`benches/input_ac.sp`) drives rfin from a 50 ohm port with the transconductor on the gate and the rail held. It gives a return loss at 4.725 GHz of 29.6 dB at tt (48.3 - j2.7 ohm), 27.6 dB at ss and 23.7 dB at ff (`signoff sim signoff/restria.toml input_ac` on 3445360, schematic input stage with the extracted transconductor). The termination is generic poly, so the real part follows its corner.
+
+Into 50 fF of switch gate the outputs rise from 10% to 90% of vddo in 51.8 ps at worst and have a duty cycle of 50.39% at worst (divide bench at tt, release run). The three outputs agree within 0.01%.
+
+## Lock model
+
+The model (`restria/model.py`) takes its figures from block runs that its bench makes at the same corner, with the extracted core. One ngspice session runs the 16 codes free-running and gives each code's f0, the load resistance (from the ring's DC current and drop), the node's fundamental and the third-to-first harmonic ratio of its slope. Seven more runs kick n1, n2 and n3 together with 5 fC at six instants over a third of a period, and the phase that each kick leaves gives the third harmonic of the nodes' impulse sensitivity. A locked run at code 7 gives the rail's swing at the input frequency and the block powers, and a `.noise` run gives one stage's noise current at the ring's balance point.
+
+Adler's equation at code 7 then reads d(theta)/dt = dw - (G3 I / 2) sin(theta), where G3 is the measured third harmonic and I the current that the rail's swing drives through one load with its node held. The other codes follow Adler's equation in Razavi's form, with each code's own slope ratio and stage current and the Q that code 7 implies. The plan's linear-ring Q of 0.65 would read 29.5% at tt, so it is printed beside the model's figure and not used (`design_notes.md`). No factor is fitted to a transistor result.
+
+| Figure (release run) | tt | ss | ff |
+|---|---|---|---|
+| Third harmonic of the impulse sensitivity (mrad/fC) | 4.01 | 2.64 | 3.28 |
+| Rail swing at 4.725 GHz, locked run (mV) | 231 | 241 | 218 |
+| Injection through the three loads, nodes held (mA) | 1.01 | 0.95 | 1.07 |
+| Stage current at f0 (mA) | 1.19 | 1.23 | 1.17 |
+| Slope ratio, third over first | 0.22 | 0.32 | 0.15 |
+| Q implied at code 7 | 1.41 | 3.02 | 1.27 |
+| Lock range at code 7 | 13.59% | 8.42% | 11.87% |
+| Lock range with the linear-ring Q | 29.5% | 39.2% | 23.2% |
+| Transistor lock range at code 7 | 12.70% | 12.70% | not measured |
+
+The transistor figure at ss comes from `signoff sim signoff/restria.toml lockrange --corner ss_1v62_m40C` on 2df403d, outside CI. At ss the model reads 34% below the transistors, so its lock range is a conservative figure there. At ff the lock-range search cannot start, because code 7 runs free at 5.08 GHz and does not lock 4.725 GHz, which the model's band for code 7 (4.80 to 5.36 GHz) also says. Against input amplitude the model stays within 20% of the transistors from 75 to 600 mV at tt (`lock_range_amplitude.md`).
+
+The phase noise is a model estimate, because ngspice has no periodic noise analysis. One stage's white noise current (19 pA/rtHz at tt) is weighted by the impulse sensitivity, shaped by the node's slope and scaled to the measured third harmonic, which gives -94.6 dBc/Hz at 1 MHz for the free-running ring at tt. Inside the lock bandwidth (107 MHz at tt) the output follows the input less 20 log10 3, so with the assumed input the locked output reads -119.4 dBc/Hz at 1 MHz, 9.4 dB below the input. A quieter input would bring the ring's own noise forward (with -120 dBc/Hz at the input the excess is about -8.5 dB).
+
+The mismatch estimate reads each device's share of the spacing from the slopes of the locked run at code 7 and the kit's matching constants. At tt it gives 1.36 degrees (1.27 from the ring, 0.49 from the buffers), against the 1.18 degrees of the 30-sample run. The outputs follow the ring nodes' falling edges, so the loads' contact heads and the pull-downs' thresholds carry most of it (`design_notes.md`).
+
+## Curves
+
+| Plot | Shows | View and run |
+|---|---|---|
+| `tuning.png` | 3 f0 against code at each corner, with the 4.4 to 5.1 GHz band | extracted core, release run |
+| `lock_range_amplitude.png` | lock range at code 7 against input amplitude, model and transistors | model and extracted core, runs in `lock_range_amplitude.md` |
+| `divide_tt.png` | the locked outputs at tt | extracted core, release run |
+| `spacing_histogram.png` | signed spacing error of the 30 mismatch samples | extracted core, schematic buffers, release run |
+| `phase_noise.png` | input, free-running ring and locked output | model estimate, release run |
+| `restria_ring.png`, `restria_gm.png` | the drawn ring core and transconductor | layout from `layout/draw.py` |
+
+`make datasheet RUN="..."` remakes the first five from the last `signoff run` of `signoff/restria.toml` and the tables of `make sweeps`.
+
+## Open items
+
+`signoff/pending` is empty. The model's lock range has been compared with the transistors at tt and ss only, and at ss it reads a third low. A second 30-sample mismatch draw with another seed has not been run.
