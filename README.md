@@ -18,7 +18,7 @@ The ring's pull-downs are nfet_01v8_lvt 80/0.2 against 2.85 x 4.8 um loads. A re
 
 ## Results
 
-The figures below come from the release run, `signoff run signoff/restria.toml --release` on commit 2df403d (`doc/release_run.md`), which ended in `SIGNOFF PASS restria` with both of its planted faults caught. The drawn cores' own configurations ended in `SIGNOFF PASS` in the clean-clone CI run of 1860da1, whose layouts are the same. The ring (restria_ring) and transconductor (restria_gm) are simulated from their extracted layouts and the other blocks from their schematics, which signoff reports as "met on the schematic" because not every block is drawn. Only a `SIGNOFF PASS` line from `signoff run` means signed off. `doc/datasheet.md` gives every row with its view and run, the power of each block, the input match and the outputs' edges.
+The figures below come from the release run, `signoff run signoff/restria.toml --release` on commit 2df403d (`doc/release_run.md`), which ended in `SIGNOFF PASS restria` with both of its planted faults caught. The clean-clone CI run of 5835721 (33 min 12 s with an empty HOME) ended in `SIGNOFF PASS` for restria, restria_gm and restria_ring, with the same figures for every row of restria, and the drawn cores' rows below come from it. The ring (restria_ring) and transconductor (restria_gm) are simulated from their extracted layouts and the other blocks from their schematics, which signoff reports as "met on the schematic" because not every block is drawn. Only a `SIGNOFF PASS` line from `signoff run` means signed off. `doc/datasheet.md` gives every row with its view and run, the power of each block, the input match and the outputs' edges.
 
 | Figure | Limit | Result | Corner | View | Run |
 |---|---|---|---|---|---|
@@ -38,8 +38,8 @@ The figures below come from the release run, `signoff run signoff/restria.toml -
 | Gap-free lock coverage (stretch) | 4.2 to 5.3 GHz | 3.58 to 6.70 (tt), 3.40 to 6.20 (ss), 4.17 to 6.68 GHz (ff) | all three | model | release run |
 | Ladder switch over its segment | at most 0.2 | 0.112 (worst at ss) | all three | schematic | release run |
 | ibias pin voltage | at least 0.25 V | 0.56 V (worst at ss) | all three | schematic | release run |
-| Ring node spacing, drawn ring alone | at most 1 deg | 0.05 deg | all three | extracted ring | CI 1860da1 |
-| Transconductor into a held rail, drawn | at least 1500 uA | 2276 uA | all three | extracted transconductor | CI 1860da1 |
+| Ring node spacing, drawn ring alone | at most 1 deg | 0.05 deg | all three | extracted ring | CI 5835721 |
+| Transconductor into a held rail, drawn | at least 1500 uA | 2276 uA | all three | extracted transconductor | CI 5835721 |
 
 The corners are tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C. The seven crossing corners outside CI met every lock and start-up row in the run of 937e0ee, and the model covers 4.2 to 5.3 GHz at all of them (`doc/crossings.md`). The lock range against input amplitude, with the model beside the transistors, is in `doc/lock_range_amplitude.md`.
 

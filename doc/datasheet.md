@@ -51,7 +51,7 @@ The CI corners are tt_1v80_27C, ss_1v62_m40C (slow, cold, low supply, passives h
 
 ## Performance
 
-The transistor rows come from the release run, `signoff run signoff/restria.toml --release` on commit 2df403d (release run in the last column), whose output is in `release_run.md`. The drawn cores' own rows come from the clean-clone CI run of 1860da1, whose layouts are the same. The view is "extracted core" where the ring and transconductor are simulated from their extracted layouts with the other blocks as schematics, "schematic" where only schematic blocks take part, and "model" for the lock model.
+The transistor rows come from the release run, `signoff run signoff/restria.toml --release` on commit 2df403d (release run in the last column), whose output is in `release_run.md`. The drawn cores' own rows come from the clean-clone CI run of 5835721, which also gave the same figures as the release run for every row of restria. The view is "extracted core" where the ring and transconductor are simulated from their extracted layouts with the other blocks as schematics, "schematic" where only schematic blocks take part, and "model" for the lock model.
 
 | Row | Limit | Result | Corner | View | Run |
 |---|---|---|---|---|---|
@@ -74,9 +74,9 @@ The transistor rows come from the release run, `signoff run signoff/restria.toml
 | model_lock_range_corners: model lock range at code 7 | at least 8% | 13.59, 8.42 and 11.87% | tt, ss, ff | model | release run |
 | dac_switch: ladder switch over its segment | at most 0.2 | 0.053, 0.112 and 0.040 | tt, ss, ff | schematic | release run |
 | ibias_compliance: lowest ibias pin voltage | at least 0.25 V | 0.93, 0.56 and 1.29 V | tt, ss, ff | schematic | release run |
-| ring_oscillates: drawn ring alone, free-running | runs | runs | tt, ss, ff | extracted ring | CI 1860da1 |
-| ring_spacing: drawn ring alone, node spacing | at most 1 deg | 0.05 deg | tt, ss, ff | extracted ring | CI 1860da1 |
-| gm_injection: drawn transconductor into a held rail | at least 1500 uA | 2276 uA | tt, ss, ff | extracted transconductor | CI 1860da1 |
+| ring_oscillates: drawn ring alone, free-running | runs | runs | tt, ss, ff | extracted ring | CI 5835721 |
+| ring_spacing: drawn ring alone, node spacing | at most 1 deg | 0.05 deg | tt, ss, ff | extracted ring | CI 5835721 |
+| gm_injection: drawn transconductor into a held rail | at least 1500 uA | 2276 uA | tt, ss, ff | extracted transconductor | CI 5835721 |
 
 The free-running tuning is monotonic at every corner. Over the 16 codes 3 f0 runs from 3.77 to 6.14 GHz at tt, 3.48 to 5.91 GHz at ss and 4.37 to 6.17 GHz at ff (model bench, release run), and the largest step is 3.8%, 4.8% and 2.7% (lock bench, release run). The feed keeps 0.35 V at the ripple's peak at tt with code 15, and 0.13 V at ss, where no target needs code 15. The seven crossing corners outside CI lock all three targets and start (`crossings.md`).
 
