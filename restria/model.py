@@ -98,6 +98,12 @@ def tone(time, signal, frequency, start, stop, points=8192):
     return 2 * np.mean(values * np.exp(-2j * np.pi * frequency * grid))
 
 
+def window_mean(time, signal, start, stop, points=8192):
+    """Mean of a signal over a window, on an even grid."""
+    grid = start + (stop - start) * np.arange(points) / points
+    return float(np.mean(np.interp(grid, time, signal)))
+
+
 def one_period(time, voltage, edges, samples=256):
     """Mean waveform over the periods between successive edges, on an even phase grid."""
     if len(edges) < 2:
@@ -257,10 +263,8 @@ def free_figures(record, stages=STAGES, cycles=FREE_CYCLES):
     start, stop = edges[0], edges[-1]
     f0 = cycles / (stop - start)
 
-    grid = np.linspace(start, stop, 8192, endpoint=False)
-
     def mean(name):
-        return float(np.mean(np.interp(grid, time, record[name])))
+        return window_mean(time, record[name], start, stop)
 
     current = mean("iring")
     if current <= 0:
@@ -268,7 +272,8 @@ def free_figures(record, stages=STAGES, cycles=FREE_CYCLES):
     drop = mean("rail") - np.mean([mean(node) for node in NODES])
     load = stages * drop / current
     amplitude = float(np.mean([abs(tone(time, record[node], f0, start, stop)) for node in NODES]))
-    ratio = float(np.mean([slope_harmonic_ratio(one_period(time, record[node], edges)) for node in NODES]))
+    waves = {node: one_period(time, record[node], edges) for node in NODES}
+    ratio = float(np.mean([slope_harmonic_ratio(wave) for wave in waves.values()]))
     return {
         "f0": f0,
         "load_ohm": load,
@@ -277,7 +282,7 @@ def free_figures(record, stages=STAGES, cycles=FREE_CYCLES):
         # A stage's fundamental current, drawn by its pull-down into the load and the node
         # capacitance, leads the node by pi/N in a ring of N identical stages.
         "oscillation": amplitude / (load * math.cos(math.pi / stages)),
-        "wave": one_period(time, n1, edges),
+        "wave": waves["n1"],
     }
 
 
@@ -391,10 +396,8 @@ class ModelBench(Testbench):
 
         time = record["time"]
         start = stop - WINDOW_CYCLES * STAGES / fin
-        grid = np.linspace(start, stop, 8192, endpoint=False)
-
         def mean(name):
-            return float(np.mean(np.interp(grid, time, record[name])))
+            return window_mean(time, record[name], start, stop)
 
         edges = rising_edges(time, record["lo000"], self.vddo / 2)
         edges = edges[edges > start - 2 * STAGES / fin]
