@@ -1,9 +1,9 @@
-"""Lock-range bench: both lock edges of the nominal code by bisection on the input frequency."""
+"""Lock-range bench: both lock edges of the held code (the nominal one unless --at code=N) by bisection."""
 
 import threading
 from concurrent.futures import ThreadPoolExecutor
 
-from restria.simulate import MeasurementError, Testbench, nominal_code, report, run_command
+from restria.simulate import MeasurementError, Testbench, bench_code, report, run_command
 
 CENTER = 4.725e9
 RESOLUTION = 0.0025 * CENTER
@@ -55,7 +55,7 @@ def lock_range(locks, center=CENTER, reach=REACH, resolution=RESOLUTION):
 
 def main():
     bench = Testbench()
-    code = nominal_code()
+    code = bench_code()
 
     def locks(fin):
         return bool(bench.trial(f"range_{fin / 1e6:.1f}MHz", code, fin, cycles=CYCLES)["locked"])

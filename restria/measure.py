@@ -368,9 +368,10 @@ def measure_divide(record, stimulus, shape=True):
     free = free_cycles(lo000, t_on)
     before = spacing(lo000[lo000 < t_on], edges["lo120"], edges["lo240"], min(SPACING_CYCLES, free - 1))
     _check_apart(before, "before the input")
+    free_f0 = free_running(lo000[lo000 < t_on], min(FREE_CYCLES, free - 1))
     locked, ratio = lock(lo000, fin, t_on)
     _check_apart(spacing(lo000, edges["lo120"], edges["lo240"]), "after the input")
-    figures = {"free_cycles": free, "locked": int(locked), "ratio": ratio}
+    figures = {"free_cycles": free, "free_three_f0_ghz": 3 * free_f0 / 1e9, "locked": int(locked), "ratio": ratio}
 
     # Spacing only has a meaning once locked, so an unlocked record leaves it out.
     if locked:

@@ -31,6 +31,20 @@ def nominal_code(config=CONFIG):
     raise SimulationError(f"{config}: no 'set nominal_code = N' line in [spice] init")
 
 
+def bench_code(config=CONFIG):
+    """The code a search bench holds: one given with --at code=N, else the nominal code."""
+    given = os.environ.get("SIGNOFF_CODE")
+    if given is None:
+        return nominal_code(config)
+    try:
+        code = float(given)
+    except ValueError:
+        raise SimulationError(f"SIGNOFF_CODE = {given!r} is not a code") from None
+    if code != int(code) or not 0 <= code <= 15:
+        raise SimulationError(f"SIGNOFF_CODE = {given!r} is not a code from 0 to 15")
+    return int(code)
+
+
 def _write_record(path):
     """Control lines that write the outputs and the rail under their plain names."""
     return [*(f"let {name} = v({name})" for name in OUTPUTS),
@@ -147,5 +161,5 @@ def run_command(main):
         sys.exit(1)
 
 
-__all__ = ["MeasurementError", "SimulationError", "Testbench", "deck_text", "nominal_code", "report",
+__all__ = ["MeasurementError", "SimulationError", "Testbench", "bench_code", "deck_text", "nominal_code", "report",
            "run_command"]

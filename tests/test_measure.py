@@ -132,6 +132,12 @@ def test_divide_by_three_locks():
     assert figures["locked"] == 1
     assert figures["ratio"] == pytest.approx(3, abs=0.001)
     assert figures["free_cycles"] == 31
+    assert figures["free_three_f0_ghz"] == pytest.approx(3 * records.F0 / 1e9, rel=1e-3)
+
+
+def test_free_running_frequency_is_read_before_the_input():
+    figures = measure_divide(*records.divider(ratio=2))
+    assert figures["free_three_f0_ghz"] == pytest.approx(3 * records.F0 / 1e9, rel=1e-3)
 
 
 def test_divide_by_two_is_not_locked():

@@ -2,7 +2,7 @@ import pytest
 
 from restria.lock import largest_step_pct, nearest_codes
 from restria.lockrange import edge, lock_range
-from restria.simulate import SimulationError, nominal_code
+from restria.simulate import SimulationError, bench_code, nominal_code
 from restria.waveform import MeasurementError
 
 
@@ -68,3 +68,23 @@ def test_nominal_code(tmp_path):
     config.write_text('[spice]\ninit = []\n')
     with pytest.raises(SimulationError, match="nominal_code"):
         nominal_code(config)
+
+
+def test_bench_code_takes_a_given_code(tmp_path, monkeypatch):
+    config = tmp_path / "config.toml"
+    config.write_text('[spice]\ninit = ["set nominal_code = 9"]\n')
+    monkeypatch.delenv("SIGNOFF_CODE", raising=False)
+    assert bench_code(config) == 9
+    monkeypatch.setenv("SIGNOFF_CODE", "4")
+    assert bench_code(config) == 4
+    monkeypatch.setenv("SIGNOFF_CODE", "4.0")
+    assert bench_code(config) == 4
+
+
+@pytest.mark.parametrize("given", ["16", "-1", "4.5", "four"])
+def test_bench_code_refuses_a_wrong_code(tmp_path, monkeypatch, given):
+    config = tmp_path / "config.toml"
+    config.write_text('[spice]\ninit = ["set nominal_code = 9"]\n')
+    monkeypatch.setenv("SIGNOFF_CODE", given)
+    with pytest.raises(SimulationError, match="SIGNOFF_CODE"):
+        bench_code(config)
