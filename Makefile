@@ -13,7 +13,7 @@ PYTHON := $(VENV)/bin/python
 PACKAGES := numpy matplotlib pytest gdstk
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv sim test unit signoff crossings sweeps sizing layout datasheet clean
+.PHONY: all venv sim test unit signoff crossings sweeps temperature-hold sizing layout datasheet clean
 
 all: test
 
@@ -50,6 +50,24 @@ sweeps: venv layout
 	signoff run $(SWEEPS)
 	signoff sim $(CROSSINGS) model --out build/signoff/restria_crossings_model
 	$(PYTHON) -m restria.sweeps --run "$(SWEEP_RUN)"
+
+# temperature-hold record: the search's code from the model at each temperature, held on
+# transistors at the other ends, run by hand
+# The model goes one point at a time because each of its runs uses two ngspice sessions.
+# A held-code run that misses a row exits non-zero, so the loop goes on and the record
+# step judges every run from its own log. Each run reads /dev/null, so that nothing it
+# starts can eat the rest of checks.txt.
+HOLD := sweeps/temperature_hold.toml
+HOLD_OUT := build/signoff/temperature_hold
+HOLD_MODEL = signoff sim $(HOLD) model --at temp=-40,27,85 -j 1 --out $(HOLD_OUT)/model
+HOLD_COMMIT ?= $(shell git describe --always --dirty)
+temperature-hold: venv layout
+	rm -rf $(HOLD_OUT)
+	$(HOLD_MODEL)
+	$(PYTHON) -m restria.temperature checks --config $(HOLD) --out $(HOLD_OUT) > $(HOLD_OUT)/checks.txt
+	while read -r command; do $$command < /dev/null || echo "temperature-hold: exit $$? from $$command"; done < $(HOLD_OUT)/checks.txt
+	$(PYTHON) -m restria.temperature record --config $(HOLD) --out $(HOLD_OUT) \
+		--commit "$(HOLD_COMMIT)" --model-command "$(HOLD_MODEL)"
 
 sizing: venv layout
 	signoff extract signoff/restria_ring.toml restria_ring

@@ -1,10 +1,10 @@
-"""Lock bench: the nearest code for each target input, its lock, phase and lock time."""
+"""Lock bench: the nearest code for each target input with its lock, phase and lock time, or a held code's."""
 
 import math
 import os
 
 from restria.measure import OUTPUTS
-from restria.simulate import MeasurementError, Testbench, report, run_command
+from restria.simulate import MeasurementError, Testbench, bench_code, report, run_command
 from restria.waveform import read_record
 
 TARGETS_GHZ = (4.4, 4.725, 5.1)
@@ -44,8 +44,42 @@ def feed_headroom(path, supply, fin, cycles=HEADROOM_CYCLES):
     return supply - float(rail[window].max())
 
 
+def start_phase_trials(bench, code):
+    """4.725 GHz trials of one code from the start phases after the first."""
+    return [bench.trial(f"phase{index}", code, 4.725e9, phase) for index, phase in enumerate(START_PHASES[1:], start=1)]
+
+
+def start_phase_figures(runs):
+    """Unlocked start phases, worst phase error and worst lock time over the trials of one code."""
+    locked = [run for run in runs if run["locked"]]
+    figures = {"unlocked_start_phases": len(runs) - len(locked)}
+    if locked:
+        figures["phase_error_deg"] = max(run["phase_error_deg"] for run in locked)
+
+    # An unlocked start phase has no lock time, so the figure is left out and its row fails.
+    if len(locked) == len(runs):
+        figures["lock_cycles"] = max(run["lock_cycles"] for run in runs)
+    return figures
+
+
+def held_code(bench, code):
+    """Figures of the 4.725 GHz trials at a code given with --at code=N, with no search."""
+    first = bench.trial(f"lock4725_code{code:02d}", code, 4.725e9)
+    runs = [first] + start_phase_trials(bench, code)
+
+    # The four trials share the run before the input, so the first one's free-running 3 f0 stands for all.
+    figures = {"locked_4725": first["locked"], "code_4725": code, "free_three_f0_ghz": first["free_three_f0_ghz"]}
+    figures.update(start_phase_figures(runs))
+    figures["ngspice_runs"] = bench.count
+    return figures
+
+
 def main():
     bench = Testbench()
+    if "SIGNOFF_CODE" in os.environ:
+        report(held_code(bench, bench_code()))
+        return
+
     table = bench.free_running(range(16))
     figures = {f"code{code:02d}_three_f0_ghz": table[code][0] for code in sorted(table)}
     figures["largest_step_pct"] = largest_step_pct(table)
@@ -74,15 +108,7 @@ def main():
     # lock time and spacing at 4.725 GHz, worst of four start phases
     if "4725" in chosen:
         code, first = chosen["4725"]
-        runs = [first] + [bench.trial(f"phase{index}", code, 4.725e9, phase)
-                          for index, phase in enumerate(START_PHASES[1:], start=1)]
-        locked = [run for run in runs if run["locked"]]
-        figures["unlocked_start_phases"] = len(runs) - len(locked)
-        figures["phase_error_deg"] = max(run["phase_error_deg"] for run in locked)
-
-        # An unlocked start phase has no lock time, so the figure is left out and its row fails.
-        if len(locked) == len(runs):
-            figures["lock_cycles"] = max(run["lock_cycles"] for run in runs)
+        figures.update(start_phase_figures([first] + start_phase_trials(bench, code)))
     figures["ngspice_runs"] = bench.count
     report(figures)
 

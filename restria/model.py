@@ -9,7 +9,7 @@ import numpy as np
 
 from restria.measure import OUTPUTS, rising_edges
 from restria.mismatch import estimate_spacing_sigma
-from restria.simulate import ROOT, Testbench, nominal_code, report, run_command
+from restria.simulate import ROOT, Testbench, bench_code, report, run_command
 from restria.waveform import MeasurementError, read_record
 
 STAGES = 3
@@ -26,17 +26,34 @@ INPUT_PHASE_NOISE_DBC = -110.0
 FREE_SETTLE = 5e-9
 FREE_CYCLES = 10
 SLOWEST_F0 = 1.1e9
-IMPULSE_CHARGE = 5e-15
-IMPULSE_PHASES = 6
-IMPULSE_AT = 14e-9
-IMPULSE_SETTLE = 2e-9
-# off the ring noise's 10 ps grid: a kicked run that ended on one of its breakpoints
-# once failed in ngspice with a vanishing time step
-IMPULSE_STOP = 21.003e-9
 INJECTION_ON = 10e-9
 INJECTION_CYCLES = 70
 WINDOW_CYCLES = 10
 LOCK_TOLERANCE = 1e-3
+
+# kicked runs
+IMPULSE_CHARGE = 5e-15
+CHECK_CHARGE = 2.5e-15
+IMPULSE_PHASES = 12
+IMPULSE_AT = 8e-9
+SETTLE_EDGES = 2
+READ_EDGES = 6
+KICK_WIDTH = 10e-12
+# Twelve instants over a third of a period fold harmonics 33 and 39 onto the third.
+# Where the sensitivity has a corner those fall as 1/n and read the third between
+# (pi/12) cot(pi/12) = 0.977 and (pi/12) / sin(pi/12) = 1.012 of its value, as the
+# corner falls on an instant or between two. Fewer instants are refused.
+FEWEST_PHASES = 12
+# With both signs differenced, what is left of the kicks' nonlinearity grows as the
+# square of the charge, so the 5 fC reading is off its small-charge limit by 4/3 of its
+# difference from the 2.5 fC one. A 3% bound keeps that within 4%.
+LINEARITY_BOUND = 0.03
+# Every kicked run must see the reference's noise, so its edges before the kick must
+# be the reference's to within this.
+REPEAT_TOLERANCE = 1e-15
+# Stop times are kept off the ring noise's 10 ps grid: a kicked run that ended on
+# one of its breakpoints once failed in ngspice with a vanishing time step.
+NOISE_STEP = 10e-12
 
 NODES = ("n1", "n2", "n3")
 BUFFER_NODES = tuple(f"{stage}{output[2:]}" for output in OUTPUTS for stage in ("first", "second"))
@@ -127,19 +144,50 @@ def slope_harmonic_ratio(wave, harmonic=STAGES):
     return harmonic * abs(spectrum[harmonic]) / abs(spectrum[1])
 
 
-def third_harmonic_sensitivity(shifts, charge):
-    """Third harmonic (rad/C) of the impulse sensitivity of n1, n2 and n3 kicked together.
+def third_harmonic_sensitivity(raised, lowered, charge):
+    """Third harmonic (rad/C, complex) of the impulse sensitivity of n1, n2 and n3 kicked together.
 
-    The shifts are taken at instants spread evenly over one third of the period. Three
+    raised and lowered are the phase shifts that charges of +charge and -charge leave at
+    instants spread evenly over one third of the period, the first at phase zero. Three
     sensitivities 120 degrees apart add up to one that repeats every third of a period,
-    so their first Fourier term over those instants is the third harmonic of the period.
+    so the first Fourier term over those instants is the period's third harmonic. The
+    difference of the two signs keeps the part of the shift that is odd in the charge.
     """
-    shifts = np.asarray(shifts, dtype=float)
-    if len(shifts) < 5:
-        raise ModelError(f"{len(shifts)} impulse phases cannot separate the third and sixth harmonics")
-    if charge <= 0:
-        raise ModelError("the impulse charge must be positive")
-    return 2 * abs(np.fft.fft(shifts)[1]) / len(shifts) / charge
+    raised = np.asarray(raised, dtype=float)
+    lowered = np.asarray(lowered, dtype=float)
+    if raised.ndim != 1 or raised.shape != lowered.shape:
+        raise ModelError(f"{raised.size} shifts for the positive charge against {lowered.size} for the negative")
+    if len(raised) < FEWEST_PHASES:
+        raise ModelError(f"{len(raised)} instants over a third of a period read the third harmonic with an unknown "
+                         f"error, at least {FEWEST_PHASES} are needed")
+    if not (np.all(np.isfinite(raised)) and np.all(np.isfinite(lowered))):
+        raise ModelError("a phase shift is not a number")
+    if not (math.isfinite(charge) and charge > 0):
+        raise ModelError(f"an impulse charge of {charge:.4g} C gives no sensitivity")
+    odd = (raised - lowered) / (2 * charge)
+    return complex(2 * np.fft.fft(odd)[1] / len(odd))
+
+
+def linearity_ratio(large, small, bound=LINEARITY_BOUND):
+    """Ratio of the third harmonics read with a large and a small charge, held within the bound."""
+    if not (abs(large) > 0 and abs(small) > 0):
+        raise ModelError("a kicked third harmonic of zero cannot be checked for linearity")
+    ratio = abs(large) / abs(small)
+    if abs(ratio - 1) > bound:
+        raise ModelError(f"the third harmonic reads {abs(large):.4g} rad/C with the larger charge and {abs(small):.4g} "
+                         f"with the smaller, a ratio of {ratio:.4f}, so the kicks are not linear")
+    return ratio
+
+
+def slope_sensitivity(f0, ratio, oscillation, q=Q_LINEAR, stages=STAGES):
+    """Third harmonic (rad/C) that the slope's ratio implies for a linear ring of this Q.
+
+    It is the G3 with which impulse_half_range gives the weak-injection range of
+    adler_half_range for the same injection weighted by the ratio.
+    """
+    if min(f0, ratio, oscillation, q) <= 0:
+        raise ModelError(f"no slope estimate from f0 {f0:.4g} Hz, ratio {ratio:.4g} and {oscillation:.4g} A")
+    return 2 * math.pi * stages * f0 * ratio / (q * oscillation)
 
 
 def sensitivity_rms(wave, third, stages=STAGES):
@@ -195,12 +243,13 @@ def locked_phase_noise_dbc(offset, input_dbc, free_dbc, bandwidth, divisor=STAGE
 def lock_model(free, nominal, sensitivity, rail_swing, density):
     """Figures of the lock model from the block figures of one corner.
 
-    free maps each code to its free-running block figures, sensitivity is the nodes'
-    third-harmonic impulse sensitivity at the nominal code, rail_swing the rail's tone at
-    the input frequency, and density the node noise current (A^2/Hz).
+    free maps each code to its free-running block figures, nominal is the code that the
+    bench holds, sensitivity the nodes' third-harmonic impulse sensitivity at that code,
+    rail_swing the rail's tone at the input frequency, and density the node noise
+    current (A^2/Hz).
     """
     if nominal not in free:
-        raise ModelError(f"no free-running block run of the nominal code {nominal}")
+        raise ModelError(f"no free-running block run of code {nominal}")
     home = free[nominal]
 
     # injection and Q at the nominal code
@@ -286,14 +335,88 @@ def free_figures(record, stages=STAGES, cycles=FREE_CYCLES):
     }
 
 
-def phase_shift(reference, kicked, f0, start):
-    """Phase (rad) by which a kick moves the later n1 edges, positive for earlier edges."""
-    late = reference[reference > start]
-    moved = kicked[kicked > start]
-    count = min(len(late), len(moved))
-    if count < 3 or abs(len(late) - len(moved)) > 1:
-        raise ModelError(f"{len(late)} reference edges against {len(moved)} kicked ones after {start * 1e9:.3g} ns")
-    return -2 * math.pi * f0 * float(np.mean(moved[:count] - late[:count]))
+def off_grid(stop, step=NOISE_STEP):
+    return (math.floor(stop / step) + 0.3) * step
+
+
+def kick_shifts(reference, kicked, period, at, settle=SETTLE_EDGES, count=READ_EDGES):
+    """Phase shifts (rad) of the n1 edges after a kick at instant at, positive for earlier edges.
+
+    The first settle edges after the kick are left out and the next count are read, each
+    against the nearest reference edge. Returns the shifts and the largest difference
+    between the two runs' edges before the kick.
+    """
+    reference = np.asarray(reference, dtype=float)
+    kicked = np.asarray(kicked, dtype=float)
+    quiet = at - period / 2
+    before, early = reference[reference < quiet], kicked[kicked < quiet]
+    if len(before) == 0 or len(before) != len(early):
+        raise ModelError(f"the kicked run has {len(early)} edges before its kick at {at * 1e9:.4g} ns "
+                         f"and the reference {len(before)}")
+    repeat = float(np.max(np.abs(early - before)))
+    # A difference here means the seeded ring noise did not restart alike in both runs.
+    if repeat > REPEAT_TOLERANCE:
+        raise ModelError(f"the kicked run's edges before its kick are up to {repeat * 1e15:.3g} fs off the reference's, "
+                         f"so the two runs did not see the same noise")
+
+    first = int(np.searchsorted(reference, at)) + settle
+    later = reference[first:first + count]
+    if len(later) < count or len(kicked) == 0:
+        raise ModelError(f"the reference has {len(later)} edges to read after the kick at {at * 1e9:.4g} ns, "
+                         f"fewer than {count}")
+    nearest = np.clip(np.searchsorted(kicked, later), 1, len(kicked) - 1)
+    nearest -= np.abs(kicked[nearest - 1] - later) < np.abs(kicked[nearest] - later)
+    moved = kicked[nearest] - later
+    if np.max(np.abs(moved)) > period / 4:
+        raise ModelError(f"a kick at {at * 1e9:.4g} ns moved an n1 edge by {np.max(np.abs(moved)) * 1e12:.3g} ps, "
+                         f"too far to pair it with the reference")
+    return -2 * math.pi * moved / period, repeat
+
+
+def impulse_figures(reference, edges, charges=(IMPULSE_CHARGE, CHECK_CHARGE)):
+    """The kicked third harmonic with its linearity check and the slope's estimate beside it.
+
+    edges maps each signed charge to the n1 edges of its kicked runs at the reference's
+    instants. The first of the charges gives the sensitivity that the model uses.
+    """
+    period, instants = reference["period"], reference["instants"]
+    shifts, drift, repeat = {}, 0.0, 0.0
+    for charge, runs in edges.items():
+        if len(runs) != len(instants):
+            raise ModelError(f"{len(runs)} kicked runs of {charge * 1e15:.3g} fC for {len(instants)} instants")
+        shifts[charge] = []
+        for run, at in zip(runs, instants):
+            phases, difference = kick_shifts(reference["edges"], run, period, at)
+            half = len(phases) // 2
+            shifts[charge].append(float(np.mean(phases)))
+            drift = max(drift, abs(float(np.mean(phases[half:]) - np.mean(phases[:half]))))
+            repeat = max(repeat, difference)
+    for charge in charges:
+        if charge not in shifts or -charge not in shifts:
+            raise ModelError(f"no kicked runs of both signs at {charge * 1e15:.3g} fC")
+
+    main, check = charges
+    thirds = {charge: third_harmonic_sensitivity(shifts[charge], shifts[-charge], charge) for charge in charges}
+    large, small = sorted(charges, reverse=True)
+    ratio = linearity_ratio(thirds[large], thirds[small])
+    block = reference["block"]
+    slope = slope_sensitivity(block["f0"], block["ratio"], block["oscillation"])
+    sensitivity = abs(thirds[main])
+    figures = {
+        "impulse_phases": len(instants),
+        "impulse_charge_fc": main * 1e15,
+        "impulse_check_charge_fc": check * 1e15,
+        "impulse_third_check_rad_per_fc": abs(thirds[check]) * 1e-15,
+        "impulse_linearity": ratio,
+        "impulse_slope_ratio": block["ratio"],
+        "impulse_slope_rad_per_fc": slope * 1e-15,
+        "impulse_slope_agreement": sensitivity / slope,
+        "kick_drift_mrad": drift * 1e3,
+        "kick_repeat_fs": repeat * 1e15,
+    }
+    odd = (np.array(shifts[main]) - np.array(shifts[-main])) / (2 * main)
+    figures.update({f"kick{index:02d}_rad_per_fc": value * 1e-15 for index, value in enumerate(odd)})
+    return sensitivity, figures
 
 
 def _lets(names):
@@ -357,34 +480,48 @@ class ModelBench(Testbench):
         return {code: free_figures(read_record(self.folder / f"model_free{code:02d}.txt", ("time",) + names))
                 for code in codes}
 
-    def kick(self, name, code, at, charge):
-        """n1 of a free-running run with equal charges put on n1, n2 and n3 at one instant."""
+    def kicked_run(self, name, code, stop, at, charge, names=("n1",)):
+        """A free-running run with equal charges put on n1, n2 and n3 at one instant.
+
+        Every kicked run is its own ngspice session, so each starts the seeded ring noise
+        afresh. Runs that share a session with setseed and reset do not: ngspice keeps a
+        spare Gaussian draw across setseed, and every other run then sees other noise.
+        """
         extra = [".param kick_at=1 kick_current=0"]
         extra += [f"ikick{node[1]} 0 xdut.{node} pulse(0 {{kick_current}} {{kick_at}} 4p 4p 6p 1)" for node in NODES]
         # The pulse is 10 ps wide at its half height, so it carries charge / 10 ps times that.
-        control = ["alterparam amplitude = 0", f"alterparam code = {code}", f"alterparam kick_at = {at:.6g}",
-                   f"alterparam kick_current = {charge / 10e-12:.6g}", "reset", f"tran 2p {IMPULSE_STOP:.7g}"]
-        record = self.run(name, ("n1",), control, extra)
-        n1 = record["n1"]
-        late = record["time"] > IMPULSE_AT / 2
-        return rising_edges(record["time"], n1, (n1[late].max() + n1[late].min()) / 2)
+        control = ["alterparam amplitude = 0", f"alterparam code = {code}", f"alterparam kick_at = {at:.9g}",
+                   f"alterparam kick_current = {charge / KICK_WIDTH:.9g}", "reset", f"tran 2p {stop:.7g}"]
+        return self.run(name, names, control, extra)
 
-    def impulse_sensitivity(self, code):
-        """Third harmonic of the three nodes' impulse sensitivity, with n1 of the unkicked run.
+    def impulse_reference(self, code):
+        """The unkicked run: n1's edges and level, the period at the kicks, the instants and the block figures."""
+        stop = off_grid(IMPULSE_AT + (1 / STAGES + SETTLE_EDGES + READ_EDGES + 1.5) / SLOWEST_F0)
+        record = self.kicked_run("model_kick_reference", code, stop, 1.0, 0.0, NODES + ("rail", "iring"))
+        time, n1 = record["time"], record["n1"]
+        running = time > FREE_SETTLE
+        level = (n1[running].max() + n1[running].min()) / 2
+        edges = rising_edges(time, n1, level)
+        before = edges[(edges > FREE_SETTLE) & (edges < IMPULSE_AT)]
+        if len(before) < 3:
+            raise ModelError(f"n1 makes only {len(before)} edges between {FREE_SETTLE * 1e9:.3g} ns and the first kick")
+        period = float(np.mean(np.diff(before[-5:])))
+        instants = IMPULSE_AT + np.arange(IMPULSE_PHASES) * period / (STAGES * IMPULSE_PHASES)
+        kicked_stop = off_grid(instants[-1] + (SETTLE_EDGES + READ_EDGES + 1.5) * period)
+        if kicked_stop > stop:
+            raise ModelError(f"the ring runs at {1e-9 / period:.4g} GHz, below the {SLOWEST_F0 / 1e9:.3g} GHz "
+                             f"that the reference run is long enough for")
+        return {"edges": edges, "level": level, "period": period, "instants": instants, "stop": kicked_stop,
+                "block": free_figures(record)}
 
-        Every kick is its own ngspice run, so each starts the seeded ring noise afresh and
-        sees the same noise as the reference up to its kick.
-        """
-        reference = self.kick("model_kick_none", code, 1.0, 0.0)
-        before = reference[(reference > FREE_SETTLE) & (reference < IMPULSE_AT)]
-        if len(before) < 4:
-            raise ModelError(f"n1 makes only {len(before)} edges before the first kick")
-        period = float(np.mean(np.diff(before)))
-        instants = [IMPULSE_AT + index * period / (STAGES * IMPULSE_PHASES) for index in range(IMPULSE_PHASES)]
-        start = IMPULSE_AT + period / STAGES + IMPULSE_SETTLE
-        shifts = [phase_shift(reference, self.kick(f"model_kick{index}", code, at, IMPULSE_CHARGE), 1 / period, start)
-                  for index, at in enumerate(instants)]
-        return third_harmonic_sensitivity(shifts, IMPULSE_CHARGE), shifts
+    def kick(self, code, reference, index, charge):
+        """n1 edges of the kicked run at one of the reference's instants."""
+        sign = "plus" if charge > 0 else "minus"
+        name = f"model_kick_{sign}_{abs(charge) * 1e15:g}fc_{index:02d}".replace(".", "p")
+        record = self.kicked_run(name, code, reference["stop"], reference["instants"][index], charge)
+        # Edges are taken at the reference's level. A level from the kicked run's own
+        # extremes moves with the kick's spike on n1, which put up to 32 mrad on a shift at 85 C.
+        return rising_edges(record["time"], record["n1"], reference["level"])
 
     def injection(self, code, fin=CENTER):
         """Locked run at the nominal code: the rail's input tone, block powers and the locked waveforms."""
@@ -431,23 +568,27 @@ class ModelBench(Testbench):
 
 def main():
     bench = ModelBench()
-    code = nominal_code()
+    code = bench_code()
     with ThreadPoolExecutor(max_workers=2) as pool:
         free_job = pool.submit(bench.free_blocks, CODES)
-        impulse_job = pool.submit(bench.impulse_sensitivity, code)
-        free = free_job.result()
-        sensitivity, shifts = impulse_job.result()
+        reference = pool.submit(bench.impulse_reference, code).result()
+        charges = [sign * charge for charge in (IMPULSE_CHARGE, CHECK_CHARGE) for sign in (1, -1)]
+        kick_jobs = {charge: [pool.submit(bench.kick, code, reference, index, charge) for index in range(IMPULSE_PHASES)]
+                     for charge in charges}
         injection_job = pool.submit(bench.injection, code)
-        density = bench.node_noise(code, free[code]["f0"])
+        free = free_job.result()
+        noise_job = pool.submit(bench.node_noise, code, free[code]["f0"])
+        edges = {charge: [job.result() for job in jobs] for charge, jobs in kick_jobs.items()}
         injection, record = injection_job.result()
+        density = noise_job.result()
 
+    sensitivity, impulse = impulse_figures(reference, edges)
     figures = lock_model(free, code, sensitivity, injection["rail_swing"], density)
+    figures.update(impulse)
     figures["code"] = code
     figures["locked_nominal"] = injection["locked"]
     figures["load_current_fin_ma"] = injection["load_current_fin"] * 1e3
     figures["rail_swing_mv"] = injection["rail_swing"] * 1e3
-    for index, shift in enumerate(shifts):
-        figures[f"kick{index}_shift_mrad"] = shift * 1e3
     for block, power in injection["power_mw"].items():
         figures[f"power_{block}_mw"] = power
     figures["power_mw"] = sum(injection["power_mw"].values())
@@ -459,7 +600,7 @@ def main():
         figures["spacing_ring_estimate_deg"] = spacing["ring_sigma_deg"]
         figures["spacing_buffer_estimate_deg"] = spacing["buffer_sigma_deg"]
     else:
-        print(f"note: the nominal code does not lock {CENTER / 1e9:.4g} GHz here, so the spacing estimate is left out",
+        print(f"note: code {code} does not lock {CENTER / 1e9:.4g} GHz here, so the spacing estimate is left out",
               file=sys.stderr)
     figures["ngspice_runs"] = bench.count
     report(figures)

@@ -85,13 +85,100 @@ def test_slope_ratio_needs_a_fundamental():
         model.slope_harmonic_ratio([0.0, 1.0, 0.0])
 
 
-def test_third_harmonic_sensitivity():
-    # 6 instants over a third of the period: a third harmonic of 2 mrad/fC over an offset
-    instants = np.arange(6) / 18
-    shifts = 1e-3 + 2e-3 * np.cos(2 * math.pi * 3 * instants + 0.4) + 0.5e-3 * np.cos(2 * math.pi * 6 * instants)
-    assert model.third_harmonic_sensitivity(shifts, 1e-15) == pytest.approx(2e12)
+# Kicked third harmonic
+
+THIRD = 4e12 * np.exp(0.7j)
+CHARGE = 5e-15
+
+
+def kicked_shifts(harmonics, charge=CHARGE, phases=12, noise=0.0, even=2e26, seed=1):
+    """Shifts of +charge and -charge at instants over a third of a period, from a sensitivity
+    with the given harmonics (rad/C, complex, keyed by harmonic of the period), an even part
+    (rad/C^2) and seeded noise (rad)."""
+    instants = np.arange(phases) / (3 * phases)
+    odd = sum((value * np.exp(2j * math.pi * harmonic * instants)).real for harmonic, value in harmonics.items())
+    square = even * (1 + 0.8 * np.cos(2 * math.pi * 3 * instants + 2.0) + 0.3 * np.cos(2 * math.pi * 6 * instants))
+    rng = np.random.default_rng(seed)
+    raised = charge * odd + charge ** 2 * square + rng.normal(0, noise, phases)
+    lowered = -charge * odd + charge ** 2 * square + rng.normal(0, noise, phases)
+    return raised, lowered
+
+
+def test_third_harmonic_with_noise():
+    # 0.2 mrad of noise on shifts of about 60 mrad, with an even part of 5 mrad at 5 fC
+    harmonics = {0: 8e12, 3: THIRD, 6: 1.5e12 * np.exp(-1.1j)}
+    third = model.third_harmonic_sensitivity(*kicked_shifts(harmonics, noise=0.2e-3), CHARGE)
+    assert abs(third - THIRD) < 0.01 * abs(THIRD)
+
+
+def test_third_harmonic_folds_known_harmonics():
+    # with 12 instants, harmonics 33 and 39 land on the third as they are and conjugated
+    folded = {33: 0.4e12 * np.exp(1.9j), 39: 0.3e12 * np.exp(-0.5j)}
+    harmonics = {0: 8e12, 3: THIRD, 6: 1.5e12, 9: 1e12 * np.exp(0.3j), **folded}
+    third = model.third_harmonic_sensitivity(*kicked_shifts(harmonics, noise=0.1e-3, seed=7), CHARGE)
+    expected = THIRD + np.conj(folded[33]) + folded[39]
+    assert abs(third - expected) < 0.01 * abs(THIRD)
+    assert abs(third - THIRD) > 0.1 * abs(THIRD)
+
+
+@pytest.mark.parametrize("corner", [0.0, 0.4])
+def test_third_harmonic_of_a_cornered_sensitivity(corner):
+    # A sawtooth over each third has every harmonic 3m at 1/m. Twelve instants read its
+    # third between (pi/12) cot(pi/12), with the corner on an instant, and
+    # (pi/12) / sin(pi/12), with the corner between two.
+    phases = 12
+    harmonics = {3 * m: 4e12 / m * np.exp(-1j * (math.pi / 2 + 2 * math.pi * m * corner / phases))
+                 for m in range(1, 4000)}
+    third = model.third_harmonic_sensitivity(*kicked_shifts(harmonics, phases=phases), CHARGE)
+    low = math.pi / phases / math.tan(math.pi / phases)
+    high = math.pi / phases / math.sin(math.pi / phases)
+    assert low - 1e-3 < abs(third) / 4e12 < high + 1e-3
+    assert abs(third) / 4e12 == pytest.approx(low if corner == 0 else high, abs=2e-3)
+
+
+def test_third_harmonic_sign_and_scale():
+    raised, lowered = kicked_shifts({0: 8e12, 3: THIRD})
+    third = model.third_harmonic_sensitivity(raised, lowered, CHARGE)
+    assert third == pytest.approx(THIRD, rel=1e-6)
+    assert model.third_harmonic_sensitivity(lowered, raised, CHARGE) == pytest.approx(-THIRD, rel=1e-6)
+    assert model.third_harmonic_sensitivity(raised, lowered, 2 * CHARGE) == pytest.approx(THIRD / 2, rel=1e-6)
+
+
+@pytest.mark.parametrize("change", ["few", "zero_charge", "negative_charge", "unequal", "nan"])
+def test_third_harmonic_refuses_bad_input(change):
+    raised, lowered = kicked_shifts({0: 8e12, 3: THIRD}, phases=16)
+    charge = CHARGE
+    if change == "few":
+        raised, lowered = kicked_shifts({0: 8e12, 3: THIRD}, phases=11)
+    elif change == "zero_charge":
+        charge = 0.0
+    elif change == "negative_charge":
+        charge = -CHARGE
+    elif change == "unequal":
+        lowered = lowered[:-1]
+    else:
+        raised[3] = math.nan
     with pytest.raises(ModelError):
-        model.third_harmonic_sensitivity(shifts[:4], 1e-15)
+        model.third_harmonic_sensitivity(raised, lowered, charge)
+
+
+def test_linearity_ratio():
+    assert model.linearity_ratio(4.1e12, 4e12j) == pytest.approx(1.025)
+    assert model.linearity_ratio(3.9e12, 4e12) == pytest.approx(0.975)
+    with pytest.raises(ModelError, match="not linear"):
+        model.linearity_ratio(4.2e12, 4e12)
+    with pytest.raises(ModelError):
+        model.linearity_ratio(0.0, 4e12)
+
+
+def test_slope_sensitivity_matches_adler():
+    # at weak injection the two forms of Adler's equation give the same range
+    f0, ratio, oscillation, per_node = 1.58e9, 0.22, 1.19e-3, 1e-6
+    third = model.slope_sensitivity(f0, ratio, oscillation)
+    plan = model.adler_half_range(f0, model.Q_LINEAR, ratio * 3 * per_node, oscillation)
+    assert model.impulse_half_range(third, per_node) == pytest.approx(plan, rel=1e-6)
+    with pytest.raises(ModelError):
+        model.slope_sensitivity(f0, 0.0, oscillation)
 
 
 def test_sensitivity_rms_of_sine():
@@ -226,13 +313,50 @@ def test_free_figures_of_short_run(tmp_path):
         model.free_figures(free_record(tmp_path, stop=9e-9))
 
 
-def test_phase_shift_sign():
-    reference = np.arange(20) * 1e-9 / 1.5
-    earlier = reference - 2e-12
-    shift = model.phase_shift(reference, earlier, 1.5e9, 5e-9)
-    assert shift == pytest.approx(2 * math.pi * 1.5e9 * 2e-12)
-    with pytest.raises(ModelError):
-        model.phase_shift(reference, earlier[:5], 1.5e9, 5e-9)
+PERIOD = 1 / 1.5e9
+KICK_AT = 8.1e-9
+
+
+def test_kick_shifts_sign():
+    reference = 1e-9 + np.arange(30) * PERIOD
+    kicked = np.where(reference > KICK_AT, reference - 2e-12, reference)
+    shifts, repeat = model.kick_shifts(reference, kicked, PERIOD, KICK_AT)
+    assert len(shifts) == model.READ_EDGES
+    assert shifts == pytest.approx(2 * math.pi * 2e-12 / PERIOD)
+    assert repeat == 0
+
+
+def test_kick_shifts_skip_the_settling_edges():
+    # the first edges after the kick move less, and an extra crossing at the kick is not paired
+    reference = 1e-9 + np.arange(30) * PERIOD
+    after = reference > KICK_AT
+    kicked = np.where(after, reference - 2e-12, reference)
+    kicked[np.flatnonzero(after)[:2]] += [1.5e-12, 0.5e-12]
+    kicked = np.sort(np.append(kicked, KICK_AT + 5e-12))
+    shifts, _ = model.kick_shifts(reference, kicked, PERIOD, KICK_AT)
+    assert shifts == pytest.approx(2 * math.pi * 2e-12 / PERIOD)
+
+
+def test_kick_shifts_need_the_same_noise():
+    reference = 1e-9 + np.arange(30) * PERIOD
+    kicked = reference - 3e-15
+    with pytest.raises(ModelError, match="same noise"):
+        model.kick_shifts(reference, kicked, PERIOD, KICK_AT)
+    with pytest.raises(ModelError, match="edges before"):
+        model.kick_shifts(reference, kicked[3:], PERIOD, KICK_AT)
+
+
+def test_kick_shifts_need_edges_to_read():
+    reference = 1e-9 + np.arange(14) * PERIOD
+    with pytest.raises(ModelError, match="fewer than"):
+        model.kick_shifts(reference, reference, PERIOD, KICK_AT)
+
+
+def test_kick_shifts_refuse_a_lost_edge():
+    reference = 1e-9 + np.arange(30) * PERIOD
+    kicked = np.where(reference > KICK_AT, reference - 0.3 * PERIOD, reference)
+    with pytest.raises(ModelError, match="too far"):
+        model.kick_shifts(reference, kicked, PERIOD, KICK_AT)
 
 
 @pytest.mark.parametrize("case", ["empty.txt", "model_garbled.txt", "model_ragged.txt", "missing.txt"])

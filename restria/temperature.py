@@ -1,0 +1,447 @@
+"""Temperature-hold record: the start-up search's code at one temperature, held at the other ends."""
+
+import argparse
+import csv
+import io
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from restria.figures import read_figures
+from restria.lock import START_PHASES
+from restria.waveform import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "sweeps" / "temperature_hold.toml"
+OUT = ROOT / "build" / "signoff" / "temperature_hold"
+DOC = ROOT / "doc"
+
+# The model prints each code's range_pct as a share of 4.725 GHz, which is also the target.
+TARGET_GHZ = 4.725
+TEMPERATURES = (-40.0, 27.0, 85.0)
+CHECKED_AT = {-40.0: (85.0,), 27.0: (-40.0, 85.0), 85.0: (-40.0,)}
+LOCK_FIGURES = ("locked_4725", "code_4725", "unlocked_start_phases")
+
+CSV_HEADER = ["corner", "search_temp_c", "code", "check_temp_c", "model_locks", "locked_4725",
+              "unlocked_start_phases", "phase_error_deg", "lock_cycles", "free_three_f0_ghz", "result", "run"]
+
+
+class ChoiceError(ValueError):
+    """Lock bands from which the search rule cannot name a code."""
+
+
+# The code-choice rule
+
+def model_bands(figures, reference=TARGET_GHZ):
+    """Input lock band (low, high) in GHz of every code, from the model bench's printed figures.
+
+    A code's band is centred on its 3 f0 and range_pct / 100 times the reference wide.
+    """
+    pattern = re.compile(r"code(\d+)_(three_f0_ghz|range_pct)")
+    found = {}
+    for name, value in figures.items():
+        match = pattern.fullmatch(name)
+        if match:
+            found.setdefault(int(match.group(1)), {})[match.group(2)] = value
+    if not found:
+        raise MeasurementError("no codeNN_three_f0_ghz or codeNN_range_pct figures")
+
+    codes = sorted(found)
+    gaps = sorted(set(range(codes[0], codes[-1] + 1)) - set(codes))
+    if gaps:
+        raise MeasurementError(f"no figures of code {', '.join(map(str, gaps))} "
+                               f"between codes {codes[0]} and {codes[-1]}")
+    bands = {}
+    for code in codes:
+        missing = [name for name in ("three_f0_ghz", "range_pct") if name not in found[code]]
+        if missing:
+            raise MeasurementError(f"code {code} has no code{code:02d}_{missing[0]}")
+        three_f0, share = found[code]["three_f0_ghz"], found[code]["range_pct"]
+        if three_f0 <= 0 or share <= 0:
+            raise MeasurementError(f"code {code}: 3 f0 {three_f0:.4g} GHz and range {share:.4g}% give no band")
+        half = share / 100 * reference / 2
+        bands[code] = (three_f0 - half, three_f0 + half)
+    return bands
+
+
+def locking_runs(bands, target=TARGET_GHZ):
+    """Runs of neighbouring codes whose lock band holds the target, each from its lowest code."""
+    runs = []
+    for code in sorted(bands):
+        low, high = bands[code]
+        if not low < high:
+            raise ChoiceError(f"code {code} has an empty lock band, {low:.4g} to {high:.4g} GHz")
+        if low <= target <= high:
+            if runs and runs[-1][-1] == code - 1:
+                runs[-1].append(code)
+            else:
+                runs.append([code])
+    return runs
+
+
+def describe(run):
+    return f"code {run[0]}" if len(run) == 1 else f"codes {run[0]} to {run[-1]}"
+
+
+def choose_code(bands, target=TARGET_GHZ, found=None):
+    """The code that the start-up search holds, from the lock band (GHz) of each code.
+
+    Within the run of neighbouring codes that lock the target, it is the code one step in
+    from the fast end, the fast end itself in a run of two, or the only code. found names
+    the code that the search landed on, which picks the run where several lock.
+    """
+    runs = locking_runs(bands, target)
+    if not runs:
+        nearest = min(bands, key=lambda code: min(abs(edge - target) for edge in bands[code]))
+        low, high = bands[nearest]
+        raise ChoiceError(f"no code locks {target:g} GHz (nearest is code {nearest}, {low:.4g} to {high:.4g} GHz)")
+    if found is not None:
+        runs = [run for run in runs if found in run]
+        if not runs:
+            raise ChoiceError(f"code {found} does not lock {target:g} GHz")
+    if len(runs) > 1:
+        raise ChoiceError(f"{' and '.join(describe(run) for run in runs)} lock {target:g} GHz in separate runs, "
+                          f"so the code the search lands on must pick one")
+    run = runs[0]
+
+    # The fast end is the code of highest 3 f0, at one end of the run when the tuning is monotonic.
+    centres = [sum(bands[code]) / 2 for code in run]
+    pairs = list(zip(centres, centres[1:]))
+    if all(low < high for low, high in pairs):
+        slow_to_fast = run
+    elif all(low > high for low, high in pairs):
+        slow_to_fast = run[::-1]
+    else:
+        raise ChoiceError(f"the tuning is not monotonic over {describe(run)}, so the run has no fast end")
+    return slow_to_fast[-1] if len(run) <= 2 else slow_to_fast[-2]
+
+
+# Plan of the record
+
+@dataclass(frozen=True)
+class Choice:
+    corner: str
+    temp: float
+    code: int | None
+    note: str = ""
+
+
+def choices(bands, corners):
+    """The search's code at every corner and search temperature, from bands[(corner, temp)]."""
+    made = []
+    for corner in corners:
+        for temp in TEMPERATURES:
+            try:
+                made.append(Choice(corner, temp, choose_code(bands[corner, temp])))
+            except ChoiceError as error:
+                made.append(Choice(corner, temp, None, str(error)))
+    return made
+
+
+def checks(made):
+    """Held-code lock runs, grouped as (check temperature, code, corners), one signoff sim each."""
+    groups = {}
+    for choice in made:
+        if choice.code is None:
+            continue
+        for temp in CHECKED_AT[choice.temp]:
+            groups.setdefault((temp, choice.code), set()).add(choice.corner)
+    return [(temp, code, sorted(corners)) for (temp, code), corners in sorted(groups.items())]
+
+
+def temp_label(temp):
+    return f"m{-temp:g}C" if temp < 0 else f"{temp:g}C"
+
+
+def lock_folder(out, temp, code):
+    return Path(out) / f"lock_{temp_label(temp)}_code{code:02d}"
+
+
+def lock_command(out, temp, code, corners, config=CONFIG):
+    # Paths are given from the project root, where make runs the command.
+    folder = lock_folder(out, temp, code)
+    return (f"signoff sim {relative(config)} lock --corner {','.join(corners)} --at temp={temp:g} "
+            f"--at code={code} -j 2 --out {relative(folder)}")
+
+
+def relative(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+# Runs
+
+def config_corners(config=CONFIG):
+    with open(config, "rb") as handle:
+        return [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
+
+
+def config_limits(config=CONFIG):
+    """Limits of the config's lock rows, keyed by the lock bench's figure name."""
+    with open(config, "rb") as handle:
+        rows = tomllib.load(handle).get("spec", [])
+    return {row["figure"].split(".", 1)[1]: (row.get("min"), row.get("max"))
+            for row in rows if row["figure"].startswith("lock.")}
+
+
+def run_corner(folder, corners):
+    """The configuration's corner that a signoff run folder's name starts with."""
+    name = Path(folder).name
+    matches = [corner for corner in corners if name == corner or name.startswith(corner + "_")]
+    if len(matches) != 1:
+        raise MeasurementError(f"{folder}: its name matches {len(matches)} corners of the configuration")
+    return matches[0]
+
+
+def run_point(folder):
+    """Temperature and any held code of one signoff run, from its header."""
+    path = Path(folder) / "header.spice"
+    try:
+        header = path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error.strerror}") from None
+    temp = re.search(r"(?im)^\.temp\s+(\S+)", header)
+    code = re.search(r"(?im)^\.param\s+code\s*=\s*(\S+)", header)
+    if not temp:
+        raise MeasurementError(f"{path}: no .temp line")
+    return float(temp.group(1)), None if code is None else float(code.group(1))
+
+
+def read_model(folder, corners):
+    """Lock bands of every code at every corner and temperature, from the model runs under folder."""
+    runs = Path(folder) / "spec" / "model"
+    if not runs.is_dir():
+        raise MeasurementError(f"{runs}: no model runs")
+    bands = {}
+    for run in sorted(path for path in runs.iterdir() if path.is_dir()):
+        corner = run_corner(run, corners)
+        temp, _ = run_point(run)
+        if (corner, temp) in bands:
+            raise MeasurementError(f"{run}: a second model run of {corner} at {temp:g} C")
+        try:
+            bands[corner, temp] = model_bands(read_figures(run / "command.log"))
+        except MeasurementError as error:
+            raise MeasurementError(f"{run / 'command.log'}: {error}") from None
+    missing = [f"{corner} at {temp:g} C" for corner in corners for temp in TEMPERATURES if (corner, temp) not in bands]
+    if missing:
+        raise MeasurementError(f"{runs}: no model run of {', '.join(missing)}")
+    return bands
+
+
+def read_lock(folder, temp, code, corners):
+    """Figures of each corner's held-code lock run under one check folder, or why there are none."""
+    runs = Path(folder) / "spec" / "lock"
+    if not runs.is_dir():
+        raise MeasurementError(f"{runs}: no held-code runs")
+    found = {}
+    for run in sorted(path for path in runs.iterdir() if path.is_dir()):
+        corner = run_corner(run, corners)
+        try:
+            point = run_point(run)
+            if point != (temp, code):
+                raise MeasurementError(f"{run}: ran at {point[0]:g} C with code {point[1]}, "
+                                       f"not {temp:g} C with code {code}")
+            figures = read_figures(run / "command.log")
+            missing = [name for name in LOCK_FIGURES if name not in figures]
+            if missing:
+                raise MeasurementError(f"{run / 'command.log'}: no {', '.join(missing)}")
+            if figures["code_4725"] != code:
+                raise MeasurementError(f"{run / 'command.log'}: code_4725 is {figures['code_4725']:g}, not {code}")
+            found[corner] = figures
+        except MeasurementError as error:
+            found[corner] = str(error)
+    return found
+
+
+# Record
+
+@dataclass
+class Check:
+    choice: Choice
+    temp: float
+    model_locks: int
+    figures: dict | None
+    result: str
+    run: str
+
+
+def judge(figures, limits):
+    """Plain words for a held-code run: 'holds', or what it misses."""
+    if not figures["locked_4725"]:
+        return "miss: no lock"
+    if figures["unlocked_start_phases"]:
+        return f"miss: {figures['unlocked_start_phases']:g} of {len(START_PHASES)} start phases unlocked"
+    misses = []
+    for name, (low, high) in limits.items():
+        if name in LOCK_FIGURES:
+            continue
+        if name not in figures:
+            misses.append(f"no {name}")
+        elif low is not None and figures[name] < low or high is not None and figures[name] > high:
+            misses.append(f"{name} {figures[name]:.4g}")
+    return "holds" if not misses else "miss: " + ", ".join(misses)
+
+
+def record(bands, made, locks, out, limits):
+    """Every check of the record; locks maps (temp, code) to read_lock's answer."""
+    rows = []
+    for choice in made:
+        if choice.code is None:
+            continue
+        for temp in CHECKED_AT[choice.temp]:
+            low, high = bands[choice.corner, temp][choice.code]
+            model_locks = int(low <= TARGET_GHZ <= high)
+            found = locks[temp, choice.code]
+            figures = found.get(choice.corner) if isinstance(found, dict) else found
+            run = relative(lock_folder(out, temp, choice.code))
+            if isinstance(figures, dict):
+                rows.append(Check(choice, temp, model_locks, figures, judge(figures, limits), run))
+            else:
+                reason = figures or f"no run of {choice.corner} in {run}"
+                rows.append(Check(choice, temp, model_locks, None, f"no result: {reason}", run))
+    return rows
+
+
+def number(value, digits=4):
+    if value is None:
+        return ""
+    return f"{value:.{digits}g}"
+
+
+def csv_text(rows, generator):
+    stream = io.StringIO()
+    stream.write(f"# generated by {generator}\n")
+    writer = csv.writer(stream, lineterminator="\n")
+    writer.writerow(CSV_HEADER)
+    for row in rows:
+        figures = row.figures or {}
+        writer.writerow([row.choice.corner, f"{row.choice.temp:g}", row.choice.code, f"{row.temp:g}", row.model_locks,
+                         *(number(figures.get(name)) for name in CSV_HEADER[5:10]), row.result, row.run])
+    return stream.getvalue()
+
+
+def codes_text(table):
+    runs = locking_runs(table)
+    return ", ".join(str(run[0]) if len(run) == 1 else f"{run[0]} to {run[-1]}" for run in runs) or "none"
+
+
+def markdown(bands, made, rows, corners, commit, model_command, out, config, generator):
+    lines = [
+        "# Temperature hold",
+        "",
+        f"Generated by {generator}. Do not edit by hand.",
+        "",
+        "The start-up search picks the tuning code at whatever temperature the die is at, and it must still lock "
+        "4.725 GHz when the die later sits at the other end of -40 to 85 C. Within the run of neighbouring codes "
+        "that lock 4.725 GHz it takes the code one step in from the fast end (the highest code, because the "
+        "frequency rises with the code), or the fast end itself when the run has two codes. Warming lowers a "
+        "code's top lock edge more than its bottom edge, so a code chosen cold can lose the lock when hot, and one "
+        "chosen hot can lose it when cold.",
+        "",
+        "We pick the code with that rule from the model's lock bands at -40, 27 and 85 C, at each process corner "
+        "and at both supply ends (vddo equal to vdd). Each chosen code is then held in the lock bench on "
+        "transistors at the other temperature end, or at both ends for a code chosen at 27 C. A code holds when "
+        "it locks from all four start phases within the lock-time and phase-error limits of the specification. "
+        "The model's own answer at the held temperature stands beside the transistors'.",
+        "",
+        "## Runs",
+        "",
+        f"Every figure comes from commit {commit}. The model's figures come from `{model_command}`, and each "
+        "held-code figure from the run named in its row (the commands are listed under Held-code runs).",
+        "",
+        "## Codes that lock 4.725 GHz in the model",
+        "",
+        "| Corner | -40 C | 27 C | 85 C | At all three |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in corners:
+        sets = [{code for run in locking_runs(bands[corner, temp]) for code in run} for temp in TEMPERATURES]
+        common = sorted(set.intersection(*sets))
+        lines.append(f"| {corner} | " + " | ".join(codes_text(bands[corner, temp]) for temp in TEMPERATURES)
+                     + f" | {', '.join(map(str, common)) or 'none'} |")
+
+    lines += [
+        "",
+        "## Chosen codes at the other end",
+        "",
+        "| Corner | Searched at | Code | Held at | Model locks | Locked | Unlocked phases | Lock cycles "
+        "| Phase error (deg) | Free 3 f0 (GHz) | Result | Run |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        figures = row.figures or {}
+        cells = [row.choice.corner, f"{row.choice.temp:g} C", str(row.choice.code), f"{row.temp:g} C",
+                 "yes" if row.model_locks else "no",
+                 *(number(figures.get(name)) for name in ("locked_4725", "unlocked_start_phases", "lock_cycles",
+                                                           "phase_error_deg", "free_three_f0_ghz")),
+                 row.result.replace("|", "/"), f"`{Path(row.run).name}`"]
+        lines.append("| " + " | ".join(cells) + " |")
+
+    misses = [f"- {choice.corner} at {choice.temp:g} C gives the search no code, because {choice.note}."
+              for choice in made if choice.code is None]
+    misses += [f"- {row.choice.corner} with code {row.choice.code}, chosen at {row.choice.temp:g} C, does not hold "
+               f"at {row.temp:g} C ({row.result.removeprefix('miss: ')})." for row in rows if row.result != "holds"]
+    lines += ["", "## Misses", ""]
+    lines += misses or ["Every chosen code holds at the other end."]
+
+    lines += ["", "## Held-code runs", "", "| Run | Command |", "|---|---|"]
+    for temp, code, group in checks(made):
+        lines.append(f"| `{lock_folder(out, temp, code).name}` | `{lock_command(out, temp, code, group, config)}` |")
+    return "\n".join(lines) + "\n"
+
+
+# Command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m restria.temperature",
+                                     description="Plan and write the temperature-hold record.")
+    parser.add_argument("step", choices=("checks", "record"),
+                        help="checks: print the held-code lock commands; record: write the doc and CSV")
+    parser.add_argument("--config", type=Path, default=CONFIG)
+    parser.add_argument("--out", type=Path, default=OUT, help="folder of the model and held-code runs")
+    parser.add_argument("--commit", help="commit the runs were made on (record)")
+    parser.add_argument("--model-command", help="the signoff command of the model runs (record)")
+    parser.add_argument("--doc", type=Path, default=DOC)
+    args = parser.parse_args(argv)
+    if args.step == "record" and not (args.commit and args.model_command):
+        parser.error("record needs --commit and --model-command")
+
+    corners = config_corners(args.config)
+    try:
+        bands = read_model(args.out / "model", corners)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    made = choices(bands, corners)
+    planned = checks(made)
+    if args.step == "checks":
+        for temp, code, group in planned:
+            print(lock_command(args.out, temp, code, group, args.config))
+        return 0
+
+    # A check folder that cannot be read stands as its message, so the record still lists it.
+    locks = {}
+    for temp, code, _ in planned:
+        try:
+            locks[temp, code] = read_lock(lock_folder(args.out, temp, code), temp, code, corners)
+        except MeasurementError as error:
+            locks[temp, code] = str(error)
+    rows = record(bands, made, locks, args.out, config_limits(args.config))
+    generator = "`python3 -m restria.temperature record` (make temperature-hold)"
+    args.doc.mkdir(parents=True, exist_ok=True)
+    (args.doc / "temperature_hold.md").write_text(
+        markdown(bands, made, rows, corners, args.commit, args.model_command, args.out, args.config, generator))
+    (args.doc / "temperature_hold.csv").write_text(csv_text(rows, generator.replace("`", "")))
+
+    unknown = [row for row in rows if row.result.startswith("no result")]
+    misses = sum(row.result != "holds" for row in rows) + sum(choice.code is None for choice in made)
+    print(f"{len(rows)} checks, {misses} misses; see {relative(args.doc / 'temperature_hold.md')}")
+    for row in unknown:
+        print(f"error: {row.choice.corner} at {row.temp:g} C, code {row.choice.code}: {row.result}", file=sys.stderr)
+    return 1 if unknown else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
