@@ -10,8 +10,8 @@ RING_PULL_DEVICE = "sky130_fd_pr__nfet_01v8_lvt"
 RING_PULL_FINGER_W = 8.0
 RING_PULL_FINGERS = 10
 RING_PULL_L = 0.2
-RING_LOAD_W = 2.85
-RING_LOAD_L = 4.8
+RING_LOAD_W = 5.73
+RING_LOAD_L = 10.6
 
 # transconductor sizes
 GM_AMP_DEVICE = "sky130_fd_pr__nfet_01v8"
@@ -230,7 +230,8 @@ def draw_ring(devices):
     cell = gdstk.Cell("restria_ring")
     fet = Transistor(devices["ring_pull"])
     load = Resistor(devices["ring_load"])
-    pitch = fet.pitch
+    # Wide loads need more than the transistors' abutment pitch, so their implants clear.
+    pitch = max(fet.pitch, load.x1 - load.x0 + 0.9)
     columns = [index * pitch for index in range(5)]
     # Stage k drives n_k from the gate node n_(k-1). Every column has its gate vertical on
     # the left and its drain vertical on the right, so each node pair sits side by side

@@ -1,8 +1,28 @@
 * restria_dac: tuning ladder from the bias current to the feed gate
 .subckt restria_dac vdd vss ibias code0 code1 code2 code3 pgate pbias
 
-* diode, 1/68 of the feed so code 0 sets about 1.5 mA, near the tuning floor at ss with low loads
-xdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.5 ad=1.28 as=1.28 pd=9.38 ps=9.38
+* pin current copier
+* The pin's 20 uA is copied into the ladder and, 7.71 times over, onto the diode, so that the
+* diode can have nine fingers at the old current density. Long channels keep the copies'
+* own mismatch small against the diode's. lvt keeps the pin above 0.25 V at ss cold.
+xpin ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xcopy nref ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xref nref nref vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 7.71 rather than 8 takes up the copies' channel-length modulation at tt
+xsink pbias nref vss vss sky130_fd_pr__nfet_01v8 w=123.4 l=4 ad=35.79 as=35.79 pd=247.38 ps=247.38
+xtail tail nref vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* diode, nine fingers of the old 4.4/0.5 at its current density, so the feed's corners and
+* code currents stay as they were while the diode's threshold mismatch falls by three
+xdiode1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.5 ad=1.28 as=1.28 pd=9.38 ps=9.38
+xdiode2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.5 ad=1.28 as=1.28 pd=9.38 ps=9.38
+xdiode3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.5 ad=1.28 as=1.28 pd=9.38 ps=9.38
+xdiode4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.5 ad=1.28 as=1.28 pd=9.38 ps=9.38
+xdiode5 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.5 ad=1.28 as=1.28 pd=9.38 ps=9.38
+xdiode6 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.5 ad=1.28 as=1.28 pd=9.38 ps=9.38
+xdiode7 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.5 ad=1.28 as=1.28 pd=9.38 ps=9.38
+xdiode8 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.5 ad=1.28 as=1.28 pd=9.38 ps=9.38
+xdiode9 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.5 ad=1.28 as=1.28 pd=9.38 ps=9.38
 
 * ladder, unit segments of about 560 ohm (11 mV a step), MSB at the top
 xr3a pbias t3a vss sky130_fd_pr__res_high_po w=2.85 l=3.8
@@ -45,8 +65,8 @@ xip1 bitn1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 xin0 bitn0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xip0 bitn0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* series resistor to the pin, keeps the bias line's capacitance off pgate
-xriso pgate ibias vss sky130_fd_pr__res_high_po w=2.85 l=2.35
+* series resistor to the ladder's sink, keeps the sink's capacitance off pgate
+xriso pgate tail vss sky130_fd_pr__res_high_po w=2.85 l=2.35
 
 * wire estimate, 50 um of pgate to the feed
 cwire pgate vss 5f
