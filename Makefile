@@ -53,13 +53,15 @@ sweeps: venv layout
 
 # temperature-hold record: the search's code from the model at each temperature, held on
 # transistors at the other ends, run by hand
-# The model goes one point at a time because each of its runs uses two ngspice sessions.
+# The model goes one point at a time by default, because each of its runs uses two ngspice
+# sessions. HOLD_JOBS=N runs N points at once on a larger machine.
 # A held-code run that misses a row exits non-zero, so the loop goes on and the record
 # step judges every run from its own log. Each run reads /dev/null, so that nothing it
 # starts can eat the rest of checks.txt.
 HOLD := sweeps/temperature_hold.toml
 HOLD_OUT := build/signoff/temperature_hold
-HOLD_MODEL = signoff sim $(HOLD) model --at temp=-40,27,85 -j 1 --out $(HOLD_OUT)/model
+HOLD_JOBS ?= 1
+HOLD_MODEL = signoff sim $(HOLD) model --at temp=-40,27,85 -j $(HOLD_JOBS) --out $(HOLD_OUT)/model
 HOLD_COMMIT ?= $(shell git describe --always --dirty)
 temperature-hold: venv layout
 	rm -rf $(HOLD_OUT)

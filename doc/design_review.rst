@@ -146,3 +146,38 @@ Third review: the first landing and the amended tuning plan
      - not a fault
      - The lock bench runs all 16 codes free-running in one session and tries the nearest codes in turn.
      - the lock rows, and ``tests/test_search.py``
+
+Fourth review: holding the lock on every die
+--------------------------------------------
+
+R23 and R25 concern the start-up search and the enable pin, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R20
+     - Mismatch spreads the free-running 3 f0 at code 7 by 2.2% (4.45 to 4.95 GHz on the CI draw), and one sample of another draw slipped cycles at code 7.
+     - serious
+     - The diode carries about 174 uA in nine fingers, fed by a long-channel copy of the pin current, so its threshold mismatch falls by three while the code currents stay as they were. The ring loads are 5.73 um wide.
+     - ``free_spread`` (own row, 1% at most), ``spacing_sigma``, and the second draw in ``doc/mismatch_draws.md``
+   * - R21
+     - G3 from six kicks is noise-limited and read 0.80 mrad/fC at tt and 85 C, so the model gave 2.5% where the transistors give 10.9%.
+     - serious
+     - Twelve instants over a third of a period, both charge signs differenced, linearity at 5 and 2.5 fC, edges read at the unkicked run's level and after two settling edges, and the slope-based G3 printed beside it. The 85 C fault came from the kick's own spike moving the edge threshold.
+     - ``model_agreement_pct``, ``tests/test_model.py`` (known third harmonic with noise and folded harmonics), and the five-point table in ``doc/model_temperature.md``
+   * - R22
+     - Kicks at twelve instants over a whole period would read G3 about 21% low through folded harmonics.
+     - serious
+     - The instants span one third of a period (bias 0.977 on a slope with corners).
+     - as R21
+   * - R24
+     - The middle of the locking run is not safe over temperature, because warming lowers a code's top edge more than its bottom edge.
+     - serious
+     - The search rule takes the code one step in from the fast end of the run. The temperature-hold record applies it at each end of the temperature range and holds the chosen code at the other end on transistors.
+     - ``doc/temperature_hold.md`` (``make temperature-hold``) and ``tests/test_temperature.py``

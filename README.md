@@ -12,9 +12,9 @@ Restria is a divide-by-three injection-locked ring divider for SKY130. It takes 
                                      (MIM onto rail)            |      \- n2 --> [restria_buffer] --> lo240
 ```
 
-A PMOS feed sets the rail current and so the free-running frequency. Its gate comes from a four-bit resistor ladder fed by the 20 uA bias current, so the code and not the supply sets the feed. The input is terminated in 50 ohm, AC-coupled into a common-source transconductor, and coupled onto the rail through a 0.6 pF MIM capacitor. Each output buffer is AC-coupled, self-biased and tapered to drive 50 fF of mixer switch gate.
+A PMOS feed sets the rail current and so the free-running frequency. Its gate comes from a four-bit resistor ladder fed by the 20 uA bias current, so the code and not the supply sets the feed. A long-channel copy of that current runs the ladder's diode, nine fingers at about 174 uA, so that the diode's mismatch moves the free-running frequency by under 1%. The input is terminated in 50 ohm, AC-coupled into a common-source transconductor, and coupled onto the rail through a 0.6 pF MIM capacitor. Each output buffer is AC-coupled, self-biased and tapered to drive 50 fF of mixer switch gate.
 
-The ring's pull-downs are nfet_01v8_lvt 80/0.2 against 2.85 x 4.8 um loads. A resistor-loaded ring's frequency is U-shaped in its rail current, so the ladder puts code 0 near the bottom of that curve and code 15 at the highest rail that the feed's headroom allows at ss and 85 C, the slowest point. The codes then reach 4.4, 4.725 and 5.1 GHz at every CI corner and at every crossing corner (`doc/crossings.md`). The ring core (restria_ring) and the transconductor (restria_gm) are drawn by `layout/draw.py`, and every lock, lock-range and phase figure is simulated on their extracted netlists.
+The ring's pull-downs are nfet_01v8_lvt 80/0.2 against 5.73 x 10.6 um loads, wide so that the contact heads' mismatch stays small. A resistor-loaded ring's frequency is U-shaped in its rail current, so the ladder puts code 0 near the bottom of that curve and code 15 at the highest rail that the feed's headroom allows at ss and 85 C, the slowest point. The codes then reach 4.4, 4.725 and 5.1 GHz at every CI corner and at every crossing corner (`doc/crossings.md`). The ring core (restria_ring) and the transconductor (restria_gm) are drawn by `layout/draw.py`, and every lock, lock-range and phase figure is simulated on their extracted netlists.
 
 ## Results
 
@@ -68,7 +68,7 @@ make sim     # divide bench at typical, prints lock, spacings and power, writes 
 make test    # unit tests, the drawn cores, then signoff run on each configuration in signoff/
 ```
 
-Both make the Python environment they need, so a fresh clone needs only the tools above (`doc/fresh_clone.md` records `make sim` in one). `make unit` runs the unit tests alone, `make layout` draws the ring and transconductor into `build/gds/` with their pictures in `doc/`, and `make sizing` rebuilds the gm/ID, ring delay, node noise and ring tuning tables in `sizing/tables/` from their decks. Three targets run by hand, outside CI, and their results are recorded in `doc/`. `make crossings` runs the crossing corners (`doc/crossings.md`). `make sweeps` runs the lock range against input amplitude on transistors and in the model, and the model's coverage at every crossing (`doc/lock_range_amplitude.md`). `make datasheet RUN="..."` remakes the datasheet's plots from the last `signoff run signoff/restria.toml` in `build/signoff/restria/`, naming that run in every caption.
+Both make the Python environment they need, so a fresh clone needs only the tools above (`doc/fresh_clone.md` records `make sim` in one). `make unit` runs the unit tests alone, `make layout` draws the ring and transconductor into `build/gds/` with their pictures in `doc/`, and `make sizing` rebuilds the gm/ID, ring delay, node noise and ring tuning tables in `sizing/tables/` from their decks. Four targets run by hand, outside CI, and their results are recorded in `doc/`. `make crossings` runs the crossing corners (`doc/crossings.md`). `make sweeps` runs the lock range against input amplitude on transistors and in the model, and the model's coverage at every crossing (`doc/lock_range_amplitude.md`). `make temperature-hold` picks the start-up search's code from the model at -40, 27 and 85 C at each process and supply end, and holds it on transistors at the other temperature end (`doc/temperature_hold.md`; `HOLD_JOBS=N` runs N model points at once). `make datasheet RUN="..."` remakes the datasheet's plots from the last `signoff run signoff/restria.toml` in `build/signoff/restria/`, naming that run in every caption.
 
 ## Files
 

@@ -14,12 +14,12 @@ Restria divides a 4.725 GHz oscillator by three and gives the harmonic-rejection
 
 | Block | Contents |
 |---|---|
-| restria_dac | pfet_01v8_lvt 4.4/0.5 diode at ibias, then res_high_po segments of 1, 2, 4 and 8 units (560 ohm each unit), each shorted by a complementary switch when its bit is 0 |
-| restria_feed | pfet_01v8_lvt 300/0.5, 68 times the diode |
-| restria_ring | three nfet_01v8_lvt 80/0.2 pull-downs (10 fingers of 8 um) against res_high_po 2.85 x 4.8 um loads, drawn |
+| restria_dac | a long-channel copy of the ibias current that feeds a pfet_01v8_lvt diode of nine 4.4/0.5 fingers with about 174 uA and the ladder with 20 uA, then res_high_po segments of 1, 2, 4 and 8 units (560 ohm each unit), each shorted by a complementary switch when its bit is 0 |
+| restria_feed | pfet_01v8_lvt 300/0.5, 68 times one diode finger |
+| restria_ring | three nfet_01v8_lvt 80/0.2 pull-downs (10 fingers of 8 um) against res_high_po 5.73 x 10.6 um loads, drawn |
 | restria_gm | nfet_01v8 24/0.15 common-source stage at about 1.6 mA with a res_high_po load, and a 0.6 pF cap_mim_m3_1 onto the rail, drawn |
 | restria_input | 50 ohm generic-poly termination, 1 pF MIM coupling, gate bias from a 1/30 replica |
-| restria_buffer | 0.40 pF MIM coupling, a self-biased 8/16 inverter, then two inverters tapered to 50 fF |
+| restria_buffer | 0.40 pF MIM coupling, a self-biased 8/16 inverter, then 2.4/4.8 and 6/12 inverters into 50 fF |
 
 The ring core and the transconductor are drawn by `layout/draw.py` and every lock, lock-range and phase figure is simulated on their extracted netlists, with the other blocks as schematics. The pictures of the drawn cores are `restria_ring.png` and `restria_gm.png` in this folder.
 

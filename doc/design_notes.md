@@ -67,3 +67,27 @@ The model now uses Adler's equation in its impulse-sensitivity form at the nomin
 ## The mismatch model finds most of the spacing sigma in the ring
 
 The lock model's mismatch estimate reads each device's share of the spacing from the slopes of the locked run. A threshold shift moves an edge by its size over the slope at the device's gate, and a load's shift moves its node's rise by the same fraction of the rise time. The sigmas are the kit's matching constants, including the contact heads of res_high_po. At tt it gives 1.36 degrees, 1.27 from the ring and 0.49 from the buffers, against the 1.18 degrees of the 30-sample run (model bench at tt on 9a3f92a, divide bench in the CI run of 1860da1). That contradicts the earlier note that the buffers carry most of it. The outputs follow the ring nodes' falling edges, which move with the pull-down's threshold and with the load of the node on its gate. The 0.38 degrees printed for the ring nodes is read on their rising edges at mid-level, so it is not the ring's share at the outputs. Single-device shifts of 20 mV or 2% in a locked run, made by hand outside signoff on the same circuits, put the ring's share at 1.09 degrees and the buffers' at 0.63. The load resistors' heads dominate, so a wider load would cut the sigma most. We have not changed the circuit, because the row is met (1.18 against 1.5 degrees) and a second 30-sample draw with another seed has not been run.
+
+## The feed's mirror set the free-running spread
+
+On the 30-sample draw at tt, the free-running 3 f0 at code 7 spread by 2.17% (sigma over mean, 4.456 to 4.946 GHz), and it followed each sample's mean rail (`signoff sim signoff/restria.toml divide --samples 30` on the circuits of ec5cf7b, with the divide bench's new `free_three_f0_ghz`). The DAC's diode was one pfet_01v8_lvt of 4.4/0.5, 2.2 um2 of gate, so its threshold mismatch was 7.3 mV. An operating-point Monte Carlo of the DAC and feed alone (40 seeds, rail held at 1.0 V, run by hand outside signoff) gave a feed current spread of 3.58% at code 7, and the ring's 3 f0 moves about 0.6 times as fast as its current, which accounts for nearly all of the 2.17%.
+
+In a plain mirror at a fixed current the current's mismatch depends only on the channel length, not the width, and the feed cannot grow longer without more drain capacitance on the rail. Two ways were tried by hand with the same Monte Carlo.
+
+1. A diode of 45/0.5 with a fixed res_high_po segment between it and the ladder, to give back the gate drive that a wider diode loses at 20 uA. The feed's gate drive then came mostly from a resistor drop, so its current followed the PMOS mobility. Code 0 read 1.81 mA at ss cold against 0.85 mA at ff hot (1.35 and 1.29 mA before), and cold gave more current than hot, which would have made the temperature drift worse. Rejected.
+2. More current in the diode. The pin's 20 uA is copied by long-channel devices (pfet_01v8_lvt 64/4 pair, nfet_01v8 16/4 with a 7.71 times sink) so that the diode carries about 174 uA in nine fingers of the old 4.4/0.5 at the old current density, while the ladder still carries a copy of 20 uA. Each finger behaves as the old diode did, so the code currents stay within 2% of the old ones at every corner and crossing, with ss cold about 2% low and ff hot about 2% high. The feed current spread fell to 1.30%, and the pin sits at 0.76 V at ss cold.
+
+The second is the design. On the transistors the spread at code 7 is 0.85% (30-sample draws of the working trees described in the next note), and the copier adds 0.31 mW.
+
+## The spacing aim of 1.0 degree was missed within the power budget
+
+The spacing sigma read 1.18 degrees on the CI draw (ec5cf7b). The mismatch estimate put most of the ring's share in the loads' contact heads, so the loads went from 2.85 x 4.8 um to 5.73 x 10.9 um (about the same 690 ohm, with half the mismatch). The drawn ring needed a wider column pitch for the loads' implants, which `layout/draw.py` now takes from the load. The copier of the previous note was in every run below, and each is a 30-sample draw of the divide bench at tt with the CI seed, on an uncommitted working tree.
+
+| Attempt | Ring loads | Buffer stages (first, second, third) | Code | Spacing sigma | Power |
+|---|---|---|---|---|---|
+| 1 | 5.73 x 10.9 | 5.66/11.32 at L = 0.21, 4/8, 10/20 | 7 | 1.214 deg | 11.15 mW |
+| 2 | 5.73 x 10.9 | 4/8 at L = 0.3, 4/8, 10/20 | 6 | 1.384 deg | 10.84 mW |
+| 3 | 5.73 x 10.9 | 8/16, 4/8, 10/20 (as before) | 7 | 0.934 deg | 11.40 mW |
+| 4 | 5.73 x 10.6 | 8/16, 2.4/4.8, 6/12 | 7 | 1.055 deg | 10.91 mW |
+
+The wider loads did what the estimate said (attempt 3 against 1.18 degrees), but with the copier the divider drew 11.40 mW, over the 11 mW that we allow at tt. The first stages were the obvious place to save, because their class-A current is most of the buffers' static power, but a longer channel at the same gate area made the spacing worse in both tries: the slower first-stage edge lets the second stage's offset through. The fourth keeps the first stage and shrinks the output stages instead, which saves 0.5 mW for a rise time of 73 ps (52 ps before) into 50 fF. It reads 1.055 degrees, 5% above the aim and 30% under the specification's limit, so the aim stays missed after three recorded attempts, and the design takes the fourth. Loads of 10.6 um rather than 10.9 um put code 7 back at 4.705 GHz free-running.
