@@ -49,23 +49,25 @@ A crossing that fails is mended, then kept as a row of `signoff/restria.toml` (a
 
 ## Results
 
-`make crossings` was last run on the circuits of commit 937e0ee, with the 80/0.2 ring against 4.8 um loads, the 300 um feed and 560 ohm ladder segments, the ring and transconductor drawn and extracted. It finished with `SIGNOFF PASS restria_crossings` (all six rows at all seven points, 2378 s for the spec group on 8 cores, shared with other runs). Every point locks all three targets, the tuning is monotonic everywhere (`falling_codes` = 0), and both ends start at every point.
+The crossings were last run on the circuits of 961eaaa, with the nine-finger DAC diode, the 5.73 x 10.6 um ring loads and the smaller buffer output stages, the ring and transconductor drawn and extracted. That run was `signoff sim crossings/restria_crossings.toml lock startup -j 5`, the lock and start-up benches of `make crossings` without its model bench, which has only stretch rows and was left out to save about 100 core minutes. Every row was met at all seven points: each point locks all three targets, and both ends of the code range start within 236 ns, with pgate settled by 300 ns.
 
 | Corner | 3 f0 at codes 0 and 15 (GHz) | lock_4400 (code) | lock_4725 (code) | lock_5100 (code) | phase_error (deg) | lock_time (cycles) | feed V_SD at the ripple's peak, code 15 (V) | largest step (%) |
 |---|---|---|---|---|---|---|---|---|
-| ff_1v62_85C | 4.32 to 5.91 | 1 (1) | 1 (5) | 1 (8) | 0.053 | 22 | 0.42 | 2.6 |
-| ss_1v62_85C | 3.46 to 5.31 | 1 (7) | 1 (9) | 1 (12) | 0.050 | 53 | 0.20 | 3.7 |
-| ff_1v98_m40C | 4.16 to 6.67 | 1 (2) | 1 (5) | 1 (7) | 0.054 | 20 | 0.61 | 3.7 |
-| ss_rclow_1v62_m40C | 4.37 to 6.17 | 1 (2) | 1 (6) | 1 (9) | 0.045 | 22 | 0.32 | 3.1 |
-| ss_rclow_1v62_85C | 4.32 to 5.64 | 1 (3) | 1 (7) | 1 (10) | 0.050 | 23 | 0.39 | 2.4 |
-| ff_rchigh_1v98_m40C | 3.55 to 6.93 | 1 (4) | 1 (6) | 1 (7) | 0.051 | 47 | 0.26 | 5.4 |
-| ff_rchigh_1v98_85C | 3.72 to 6.21 | 1 (4) | 1 (6) | 1 (8) | 0.055 | 44 | 0.36 | 3.9 |
+| ff_1v62_85C | 4.34 to 5.89 | 1 (1) | 1 (5) | 1 (9) | 0.029 | 20 | 0.43 | 2.6 |
+| ss_1v62_85C | 3.40 to 5.25 | 1 (7) | 1 (10) | 1 (13) | 0.039 | 56 | 0.21 | 3.7 |
+| ff_1v98_m40C | 4.19 to 6.72 | 1 (2) | 1 (4) | 1 (7) | 0.026 | 20 | 0.62 | 3.8 |
+| ss_rclow_1v62_m40C | 4.43 to 6.04 | 1 (1) | 1 (6) | 1 (9) | 0.124 | 21 | 0.34 | 3.0 |
+| ss_rclow_1v62_85C | 4.34 to 5.58 | 1 (3) | 1 (7) | 1 (11) | 0.028 | 23 | 0.40 | 2.4 |
+| ff_rchigh_1v98_m40C | 3.52 to 6.96 | 1 (4) | 1 (6) | 1 (7) | 0.027 | 40 | 0.27 | 5.4 |
+| ff_rchigh_1v98_85C | 3.70 to 6.23 | 1 (4) | 1 (6) | 1 (8) | 0.060 | 41 | 0.36 | 4.0 |
 
-The two ends of the band are now held with some margin. At ss_1v62_85C, the slowest point, 5.1 GHz locks at code 12 and code 15 still runs free at 5.31 GHz. At ss_rclow_1v62_m40C, where the floor of the tuning curve sits highest, code 0 runs at 4.37 GHz and 4.4 GHz locks at code 2. The one figure over our 5% step guide is at ff_rchigh_1v98_m40C, where strong transistors against high loads spread the codes to 3.55 to 6.93 GHz and one step is 5.4%. That point's lock range still covers the step, since every target locked with the nearest code.
+The slowest point, ss_1v62_85C, now reaches 5.25 GHz at code 15 (5.31 GHz before), and 5.1 GHz locks at code 13. At both ss points with low passives code 0 sits just below the bottom of the tuning curve, so code 1 runs slower than code 0 (`falling_codes` = 1 there, 0 elsewhere). The copier puts about 2% less current into the feed at ss than before, which moved code 0 across the bottom. 4.4 GHz still locks at codes 1 and 3, so no row is touched, but a search that assumes monotonic tuning must not start from code 0 at those points. The step over 5% at ff_rchigh_1v98_m40C is as before.
+
+The run before this one, on 937e0ee, met every row as well, with the figures of the table in the history of this file.
 
 ### Model coverage at the crossings
 
-The model bench ran at every crossing with `signoff sim crossings/restria_crossings.toml model` on 9a3f92a (six points) and, after a kicked run at ff_rchigh_1v98_85C had failed in ngspice with a vanishing time step at its stop time, again at that point on 2df403d, whose kicked runs stop off the ring noise's time grid. The failed run is recorded here and not used. `python3 -m restria.sweeps` wrote the figures to `coverage_crossings.csv`. Each code's lock band is Adler's equation with that point's own kicked runs, free-running codes and locked run, so the model's coverage is a model figure (stretch rows coverage_low, coverage_high and coverage_gapless).
+These model figures come from the older circuits in the runs named below, and were not run again on 961eaaa. The model bench ran at every crossing with `signoff sim crossings/restria_crossings.toml model` on 9a3f92a (six points) and, after a kicked run at ff_rchigh_1v98_85C had failed in ngspice with a vanishing time step at its stop time, again at that point on 2df403d, whose kicked runs stop off the ring noise's time grid. The failed run is recorded here and not used. `python3 -m restria.sweeps` wrote the figures to `coverage_crossings.csv`. Each code's lock band is Adler's equation with that point's own kicked runs, free-running codes and locked run, so the model's coverage is a model figure (stretch rows coverage_low, coverage_high and coverage_gapless).
 
 | Corner | Coverage low (GHz) | Coverage high (GHz) | 4.4 to 5.1 GHz without gaps | Model lock range at code 7 |
 |---|---|---|---|---|
