@@ -179,5 +179,5 @@ R23 and R25 concern the start-up search and the enable pin, which are not built 
    * - R24
      - The middle of the locking run is not safe over temperature, because warming lowers a code's top edge more than its bottom edge.
      - serious
-     - The search rule takes the code one step in from the fast end of the run. The temperature-hold record applies it at each end of the temperature range and holds the chosen code at the other end on transistors.
+     - The search rule takes the code one step in from the fast end of the run. The temperature-hold record applies it at each end of the temperature range and holds the chosen code at the other end on transistors. On 961eaaa 19 of 24 checks hold. The five misses are all at 1.62 V and stay open until the lock range or the code steps change there.
      - ``doc/temperature_hold.md`` (``make temperature-hold``) and ``tests/test_temperature.py``

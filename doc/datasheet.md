@@ -103,7 +103,7 @@ Into 50 fF of switch gate the outputs rise from 10% to 90% of vddo in 51.8 ps at
 
 ## Lock model
 
-The model (`restria/model.py`) takes its figures from block runs that its bench makes at the same corner, with the extracted core. One ngspice session runs the 16 codes free-running and gives each code's f0, the load resistance (from the ring's DC current and drop), the node's fundamental and the third-to-first harmonic ratio of its slope. Seven more runs kick n1, n2 and n3 together with 5 fC at six instants over a third of a period, and the phase that each kick leaves gives the third harmonic of the nodes' impulse sensitivity. A locked run at code 7 gives the rail's swing at the input frequency and the block powers, and a `.noise` run gives one stage's noise current at the ring's balance point.
+The model (`restria/model.py`) takes its figures from block runs that its bench makes at the same corner, with the extracted core. One ngspice session runs the 16 codes free-running and gives each code's f0, the load resistance (from the ring's DC current and drop), the node's fundamental and the third-to-first harmonic ratio of its slope. Forty-eight more runs kick n1, n2 and n3 together at twelve instants over a third of a period, with +5, -5, +2.5 and -2.5 fC, and the phase that each kick leaves gives the third harmonic of the nodes' impulse sensitivity (G3). The two signs are differenced, the two charges must agree within 3%, and each shift is read over six edges after two settling edges at the unkicked run's level. Twelve instants fold harmonics 33 and 39 onto the third, which biases G3 by under 3%. A locked run at code 7 gives the rail's swing at the input frequency and the block powers, and a `.noise` run gives one stage's noise current at the ring's balance point.
 
 Adler's equation at code 7 then reads d(theta)/dt = dw - (G3 I / 2) sin(theta), where G3 is the measured third harmonic and I the current that the rail's swing drives through one load with its node held. The other codes follow Adler's equation in Razavi's form, with each code's own slope ratio and stage current and the Q that code 7 implies. The plan's linear-ring Q of 0.65 would read 29.5% at tt, so it is printed beside the model's figure and not used (`design_notes.md`). No factor is fitted to a transistor result.
 
@@ -127,17 +127,32 @@ The mismatch estimate reads each device's share of the spacing from the slopes o
 
 ## Curves
 
-| Plot | Shows | View and run |
-|---|---|---|
-| `tuning.png` | 3 f0 against code at each corner, with the 4.4 to 5.1 GHz band | extracted core, release run |
-| `lock_range_amplitude.png` | lock range at code 7 against input amplitude, model and transistors | model and extracted core, runs in `lock_range_amplitude.md` |
-| `divide_tt.png` | the locked outputs at tt | extracted core, release run |
-| `spacing_histogram.png` | signed spacing error of the 30 mismatch samples | extracted core, schematic buffers, release run |
-| `phase_noise.png` | input, free-running ring and locked output | model estimate, release run |
-| `restria_ring.png`, `restria_gm.png` | the drawn ring core and transconductor | layout from `layout/draw.py` |
+![Free-running 3 f0 against code at each CI corner, with the 4.4 to 5.1 GHz band](tuning.png)
 
-`make datasheet RUN="..."` remakes the first five from the last `signoff run` of `signoff/restria.toml` and the tables of `make sweeps`.
+*3 f0 against code at each CI corner, with the 4.4 to 5.1 GHz band. Extracted core, lock bench, RUNNAME.*
 
-## Open items
+![The three outputs locked at tt](divide_tt.png)
 
-`signoff/pending` is empty. The model's lock range has been compared with the transistors at tt and ss only, and at ss it reads a third low. A second 30-sample mismatch draw with another seed has not been run.
+*The three outputs locked at 4.725 GHz, tt, code 7. Extracted core, divide bench, RUNNAME.*
+
+![Signed spacing error of the 30 mismatch samples](spacing_histogram.png)
+
+*Signed spacing error of the 30 mismatch samples of the CI draw. Extracted core, schematic buffers, divide bench, RUNNAME.*
+
+![Input, free-running ring and locked output phase noise](phase_noise.png)
+
+*Phase noise of the assumed input, the free-running ring and the locked output at tt. Model estimate, model bench, RUNNAME.*
+
+![Lock range at code 7 against input amplitude](lock_range_amplitude.png)
+
+*Lock range at code 7 against input amplitude, model and transistors, at tt. Model and extracted core, on the circuits before the nine-finger diode and the wide loads (runs in `lock_range_amplitude.md`). This sweep was not run again on 961eaaa.*
+
+![The drawn ring core](restria_ring.png)
+
+*The drawn ring core (restria_ring), 34.6 x 32.0 um, from `layout/draw.py`.*
+
+![The drawn transconductor](restria_gm.png)
+
+*The drawn transconductor (restria_gm), 19.1 x 26.3 um, from `layout/draw.py`.*
+
+`make datasheet RUN="..."` remakes the first four plots from the last `signoff run` of `signoff/restria.toml`, and the amplitude plot from the tables of `make sweeps`.

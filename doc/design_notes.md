@@ -91,3 +91,11 @@ The spacing sigma read 1.18 degrees on the CI draw (ec5cf7b). The mismatch estim
 | 4 | 5.73 x 10.6 | 8/16, 2.4/4.8, 6/12 | 7 | 1.055 deg | 10.91 mW |
 
 The wider loads did what the estimate said (attempt 3 against 1.18 degrees), but with the copier the divider drew 11.40 mW, over the 11 mW that we allow at tt. The first stages were the obvious place to save, because their class-A current is most of the buffers' static power, but a longer channel at the same gate area made the spacing worse in both tries: the slower first-stage edge lets the second stage's offset through. The fourth keeps the first stage and shrinks the output stages instead, which saves 0.5 mW for a rise time of 73 ps (52 ps before) into 50 fF. It reads 1.055 degrees, 5% above the aim and 30% under the specification's limit, so the aim stays missed after three recorded attempts, and the design takes the fourth. Loads of 10.6 um rather than 10.9 um put code 7 back at 4.705 GHz free-running.
+
+## The search's code does not hold over temperature at 1.62 V
+
+The temperature-hold record (`doc/temperature_hold.md`, `make temperature-hold` steps on 961eaaa) picks the code with the search's rule from the model's lock bands at -40, 27 and 85 C and holds it on transistors at the other end. 19 of 24 checks hold, and every check at 1.98 V holds. The five misses are all at 1.62 V: tt with code 9 chosen at 27 or 85 C and held at -40 C, ss with code 8 chosen at -40 C and held at 85 C, ss with code 11 chosen at 85 C and held at -40 C, and ff with code 8 chosen at -40 C and held at 85 C.
+
+Two causes show in the record. At 1.62 V the free-running frequency moves more with temperature than the plan assumed: tt code 9 runs at 4.871 GHz at 85 C and 5.149 GHz at -40 C, 5.7% apart, so one step of about 3.7% in from the fast end does not keep 4.725 GHz inside the band at the cold end. The model's bands for codes away from the nominal one are also too wide there. In four of the five misses the model said the held code would lock, and in the ss case chosen at 85 C it offered code 11 at all, which the transistors do not lock at -40 C. The model's other codes take the Q of the nominal code and their own slope ratios, and that reads wide at low supply.
+
+The rule stays. The fix is in the design: a wider lock range at 1.62 V or finer code steps, and a model that is checked against the transistors at a code away from the nominal one. Neither was done in this change, so the record stays open with these misses, and the start-up search must not be built on it until they are closed.
