@@ -18,30 +18,29 @@ The ring's pull-downs are nfet_01v8_lvt 80/0.2 against 5.73 x 10.6 um loads, wid
 
 ## Results
 
-The figures below come from the release run, `signoff run signoff/restria.toml --release` on commit 2df403d (`doc/release_run.md`), which ended in `SIGNOFF PASS restria` with both of its planted faults caught. The clean-clone CI run of 5835721 (33 min 12 s with an empty HOME) ended in `SIGNOFF PASS` for restria, restria_gm and restria_ring, with the same figures for every row of restria, and the drawn cores' rows below come from it. The ring (restria_ring) and transconductor (restria_gm) are simulated from their extracted layouts and the other blocks from their schematics, which signoff reports as "met on the schematic" because not every block is drawn. Only a `SIGNOFF PASS` line from `signoff run` means signed off. `doc/datasheet.md` gives every row with its view and run, the power of each block, the input match and the outputs' edges.
+The figures below come from the clean-clone CI run of 37e0e82 (`.ci/run` with an empty HOME, on the circuits of 961eaaa), which ended in `SIGNOFF PASS` for restria, restria_gm and restria_ring. The ring (restria_ring) and transconductor (restria_gm) are simulated from their extracted layouts and the other blocks from their schematics, which signoff reports as "met on the schematic" because not every block is drawn. Only a `SIGNOFF PASS` line from `signoff run` means signed off. `doc/datasheet.md` gives every row with its view and run, the power of each block and the outputs' edges.
 
-| Figure | Limit | Result | Corner | View | Run |
-|---|---|---|---|---|---|
-| Divide-by-3 lock at 4.725 GHz, nominal code 7 | locked | locked, ratio 3.0001, 32 cycles | tt | extracted core | release run |
-| Lock at 4.4 GHz with some code | every corner | tt code 5, ss code 5, ff code 1 | all three | extracted core | release run |
-| Lock at 4.725 GHz with some code | every corner | tt code 7, ss code 7, ff code 4 | all three | extracted core | release run |
-| Lock at 5.1 GHz with some code | every corner | tt code 9, ss code 9, ff code 7 | all three | extracted core | release run |
-| Input lock range at code 7 | at least 8% | 12.70% (4.430 to 5.030 GHz) | tt | extracted core | release run |
-| Phase spacing error sigma, 30 samples | at most 1.5 deg | 1.18 deg | tt | extracted core, schematic buffers | release run |
-| Phase spacing error, no mismatch | at most 1 deg | 0.050 deg at worst | all three | extracted core | release run |
-| Lock time, worst of four start phases | at most 100 cycles | 42 (tt), 60 (ss), 18 (ff) | all three | extracted core | release run |
-| Start-up at codes 0 and 15 | starts | starts within 142 ns, pgate settled by 225 ns | all three | extracted core | release run |
-| Total power, locked, code 7 | at most 14 mW | 11.02 mW | tt | extracted core | release run |
-| Model lock range at code 7, and its agreement | within 20% | 13.59% against 12.70%, 7.0% apart | tt | model | release run |
-| Model lock range at code 7 (own row) | at least 8% | 13.59%, 8.42%, 11.87% | all three | model | release run |
-| Locked phase noise less the input's, 1 MHz (stretch) | -10.5 to -8.5 dB | -9.49 to -9.31 dB | all three | model estimate | release run |
-| Gap-free lock coverage (stretch) | 4.2 to 5.3 GHz | 3.58 to 6.70 (tt), 3.40 to 6.20 (ss), 4.17 to 6.68 GHz (ff) | all three | model | release run |
-| Ladder switch over its segment | at most 0.2 | 0.112 (worst at ss) | all three | schematic | release run |
-| ibias pin voltage | at least 0.25 V | 0.56 V (worst at ss) | all three | schematic | release run |
-| Ring node spacing, drawn ring alone | at most 1 deg | 0.05 deg | all three | extracted ring | CI 5835721 |
-| Transconductor into a held rail, drawn | at least 1500 uA | 2276 uA | all three | extracted transconductor | CI 5835721 |
+| Figure | Limit | Result | Corner | View |
+|---|---|---|---|---|
+| Divide-by-3 lock at 4.725 GHz, nominal code 7 | locked | locked, ratio 3.0001, 30 cycles | tt | extracted core |
+| Lock at 4.4 GHz with some code | every corner | tt code 5, ss code 6, ff code 0 | all three | extracted core |
+| Lock at 4.725 GHz with some code | every corner | tt code 7, ss code 8, ff code 4 | all three | extracted core |
+| Lock at 5.1 GHz with some code | every corner | tt code 9, ss code 10, ff code 7 | all three | extracted core |
+| Input lock range at code 7 | at least 8% | 12.50% (4.393 to 4.983 GHz) | tt | extracted core |
+| Phase spacing error sigma, 30 samples | at most 1.5 deg | 1.055 deg (0.993 deg on a second draw, `doc/mismatch_draws.md`) | tt | extracted core, schematic buffers |
+| Free-running 3 f0 spread at code 7, 30 samples (own row) | at most 1% | 0.85% | tt | extracted core |
+| Phase spacing error, no mismatch | at most 1 deg | 0.036 deg at worst | all three | extracted core |
+| Lock time, worst of four start phases | at most 100 cycles | 37 (tt), 65 (ss), 15 (ff) | all three | extracted core |
+| Start-up at codes 0 and 15 | starts | starts within 232 ns, pgate settled by 283 ns | all three | extracted core |
+| Total power, locked, code 7 | at most 14 mW | 10.91 mW | tt | extracted core |
+| Model lock range at code 7, and its agreement | within 20% | 12.99% against 12.50%, 3.9% apart | tt | model |
+| Model lock range at code 7 (own row) | at least 8% | 12.99%, 11.88%, 13.25% | tt, ss, ff | model |
+| Ladder switch over its segment | at most 0.2 | 0.117 (worst at ss) | all three | schematic |
+| ibias pin voltage | at least 0.25 V | 0.76 V (worst at ss) | all three | schematic |
+| Ring node spacing, drawn ring alone | at most 1 deg | 0.059 deg at worst | all three | extracted ring |
+| Transconductor into a held rail, drawn | at least 1500 uA | 2276 uA at worst | all three | extracted transconductor |
 
-The corners are tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C. The seven crossing corners outside CI met every lock and start-up row in the run of 937e0ee, and the model covers 4.2 to 5.3 GHz at all of them (`doc/crossings.md`). The lock range against input amplitude, with the model beside the transistors, is in `doc/lock_range_amplitude.md`.
+The corners are tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C. The seven crossing corners outside CI met every lock and start-up row on 961eaaa (`doc/crossings.md`). The model is within 20% of the transistors' lock range at tt at -40, 27 and 85 C and at the slow and fast corners (`doc/model_temperature.md`). The temperature-hold record for the start-up search holds the chosen code at 19 of 24 points and misses at five, all at 1.62 V (`doc/temperature_hold.md`), which stays open in `signoff/pending`.
 
 ## Pins
 

@@ -51,34 +51,35 @@ The CI corners are tt_1v80_27C, ss_1v62_m40C (slow, cold, low supply, passives h
 
 ## Performance
 
-The transistor rows come from the release run, `signoff run signoff/restria.toml --release` on commit 2df403d (release run in the last column), whose output is in `release_run.md`. The drawn cores' own rows come from the clean-clone CI run of 5835721, which also gave the same figures as the release run for every row of restria. The view is "extracted core" where the ring and transconductor are simulated from their extracted layouts with the other blocks as schematics, "schematic" where only schematic blocks take part, and "model" for the lock model.
+Every row comes from the clean-clone CI run of 37e0e82 (`.ci/run` with an empty HOME, circuits of 961eaaa), which ended in `SIGNOFF PASS` for restria, restria_gm and restria_ring. The view is "extracted core" where the ring and transconductor are simulated from their extracted layouts with the other blocks as schematics, "schematic" where only schematic blocks take part, and "model" for the lock model.
 
-| Row | Limit | Result | Corner | View | Run |
-|---|---|---|---|---|---|
-| divide_tt: divide by 3 at 4.725 GHz, code 7 | locked | locked, ratio 3.0001, lock in 32 cycles | tt | extracted core | release run |
-| lock_4400: lock at 4.4 GHz with some code | every corner | codes 5, 5 and 1 | tt, ss, ff | extracted core | release run |
-| lock_4725: lock at 4.725 GHz with some code | every corner | codes 7, 7 and 4 | tt, ss, ff | extracted core | release run |
-| lock_5100: lock at 5.1 GHz with some code | every corner | codes 9, 9 and 7 | tt, ss, ff | extracted core | release run |
-| lock_range: input lock range at code 7 | at least 8% | 12.70% (4.430 to 5.030 GHz) | tt | extracted core | release run |
-| spacing_sigma: spacing error sigma, 30 mismatch samples | at most 1.5 deg | 1.18 deg | tt | extracted core, schematic buffers | release run |
-| phase_error: spacing error without mismatch | at most 1 deg | 0.046, 0.046 and 0.050 deg | tt, ss, ff | extracted core | release run |
-| lock_time: worst of four start phases | at most 100 cycles | 42, 60 and 18 cycles | tt, ss, ff | extracted core | release run |
-| startup: codes 0 and 15 from power-up | starts | starts by 142 ns, pgate settled by 225 ns | tt, ss, ff | extracted core | release run |
-| power: total, locked at code 7 | at most 14 mW | 11.02 mW | tt | extracted core | release run |
-| model_lock_range: model lock range at code 7 | none (printed) | 13.59% | tt | model | release run |
-| model_agreement_pct (goal) | at most 20% | 7.0% (13.59% against 12.70%) | tt | model and extracted core | release run |
-| phase_noise: locked phase noise at 1 MHz less the input's (stretch) | -10.5 to -8.5 dB | -9.43, -9.49 and -9.31 dB | tt, ss, ff | model estimate | release run |
-| coverage_low: lowest input of gap-free coverage (stretch) | at most 4.2 GHz | 3.58, 3.40 and 4.17 GHz | tt, ss, ff | model | release run |
-| coverage_high: highest input of gap-free coverage (stretch) | at least 5.3 GHz | 6.70, 6.20 and 6.68 GHz | tt, ss, ff | model | release run |
-| coverage_gapless: 4.4 to 5.1 GHz without gaps (stretch) | 1 | 1 at every corner | tt, ss, ff | model | release run |
-| model_lock_range_corners: model lock range at code 7 | at least 8% | 13.59, 8.42 and 11.87% | tt, ss, ff | model | release run |
-| dac_switch: ladder switch over its segment | at most 0.2 | 0.053, 0.112 and 0.040 | tt, ss, ff | schematic | release run |
-| ibias_compliance: lowest ibias pin voltage | at least 0.25 V | 0.93, 0.56 and 1.29 V | tt, ss, ff | schematic | release run |
-| ring_oscillates: drawn ring alone, free-running | runs | runs | tt, ss, ff | extracted ring | CI 5835721 |
-| ring_spacing: drawn ring alone, node spacing | at most 1 deg | 0.05 deg | tt, ss, ff | extracted ring | CI 5835721 |
-| gm_injection: drawn transconductor into a held rail | at least 1500 uA | 2276 uA | tt, ss, ff | extracted transconductor | CI 5835721 |
+| Row | Limit | Result | Corner | View |
+|---|---|---|---|---|
+| divide_tt: divide by 3 at 4.725 GHz, code 7 | locked | locked, ratio 3.0001, lock in 30 cycles | tt | extracted core |
+| lock_4400: lock at 4.4 GHz with some code | every corner | codes 5, 6 and 0 | tt, ss, ff | extracted core |
+| lock_4725: lock at 4.725 GHz with some code | every corner | codes 7, 8 and 4 | tt, ss, ff | extracted core |
+| lock_5100: lock at 5.1 GHz with some code | every corner | codes 9, 10 and 7 | tt, ss, ff | extracted core |
+| lock_range: input lock range at code 7 | at least 8% | 12.50% (4.393 to 4.983 GHz) | tt | extracted core |
+| spacing_sigma: spacing error sigma, 30 mismatch samples | at most 1.5 deg | 1.055 deg | tt | extracted core, schematic buffers |
+| free_spread: free-running 3 f0 at code 7, sigma over mean, 30 samples (own row) | at most 1% | 0.85% | tt | extracted core, schematic DAC |
+| phase_error: spacing error without mismatch | at most 1 deg | 0.033, 0.036 and 0.032 deg | tt, ss, ff | extracted core |
+| lock_time: worst of four start phases | at most 100 cycles | 37, 65 and 15 cycles | tt, ss, ff | extracted core |
+| startup: codes 0 and 15 from power-up | starts | starts by 232 ns, pgate settled by 283 ns | tt, ss, ff | extracted core |
+| power: total, locked at code 7 | at most 14 mW | 10.91 mW | tt | extracted core |
+| model_lock_range: model lock range at code 7 | none (printed) | 12.99% | tt | model |
+| model_agreement_pct (goal) | at most 20% | 3.9% (12.99% against 12.50%) | tt | model and extracted core |
+| phase_noise: locked phase noise at 1 MHz less the input's (stretch) | -10.5 to -8.5 dB | -9.41, -9.48 and -9.28 dB | tt, ss, ff | model estimate |
+| coverage_low: lowest input of gap-free coverage (stretch) | at most 4.2 GHz | 3.53, 3.29 and 4.14 GHz | tt, ss, ff | model |
+| coverage_high: highest input of gap-free coverage (stretch) | at least 5.3 GHz | 6.66, 6.27 and 6.81 GHz | tt, ss, ff | model |
+| coverage_gapless: 4.4 to 5.1 GHz without gaps (stretch) | 1 | 1 at every corner | tt, ss, ff | model |
+| model_lock_range_corners: model lock range at code 7 | at least 8% | 12.99, 11.88 and 13.25% | tt, ss, ff | model |
+| dac_switch: ladder switch over its segment | at most 0.2 | 0.053, 0.117 and 0.041 | tt, ss, ff | schematic |
+| ibias_compliance: lowest ibias pin voltage | at least 0.25 V | 1.11, 0.76 and 1.44 V | tt, ss, ff | schematic |
+| ring_oscillates: drawn ring alone, free-running | runs | runs | tt, ss, ff | extracted ring |
+| ring_spacing: drawn ring alone, node spacing | at most 1 deg | 0.059 deg at worst | tt, ss, ff | extracted ring |
+| gm_injection: drawn transconductor into a held rail | at least 1500 uA | 2276 uA at worst | tt, ss, ff | extracted transconductor |
 
-The free-running tuning is monotonic at every corner. Over the 16 codes 3 f0 runs from 3.77 to 6.14 GHz at tt, 3.48 to 5.91 GHz at ss and 4.37 to 6.17 GHz at ff (model bench, release run), and the largest step is 3.8%, 4.8% and 2.7% (lock bench, release run). The feed keeps 0.35 V at the ripple's peak at tt with code 15, and 0.13 V at ss, where no target needs code 15. The seven crossing corners outside CI lock all three targets and start (`crossings.md`).
+The free-running tuning runs from 3.72 to 6.07 GHz at tt, 3.39 to 5.81 GHz at ss and 4.38 to 6.21 GHz at ff over the 16 codes, monotonic at every corner, and the largest step is 3.9%, 4.7% and 2.7% (lock bench). The feed keeps 0.36 V at the ripple's peak at tt with code 15, and 0.14 V at ss, where no target needs code 15. A second mismatch draw with another seed gives 0.993 degrees and a spread of 0.71% (`mismatch_draws.md`). The seven crossing corners outside CI lock all three targets and start (`crossings.md`).
 
 ## Power
 
@@ -86,20 +87,20 @@ The model bench's locked run at code 7 reads the current of each block's vdd pin
 
 | Block | tt (mW) | ss (mW) |
 |---|---|---|
-| restria_dac | 0.04 | 0.03 |
-| restria_feed and restria_ring | 4.05 | 3.88 |
+| restria_dac, with the pin-current copier | 0.39 | 0.35 |
+| restria_feed and restria_ring | 4.08 | 3.83 |
 | restria_input | 0.10 | 0.08 |
-| restria_gm | 4.21 | 3.60 |
-| three restria_buffer | 2.64 | 1.92 |
-| Total | 11.03 | 9.51 |
+| restria_gm | 4.20 | 3.56 |
+| three restria_buffer | 2.14 | 1.52 |
+| Total | 10.92 | 9.34 |
 
-These come from the release run. The total at tt agrees with the divide bench's 11.02 mW. At ff the nominal code runs free at 5.08 GHz and does not lock 4.725 GHz, so its block figures are left out here.
+These come from the CI run of 37e0e82. The total at tt agrees with the divide bench's 10.91 mW. At ff code 7 runs free at 5.10 GHz and does not lock 4.725 GHz, so its block figures are left out here.
 
 ## Input and outputs
 
 The input stage's `.ac` bench (`benches/input_ac.sp`) drives rfin from a 50 ohm port with the transconductor on the gate and the rail held. It gives a return loss at 4.725 GHz of 29.6 dB at tt (48.3 - j2.7 ohm), 27.6 dB at ss and 23.7 dB at ff (`signoff sim signoff/restria.toml input_ac` on 3445360, schematic input stage with the extracted transconductor). The termination is generic poly, so the real part follows its corner.
 
-Into 50 fF of switch gate the outputs rise from 10% to 90% of vddo in 51.8 ps at worst and have a duty cycle of 50.39% at worst (divide bench at tt, release run). The three outputs agree within 0.01%.
+Into 50 fF of switch gate the outputs rise from 10% to 90% of vddo in 73.3 ps at worst and have a duty cycle of 50.36% at worst (divide bench at tt, CI run of 37e0e82). The output stages were made smaller to save 0.5 mW, which cost about 20 ps of rise time. The three outputs agree within 0.01%.
 
 ## Lock model
 
@@ -107,41 +108,42 @@ The model (`restria/model.py`) takes its figures from block runs that its bench 
 
 Adler's equation at code 7 then reads d(theta)/dt = dw - (G3 I / 2) sin(theta), where G3 is the measured third harmonic and I the current that the rail's swing drives through one load with its node held. The other codes follow Adler's equation in Razavi's form, with each code's own slope ratio and stage current and the Q that code 7 implies. The plan's linear-ring Q of 0.65 would read 29.5% at tt, so it is printed beside the model's figure and not used (`design_notes.md`). No factor is fitted to a transistor result.
 
-| Figure (release run) | tt | ss | ff |
+| Figure (CI run of 37e0e82) | tt | ss | ff |
 |---|---|---|---|
-| Third harmonic of the impulse sensitivity (mrad/fC) | 4.01 | 2.64 | 3.28 |
-| Rail swing at 4.725 GHz, locked run (mV) | 231 | 241 | 218 |
-| Injection through the three loads, nodes held (mA) | 1.01 | 0.95 | 1.07 |
-| Stage current at f0 (mA) | 1.19 | 1.23 | 1.17 |
-| Slope ratio, third over first | 0.22 | 0.32 | 0.15 |
-| Q implied at code 7 | 1.41 | 3.02 | 1.27 |
-| Lock range at code 7 | 13.59% | 8.42% | 11.87% |
-| Lock range with the linear-ring Q | 29.5% | 39.2% | 23.2% |
-| Transistor lock range at code 7 | 12.70% | 12.70% | not measured |
+| Third harmonic of the impulse sensitivity (mrad/fC) | 3.89 | 3.89 | 3.67 |
+| G3 at 2.5 fC over G3 at 5 fC | 0.997 | 0.997 | 0.998 |
+| Rail swing at 4.725 GHz, locked run (mV) | 223 | 225 | 212 |
+| Injection through the three loads, nodes held (mA) | 0.99 | 0.91 | 1.07 |
+| Stage current at f0 (mA) | 1.21 | 1.24 | 1.20 |
+| Slope ratio, third over first | 0.21 | 0.30 | 0.14 |
+| Q implied at code 7 | 1.33 | 1.84 | 1.06 |
+| Lock range at code 7 | 12.99% | 11.88% | 13.25% |
+| Lock range with the linear-ring Q | 26.6% | 33.6% | 21.6% |
+| Transistor lock range at code 7 | 12.50% | 12.70% | code 7 does not lock |
 
-The transistor figure at ss comes from `signoff sim signoff/restria.toml lockrange --corner ss_1v62_m40C` on 2df403d, outside CI. At ss the model reads 34% below the transistors, so its lock range is a conservative figure there. At ff the lock-range search cannot start, because code 7 runs free at 5.08 GHz and does not lock 4.725 GHz, which the model's band for code 7 (4.80 to 5.36 GHz) also says. Against input amplitude the model stays within 20% of the transistors from 75 to 600 mV at tt (`lock_range_amplitude.md`).
+The transistor figure at ss comes from `signoff sim signoff/restria.toml lockrange --corner ss_1v62_m40C` on 961eaaa, outside CI. At ff the model and the transistors were compared at code 4, which locks 4.725 GHz there: 13.89% against 12.70%. `model_temperature.md` has these points and tt at -40 and 85 C, all within 20%. The lock range against input amplitude (`lock_range_amplitude.md`) was measured on the circuits before the nine-finger diode and the wide loads and was not run again.
 
-The phase noise is a model estimate, because ngspice has no periodic noise analysis. One stage's white noise current (19 pA/rtHz at tt) is weighted by the impulse sensitivity, shaped by the node's slope and scaled to the measured third harmonic, which gives -94.6 dBc/Hz at 1 MHz for the free-running ring at tt. Inside the lock bandwidth (107 MHz at tt) the output follows the input less 20 log10 3, so with the assumed input the locked output reads -119.4 dBc/Hz at 1 MHz, 9.4 dB below the input. A quieter input would bring the ring's own noise forward (with -120 dBc/Hz at the input the excess is about -8.5 dB).
+The phase noise is a model estimate, because ngspice has no periodic noise analysis. One stage's white noise current (19.2 pA/rtHz at tt) is weighted by the impulse sensitivity, shaped by the node's slope and scaled to the measured third harmonic, which gives -94.3 dBc/Hz at 1 MHz for the free-running ring at tt. Inside the lock bandwidth (102 MHz at tt) the output follows the input less 20 log10 3, so with the assumed input the locked output reads -119.4 dBc/Hz at 1 MHz, 9.4 dB below the input. A quieter input would bring the ring's own noise forward (with -120 dBc/Hz at the input the excess is about -8.5 dB).
 
-The mismatch estimate reads each device's share of the spacing from the slopes of the locked run at code 7 and the kit's matching constants. At tt it gives 1.36 degrees (1.27 from the ring, 0.49 from the buffers), against the 1.18 degrees of the 30-sample run. The outputs follow the ring nodes' falling edges, so the loads' contact heads and the pull-downs' thresholds carry most of it (`design_notes.md`).
+The mismatch estimate reads each device's share of the spacing from the slopes of the locked run at code 7 and the kit's matching constants. At tt it gives 1.35 degrees (1.25 from the ring, 0.51 from the buffers), against the 1.055 degrees of the 30-sample run in the same CI run. The estimate did not move with the wider loads, while the 30-sample runs did (`design_notes.md`), so it reads high on this ring.
 
 ## Curves
 
 ![Free-running 3 f0 against code at each CI corner, with the 4.4 to 5.1 GHz band](tuning.png)
 
-*3 f0 against code at each CI corner, with the 4.4 to 5.1 GHz band. Extracted core, lock bench, RUNNAME.*
+*3 f0 against code at each CI corner, with the 4.4 to 5.1 GHz band. Extracted core, lock bench, clean-clone CI run of 37e0e82.*
 
 ![The three outputs locked at tt](divide_tt.png)
 
-*The three outputs locked at 4.725 GHz, tt, code 7. Extracted core, divide bench, RUNNAME.*
+*The three outputs locked at 4.725 GHz, tt, code 7. Extracted core, divide bench, clean-clone CI run of 37e0e82.*
 
 ![Signed spacing error of the 30 mismatch samples](spacing_histogram.png)
 
-*Signed spacing error of the 30 mismatch samples of the CI draw. Extracted core, schematic buffers, divide bench, RUNNAME.*
+*Signed spacing error of the 30 mismatch samples of the CI draw. Extracted core, schematic buffers, divide bench, clean-clone CI run of 37e0e82.*
 
 ![Input, free-running ring and locked output phase noise](phase_noise.png)
 
-*Phase noise of the assumed input, the free-running ring and the locked output at tt. Model estimate, model bench, RUNNAME.*
+*Phase noise of the assumed input, the free-running ring and the locked output at tt. Model estimate, model bench, clean-clone CI run of 37e0e82.*
 
 ![Lock range at code 7 against input amplitude](lock_range_amplitude.png)
 
