@@ -80,6 +80,6 @@ Both make the Python environment they need, so a fresh clone needs only the tool
 | `sizing/` | gm/ID, delay, noise and ring tuning decks with their generated tables |
 | `signoff/` | the product's configuration, the drawn cores' own configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
-| `sweeps/` | the configuration of the amplitude sweep, run outside CI |
-| `doc/` | datasheet, design review, design notes, crossings, sweeps, bench times and plots |
+| `sweeps/` | the configurations of the amplitude sweep and the temperature-hold record, run outside CI |
+| `doc/` | datasheet, design review, design notes, crossings, sweeps, mismatch draws, the model against the transistors, the temperature-hold record, bench times and plots |
 | `tests/` | unit tests, hand-written inputs in `tests/cases/` and planted faults in `tests/faults/` |
