@@ -48,6 +48,11 @@ FEWEST_PHASES = 12
 # square of the charge, so the 5 fC reading is off its small-charge limit by 4/3 of its
 # difference from the 2.5 fC one. A 3% bound keeps that within 4%.
 LINEARITY_BOUND = 0.03
+# The 2.5 fC check runs at every third instant, four over a third of a period. Four
+# instants fold harmonics 9 and 15 onto the third, but they fold alike at both charges,
+# so the ratio of the two four-instant readings still tests the kicks' linearity. It
+# saves 16 of the 49 kicked runs.
+CHECK_EVERY = 3
 # Every kicked run must see the reference's noise, so its edges before the kick must
 # be the reference's to within this.
 REPEAT_TOLERANCE = 1e-15
@@ -144,7 +149,7 @@ def slope_harmonic_ratio(wave, harmonic=STAGES):
     return harmonic * abs(spectrum[harmonic]) / abs(spectrum[1])
 
 
-def third_harmonic_sensitivity(raised, lowered, charge):
+def third_harmonic_sensitivity(raised, lowered, charge, fewest=FEWEST_PHASES):
     """Third harmonic (rad/C, complex) of the impulse sensitivity of n1, n2 and n3 kicked together.
 
     raised and lowered are the phase shifts that charges of +charge and -charge leave at
@@ -157,9 +162,9 @@ def third_harmonic_sensitivity(raised, lowered, charge):
     lowered = np.asarray(lowered, dtype=float)
     if raised.ndim != 1 or raised.shape != lowered.shape:
         raise ModelError(f"{raised.size} shifts for the positive charge against {lowered.size} for the negative")
-    if len(raised) < FEWEST_PHASES:
+    if len(raised) < fewest:
         raise ModelError(f"{len(raised)} instants over a third of a period read the third harmonic with an unknown "
-                         f"error, at least {FEWEST_PHASES} are needed")
+                         f"error, at least {fewest} are needed")
     if not (np.all(np.isfinite(raised)) and np.all(np.isfinite(lowered))):
         raise ModelError("a phase shift is not a number")
     if not (math.isfinite(charge) and charge > 0):
@@ -376,16 +381,19 @@ def kick_shifts(reference, kicked, period, at, settle=SETTLE_EDGES, count=READ_E
 def impulse_figures(reference, edges, charges=(IMPULSE_CHARGE, CHECK_CHARGE)):
     """The kicked third harmonic with its linearity check and the slope's estimate beside it.
 
-    edges maps each signed charge to the n1 edges of its kicked runs at the reference's
-    instants. The first of the charges gives the sensitivity that the model uses.
+    edges maps each signed charge to the n1 edges of its kicked runs: the main charge's
+    at every one of the reference's instants, the check charge's at every CHECK_EVERY-th.
+    The first of the charges gives the sensitivity that the model uses.
     """
     period, instants = reference["period"], reference["instants"]
+    main, check = charges
     shifts, drift, repeat = {}, 0.0, 0.0
     for charge, runs in edges.items():
-        if len(runs) != len(instants):
-            raise ModelError(f"{len(runs)} kicked runs of {charge * 1e15:.3g} fC for {len(instants)} instants")
+        at_instants = instants if abs(charge) == main else instants[::CHECK_EVERY]
+        if len(runs) != len(at_instants):
+            raise ModelError(f"{len(runs)} kicked runs of {charge * 1e15:.3g} fC for {len(at_instants)} instants")
         shifts[charge] = []
-        for run, at in zip(runs, instants):
+        for run, at in zip(runs, at_instants):
             phases, difference = kick_shifts(reference["edges"], run, period, at)
             half = len(phases) // 2
             shifts[charge].append(float(np.mean(phases)))
@@ -395,18 +403,22 @@ def impulse_figures(reference, edges, charges=(IMPULSE_CHARGE, CHECK_CHARGE)):
         if charge not in shifts or -charge not in shifts:
             raise ModelError(f"no kicked runs of both signs at {charge * 1e15:.3g} fC")
 
-    main, check = charges
-    thirds = {charge: third_harmonic_sensitivity(shifts[charge], shifts[-charge], charge) for charge in charges}
+    third = third_harmonic_sensitivity(shifts[main], shifts[-main], main)
+    # the linearity check, both charges read at the check's instants
+    fewest = len(shifts[check])
+    subset = {main: third_harmonic_sensitivity(shifts[main][::CHECK_EVERY], shifts[-main][::CHECK_EVERY], main, fewest),
+              check: third_harmonic_sensitivity(shifts[check], shifts[-check], check, fewest)}
     large, small = sorted(charges, reverse=True)
-    ratio = linearity_ratio(thirds[large], thirds[small])
+    ratio = linearity_ratio(subset[large], subset[small])
     block = reference["block"]
     slope = slope_sensitivity(block["f0"], block["ratio"], block["oscillation"])
-    sensitivity = abs(thirds[main])
+    sensitivity = abs(third)
     figures = {
         "impulse_phases": len(instants),
+        "impulse_check_phases": fewest,
         "impulse_charge_fc": main * 1e15,
         "impulse_check_charge_fc": check * 1e15,
-        "impulse_third_check_rad_per_fc": abs(thirds[check]) * 1e-15,
+        "impulse_third_check_rad_per_fc": abs(subset[check]) * 1e-15,
         "impulse_linearity": ratio,
         "impulse_slope_ratio": block["ratio"],
         "impulse_slope_rad_per_fc": slope * 1e-15,
@@ -573,7 +585,8 @@ def main():
         free_job = pool.submit(bench.free_blocks, CODES)
         reference = pool.submit(bench.impulse_reference, code).result()
         charges = [sign * charge for charge in (IMPULSE_CHARGE, CHECK_CHARGE) for sign in (1, -1)]
-        kick_jobs = {charge: [pool.submit(bench.kick, code, reference, index, charge) for index in range(IMPULSE_PHASES)]
+        kick_jobs = {charge: [pool.submit(bench.kick, code, reference, index, charge)
+                              for index in range(0, IMPULSE_PHASES, 1 if abs(charge) == IMPULSE_CHARGE else CHECK_EVERY)]
                      for charge in charges}
         injection_job = pool.submit(bench.injection, code)
         free = free_job.result()

@@ -24,22 +24,27 @@ xdiode7 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.5 ad=1.28 as=1
 xdiode8 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.5 ad=1.28 as=1.28 pd=9.38 ps=9.38
 xdiode9 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.5 ad=1.28 as=1.28 pd=9.38 ps=9.38
 
-* ladder, unit segments of about 560 ohm (11 mV a step), MSB at the top
-xr3a pbias t3a vss sky130_fd_pr__res_high_po w=2.85 l=3.8
-xr3b t3a t3b vss sky130_fd_pr__res_high_po w=2.85 l=3.8
-xr3c t3b t3c vss sky130_fd_pr__res_high_po w=2.85 l=3.8
-xr3d t3c t3d vss sky130_fd_pr__res_high_po w=2.85 l=3.8
-xr3e t3d t3e vss sky130_fd_pr__res_high_po w=2.85 l=3.8
-xr3f t3e t3f vss sky130_fd_pr__res_high_po w=2.85 l=3.8
-xr3g t3f t3g vss sky130_fd_pr__res_high_po w=2.85 l=3.8
-xr3h t3g tap3 vss sky130_fd_pr__res_high_po w=2.85 l=3.8
-xr2a tap3 t2a vss sky130_fd_pr__res_high_po w=2.85 l=3.8
-xr2b t2a t2b vss sky130_fd_pr__res_high_po w=2.85 l=3.8
-xr2c t2b t2c vss sky130_fd_pr__res_high_po w=2.85 l=3.8
-xr2d t2c tap2 vss sky130_fd_pr__res_high_po w=2.85 l=3.8
-xr1a tap2 t1a vss sky130_fd_pr__res_high_po w=2.85 l=3.8
-xr1b t1a tap1 vss sky130_fd_pr__res_high_po w=2.85 l=3.8
-xr0a tap1 pgate vss sky130_fd_pr__res_high_po w=2.85 l=3.8
+* ladder, unit segments of about 560 ohm at 27 C (11 mV a step), MSB at the top
+* n-diffusion (+1.42e-3/K, against +0.51e-3/K for the res_high_po body): a code step is the
+* feed's gain times the step's drop, and that gain falls about 28% from -40 to 85 C as the
+* PMOS mobility falls. The steeper drop takes back most of it, so a held code drifts about
+* 3% over the temperature range in place of 6%. The kit models no mismatch for
+* n-diffusion; 2.85 x 13.75 has 3.6 times the area of the old res_high_po segment.
+xr3a pbias t3a vss sky130_fd_pr__res_generic_nd w=2.85 l=13.75
+xr3b t3a t3b vss sky130_fd_pr__res_generic_nd w=2.85 l=13.75
+xr3c t3b t3c vss sky130_fd_pr__res_generic_nd w=2.85 l=13.75
+xr3d t3c t3d vss sky130_fd_pr__res_generic_nd w=2.85 l=13.75
+xr3e t3d t3e vss sky130_fd_pr__res_generic_nd w=2.85 l=13.75
+xr3f t3e t3f vss sky130_fd_pr__res_generic_nd w=2.85 l=13.75
+xr3g t3f t3g vss sky130_fd_pr__res_generic_nd w=2.85 l=13.75
+xr3h t3g tap3 vss sky130_fd_pr__res_generic_nd w=2.85 l=13.75
+xr2a tap3 t2a vss sky130_fd_pr__res_generic_nd w=2.85 l=13.75
+xr2b t2a t2b vss sky130_fd_pr__res_generic_nd w=2.85 l=13.75
+xr2c t2b t2c vss sky130_fd_pr__res_generic_nd w=2.85 l=13.75
+xr2d t2c tap2 vss sky130_fd_pr__res_generic_nd w=2.85 l=13.75
+xr1a tap2 t1a vss sky130_fd_pr__res_generic_nd w=2.85 l=13.75
+xr1b t1a tap1 vss sky130_fd_pr__res_generic_nd w=2.85 l=13.75
+xr0a tap1 pgate vss sky130_fd_pr__res_generic_nd w=2.85 l=13.75
 
 * bypass switches, closed while their bit is low
 * The ladder sits 0.4 to 1.0 V below vdd over the corners, so each switch is a

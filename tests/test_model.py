@@ -368,3 +368,40 @@ def test_bad_block_record(case):
 def test_block_record_without_ring_current():
     with pytest.raises(MeasurementError, match="iring"):
         read_record(CASES / "model_no_iring.txt", ("time", "n1", "n2", "n3", "rail", "iring"))
+
+
+def impulse_runs(sensitivity, square=0.0, phases=12):
+    """A reference and the kicked n1 edges of both charges, the check charge at every
+    CHECK_EVERY-th instant, from a sensitivity cos(3 theta) (rad/C) and an even part (rad/C^2)."""
+    reference_edges = 1e-9 + np.arange(40) * PERIOD
+    instants = KICK_AT + np.arange(phases) * PERIOD / (3 * phases)
+    block = {"f0": 1 / PERIOD, "ratio": 0.5, "oscillation": 2e-3}
+    reference = {"edges": reference_edges, "period": PERIOD, "instants": instants, "block": block}
+    edges = {}
+    for charge in (model.IMPULSE_CHARGE, -model.IMPULSE_CHARGE, model.CHECK_CHARGE, -model.CHECK_CHARGE):
+        step = 1 if abs(charge) == model.IMPULSE_CHARGE else model.CHECK_EVERY
+        runs = []
+        for index in range(0, phases, step):
+            theta = 2 * math.pi * index / phases
+            shift = charge * sensitivity * math.cos(theta) + charge ** 2 * square
+            moved = -shift * PERIOD / (2 * math.pi)
+            runs.append(np.where(reference_edges > instants[index], reference_edges + moved, reference_edges))
+        edges[charge] = runs
+    return reference, edges
+
+
+def test_impulse_figures_read_twelve_instants_and_check_four():
+    reference, edges = impulse_runs(4e12)
+    sensitivity, figures = model.impulse_figures(reference, edges)
+    assert sensitivity == pytest.approx(4e12, rel=1e-6)
+    assert figures["impulse_phases"] == 12
+    assert figures["impulse_check_phases"] == 4
+    assert figures["impulse_linearity"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["impulse_third_check_rad_per_fc"] == pytest.approx(4e-3, rel=1e-6)
+
+
+def test_impulse_figures_refuse_a_short_check():
+    reference, edges = impulse_runs(4e12)
+    edges[model.CHECK_CHARGE] = edges[model.CHECK_CHARGE][:-1]
+    with pytest.raises(model.ModelError, match="kicked runs"):
+        model.impulse_figures(reference, edges)
