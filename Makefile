@@ -55,9 +55,10 @@ sweeps: venv layout
 # transistors at the other ends, run by hand
 # The model goes one point at a time by default, because each of its runs uses two ngspice
 # sessions. HOLD_JOBS=N runs N points at once on a larger machine.
-# A held-code run that misses a row exits non-zero, so the loop goes on and the record
-# step judges every run from its own log. Each run reads /dev/null, so that nothing it
-# starts can eat the rest of checks.txt.
+# The held-code runs go HOLD_JOBS at a time, each with its own run folder. A held-code
+# run that misses a row exits non-zero, so the others go on and the record step judges
+# every run from its own log. Each run reads /dev/null, so that nothing it starts can
+# eat the rest of checks.txt.
 HOLD := sweeps/temperature_hold.toml
 HOLD_OUT := build/signoff/temperature_hold
 HOLD_JOBS ?= 1
@@ -67,7 +68,7 @@ temperature-hold: venv layout
 	rm -rf $(HOLD_OUT)
 	$(HOLD_MODEL)
 	$(PYTHON) -m restria.temperature checks --config $(HOLD) --out $(HOLD_OUT) > $(HOLD_OUT)/checks.txt
-	while read -r command; do $$command < /dev/null || echo "temperature-hold: exit $$? from $$command"; done < $(HOLD_OUT)/checks.txt
+	xargs -a $(HOLD_OUT)/checks.txt -d '\n' -P $(HOLD_JOBS) -I{} sh -c '{} < /dev/null || echo "temperature-hold: exit $$? from {}"'
 	$(PYTHON) -m restria.temperature record --config $(HOLD) --out $(HOLD_OUT) \
 		--commit "$(HOLD_COMMIT)" --model-command "$(HOLD_MODEL)"
 

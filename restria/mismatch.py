@@ -1,6 +1,8 @@
 """Phase spacing sigma from device mismatch, read off the slopes of one locked record."""
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -27,12 +29,29 @@ HIGH_PO_LENGTH_EXTRA = 0.247
 HIGH_PO_WIDTH_LOSS = 0.001
 HIGH_PO_HEAD_WIDTH_EXTRA = 0.1558
 
-# devices, in um
-PULL_DOWN = (80.0, 0.2)
-LOAD = (2.85, 4.8)
-STAGE1 = {"xn1": (8.0, 0.15), "xp1": (16.0, 0.15)}
-STAGE2_NFET = (4.0, 0.15)
-STAGE3_PFET = (20.0, 0.15)
+# devices, W and L in um, read from the cells' netlists so that the estimate follows them
+SPICE = Path(__file__).resolve().parents[1] / "spice"
+
+
+def netlist_size(cell, instance, folder=SPICE):
+    """W and L (um) of one device instance in spice/CELL.spice."""
+    path = Path(folder) / f"{cell}.spice"
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] == instance:
+            width = re.search(r"\bw=([0-9.eE+-]+)", line)
+            length = re.search(r"\bl=([0-9.eE+-]+)", line)
+            if not (width and length):
+                raise MeasurementError(f"{path}: {instance} has no w= and l=")
+            return float(width.group(1)), float(length.group(1))
+    raise MeasurementError(f"{path}: no device {instance}")
+
+
+PULL_DOWN = netlist_size("restria_ring", "xpull1")
+LOAD = netlist_size("restria_ring", "xload1")
+STAGE1 = {name: netlist_size("restria_buffer", name) for name in ("xn1", "xp1")}
+STAGE2_NFET = netlist_size("restria_buffer", "xn2")
+STAGE3_PFET = netlist_size("restria_buffer", "xp3")
 
 # The record has no column for the first stage's gate, so we scale the ring
 # node by the coupling divider (0.40 pF against the stage's input and the

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from restria.measure import worst_spacing
+from restria import mismatch
 from restria.mismatch import ROW_FACTOR, combine, edge_terms, estimate_spacing_sigma
 from restria.waveform import MeasurementError, read_record
 
@@ -56,17 +57,17 @@ def locked(cycles=30, period=PERIOD, step=1e-12):
 
 
 # Hand answers for the record above, in ps
-# Kit sigmas: lvt 80/0.2 gives 5.456 mV / sqrt(16) = 1.364 mV. The load is 575.7 ohm
-# of body at 2.06% / sqrt(2.85 x 4.8) and 115.1 ohm of heads at 6.3% / sqrt(2.85),
-# 0.7759% of 690.8 ohm. pfet 16/0.15 is 5.856 / sqrt(2.4) = 3.780 mV and pfet 20/0.15
-# 3.381 mV. nfet 8/0.15 and 4/0.15 carry the kit's size factors of 1.477 and 1.590,
-# giving 4.525 and 6.890 mV.
+# Kit sigmas, at the sizes in spice/: lvt 80/0.2 gives 5.456 mV / sqrt(16) = 1.364 mV.
+# The 5.73 x 10.6 load is 615.3 ohm of body at 2.06% / sqrt(5.73 x 10.6) and 58.77 ohm
+# of heads at 6.3% / sqrt(5.73), 0.3330% of 674.1 ohm. pfet 16/0.15 is 5.856 / sqrt(2.4)
+# = 3.780 mV and pfet 12/0.15 4.365 mV. nfet 8/0.15 and 2.4/0.15 carry the kit's size
+# factors of 1.477 and 1.748, giving 4.525 and 9.776 mV.
 #
 # Each output's ring terms come from the node on its pull-down's gate (n3 for lo000),
 # which rises 400 mV from its low to its mid at that node's slope.
 RING_TERMS = {"lo000": ("xpull1", "xload3", 5), "lo120": ("xpull3", "xload2", 6), "lo240": ("xpull2", "xload1", 4)}
 PULL = {output: 1.364 / slope for output, (_, _, slope) in RING_TERMS.items()}
-LOAD = {output: 0.7759 / 100 * (400 / slope) for output, (_, _, slope) in RING_TERMS.items()}
+LOAD = {output: 0.3330 / 100 * (400 / slope) for output, (_, _, slope) in RING_TERMS.items()}
 
 # The first stage's gate slopes are 0.92 of its own ring node's, 9.2 mV/ps falling
 # and 3.68, 4.6 and 5.52 rising for n1, n3 and n2. For lo000,
@@ -75,8 +76,8 @@ LOOP = {"lo000": 1.0785, "lo120": 0.9245, "lo240": 0.8218}
 FOLLOW = {output: loop / (1 + loop) for output, loop in LOOP.items()}
 FIRST_PFET = {output: (1 - follow / 2) * 3.780 / 9.2 for output, follow in FOLLOW.items()}
 FIRST_NFET = {output: follow / 2 * 4.525 / 9.2 for output, follow in FOLLOW.items()}
-SECOND_NFET = 6.890 / 25
-THIRD_PFET = 3.381 / 36
+SECOND_NFET = 9.776 / 25
+THIRD_PFET = 4.365 / 36
 
 
 @pytest.mark.parametrize("output", ["lo000", "lo120", "lo240"])
@@ -198,3 +199,11 @@ def test_not_locked():
 def test_too_few_cycles():
     with pytest.raises(MeasurementError, match="lo000 cycles"):
         estimate_spacing_sigma(locked(cycles=10), FIN)
+
+
+def test_netlist_size(tmp_path):
+    (tmp_path / "cell.spice").write_text(".subckt cell a b\n* xr a b w=9 l=9\n"
+                                         "xr a b vss sky130_fd_pr__res_high_po w=5.73 l=10.6\n.ends cell\n")
+    assert mismatch.netlist_size("cell", "xr", tmp_path) == (5.73, 10.6)
+    with pytest.raises(MeasurementError, match="no device xq"):
+        mismatch.netlist_size("cell", "xq", tmp_path)
