@@ -51,25 +51,34 @@ sweeps: venv layout
 	signoff sim $(CROSSINGS) model --out build/signoff/restria_crossings_model
 	$(PYTHON) -m restria.sweeps --run "$(SWEEP_RUN)"
 
-# temperature-hold record: the search's code from the model at each temperature, held on
-# transistors at the other ends, run by hand
+# temperature-hold record: the search's code at each temperature, with the fast end of the
+# model's run walked on transistors, then held on transistors at the other ends; run by hand.
 # The model goes one point at a time by default, because each of its runs uses two ngspice
-# sessions. HOLD_JOBS=N runs N points at once on a larger machine.
-# The held-code runs go HOLD_JOBS at a time, each with its own run folder. A held-code
-# run that misses a row exits non-zero, so the others go on and the record step judges
-# every run from its own log. Each run reads /dev/null, so that nothing it starts can
-# eat the rest of checks.txt.
+# sessions. HOLD_JOBS=N runs N points, and N held-code runs, at once on a larger machine.
+# The fast-end walk goes in rounds, at most HOLD_ROUNDS of them; a point still undecided
+# after that stands in the record as an error. Each held-code run has its own folder, and
+# one that misses a row exits non-zero, so the others go on and the record step judges
+# every run from its own log. Each run reads /dev/null, so that nothing it starts can eat
+# the rest of the list.
 HOLD := sweeps/temperature_hold.toml
 HOLD_OUT := build/signoff/temperature_hold
 HOLD_JOBS ?= 1
+HOLD_ROUNDS ?= 6
 HOLD_MODEL = signoff sim $(HOLD) model --at temp=-40,27,85 -j $(HOLD_JOBS) --out $(HOLD_OUT)/model
 HOLD_COMMIT ?= $(shell git describe --always --dirty)
+HOLD_STEP = $(PYTHON) -m restria.temperature
+HOLD_RUN = xargs -d '\n' -P $(HOLD_JOBS) -I{} sh -c '{} < /dev/null || echo "temperature-hold: exit $$? from {}"'
 temperature-hold: venv layout
 	rm -rf $(HOLD_OUT)
 	$(HOLD_MODEL)
-	$(PYTHON) -m restria.temperature checks --config $(HOLD) --out $(HOLD_OUT) > $(HOLD_OUT)/checks.txt
-	xargs -a $(HOLD_OUT)/checks.txt -d '\n' -P $(HOLD_JOBS) -I{} sh -c '{} < /dev/null || echo "temperature-hold: exit $$? from {}"'
-	$(PYTHON) -m restria.temperature record --config $(HOLD) --out $(HOLD_OUT) \
+	for round in $$(seq $(HOLD_ROUNDS)); do \
+		$(HOLD_STEP) probes --config $(HOLD) --out $(HOLD_OUT) > $(HOLD_OUT)/probes.txt || exit 1; \
+		[ -s $(HOLD_OUT)/probes.txt ] || break; \
+		$(HOLD_RUN) < $(HOLD_OUT)/probes.txt; \
+	done
+	$(HOLD_STEP) checks --config $(HOLD) --out $(HOLD_OUT) > $(HOLD_OUT)/checks.txt
+	$(HOLD_RUN) < $(HOLD_OUT)/checks.txt
+	$(HOLD_STEP) record --config $(HOLD) --out $(HOLD_OUT) \
 		--commit "$(HOLD_COMMIT)" --model-command "$(HOLD_MODEL)"
 
 sizing: venv layout

@@ -126,6 +126,10 @@ class Choice:
     temp: float
     code: int | None
     note: str = ""
+    # set when the fast end was found on transistors
+    model_code: int | None = None
+    fast: int | None = None
+    probed: tuple = ()
 
 
 def choices(bands, corners):
@@ -138,6 +142,76 @@ def choices(bands, corners):
             except ChoiceError as error:
                 made.append(Choice(corner, temp, None, str(error)))
     return made
+
+
+# The fast end on transistors
+# The model's bands read wide at codes away from the nominal one, so its fast end can be a
+# code that the transistors do not lock, and the search, which counts the real output,
+# would take another code. The fast end is therefore walked on transistors at the search
+# temperature, from the model's fast end: down while a code misses, up while the next
+# code holds. The run's slow end stays the model's.
+
+def fast_end(run, probed, top=15):
+    """(fast end, None) once the transistors decide it, or (None, code to hold next).
+
+    run is the model's run of locking codes in rising frequency, probed maps each code
+    held on transistors at this temperature to whether it holds. (None, None) means no
+    code of the run holds.
+    """
+    code = max(run)
+    if code not in probed:
+        return None, code
+    if probed[code]:
+        while code < top:
+            if code + 1 not in probed:
+                return None, code + 1
+            if not probed[code + 1]:
+                break
+            code += 1
+        return code, None
+    while code > min(run):
+        code -= 1
+        if code not in probed:
+            return None, code
+        if probed[code]:
+            return code, None
+    return None, None
+
+
+def transistor_choice(corner, temp, table, probed, target=TARGET_GHZ):
+    """The search's code at one point, with the fast end held on transistors."""
+    try:
+        model_code = choose_code(table, target)
+    except ChoiceError as error:
+        return Choice(corner, temp, None, str(error)), None
+    run = next(run for run in locking_runs(table, target) if model_code in run)
+    centres = [sum(table[code]) / 2 for code in run]
+    if any(low >= high for low, high in zip(centres, centres[1:])):
+        return Choice(corner, temp, None, f"the model's tuning falls over {describe(run)}, so the fast end "
+                      f"is not walked on transistors", model_code), None
+    tried = tuple(sorted(probed.items()))
+    fast, needed = fast_end(run, probed)
+    if needed is not None:
+        return Choice(corner, temp, None, f"code {needed} is not yet held at {temp:g} C", model_code, None, tried), needed
+    if fast is None:
+        return Choice(corner, temp, None, f"no code of the model's {describe(run)} holds on transistors",
+                      model_code, None, tried), None
+    length = fast - min(run) + 1
+    return Choice(corner, temp, fast - 1 if length > 2 else fast, "", model_code, fast, tried), None
+
+
+def transistor_choices(bands, corners, results):
+    """The search's code at every point and the probes still needed, as (temp, code, corner)."""
+    made, needed = [], []
+    for corner in corners:
+        for temp in TEMPERATURES:
+            probed = {code: result == "holds" for (where, at, code), (_, result, _) in results.items()
+                      if where == corner and at == temp and not result.startswith("no result")}
+            choice, code = transistor_choice(corner, temp, bands[corner, temp], probed)
+            made.append(choice)
+            if code is not None:
+                needed.append((temp, code, corner))
+    return made, needed
 
 
 def checks(made):
@@ -164,6 +238,17 @@ def lock_command(out, temp, code, corners, config=CONFIG):
     folder = lock_folder(out, temp, code)
     return (f"signoff sim {relative(config)} lock --corner {','.join(corners)} --at temp={temp:g} "
             f"--at code={code} -j 2 --out {relative(folder)}")
+
+
+def point_folder(out, temp, code, corner):
+    """Folder of one held-code run at one corner, for the probes and checks that the scan reads."""
+    return Path(out) / f"lock_{temp_label(temp)}_code{code:02d}_{corner}"
+
+
+def point_command(out, temp, code, corner, config=CONFIG):
+    folder = point_folder(out, temp, code, corner)
+    return (f"signoff sim {relative(config)} lock --corner {corner} --at temp={temp:g} --at code={code} "
+            f"-j 2 --out {relative(folder)}")
 
 
 def relative(path):
@@ -255,6 +340,49 @@ def read_lock(folder, temp, code, corners):
     return found
 
 
+def read_results(out, corners, limits):
+    """Every held-code run under out, as (corner, temp, code) -> (figures, result, run folder).
+
+    A run that cannot be read stands as 'no result' with its reason. Two runs of one
+    point are refused, because the record could not say which one it took.
+    """
+    results = {}
+    for folder in sorted(path for path in Path(out).glob("lock_*") if path.is_dir()):
+        runs = folder / "spec" / "lock"
+        if not runs.is_dir():
+            continue
+        for run in sorted(path for path in runs.iterdir() if path.is_dir()):
+            corner = run_corner(run, corners)
+            temp, code = run_point(run)
+            if code is None or code != int(code):
+                raise MeasurementError(f"{run}: no held code in its header")
+            key = (corner, temp, int(code))
+            if key in results:
+                raise MeasurementError(f"{run}: a second held run of {corner} at {temp:g} C with code {int(code)}, "
+                                       f"beside {results[key][2]}")
+            try:
+                figures = read_figures(run / "command.log")
+                missing = [name for name in LOCK_FIGURES if name not in figures]
+                if missing:
+                    raise MeasurementError(f"{run / 'command.log'}: no {', '.join(missing)}")
+                results[key] = (figures, judge(figures, limits), relative(folder))
+            except MeasurementError as error:
+                results[key] = (None, f"no result: {error}", relative(folder))
+    return results
+
+
+def held_checks(made, results):
+    """The other-end runs that the chosen codes still need, as (temp, code, corner)."""
+    needed = []
+    for choice in made:
+        if choice.code is None:
+            continue
+        for temp in CHECKED_AT[choice.temp]:
+            if (choice.corner, temp, choice.code) not in results:
+                needed.append((temp, choice.code, choice.corner))
+    return sorted(set(needed))
+
+
 # Record
 
 @dataclass
@@ -304,6 +432,40 @@ def record(bands, made, locks, out, limits):
     return rows
 
 
+def transistor_record(bands, made, results):
+    """Every other-end check of the chosen codes, from the scanned held runs."""
+    rows = []
+    for choice in made:
+        if choice.code is None:
+            continue
+        for temp in CHECKED_AT[choice.temp]:
+            low, high = bands[choice.corner, temp][choice.code]
+            model_locks = int(low <= TARGET_GHZ <= high)
+            key = (choice.corner, temp, choice.code)
+            if key in results:
+                figures, result, run = results[key]
+                rows.append(Check(choice, temp, model_locks, figures, result, run))
+            else:
+                run = relative(point_folder(OUT, temp, choice.code, choice.corner))
+                rows.append(Check(choice, temp, model_locks, None, "no result: not run", run))
+    return rows
+
+
+def run_commands(results, out, config):
+    """The command of every run folder the record read, by folder name."""
+    groups = {}
+    for (corner, temp, code), (_, _, folder) in results.items():
+        groups.setdefault(folder, (temp, code, []))[2].append(corner)
+    commands = {}
+    for folder, (temp, code, corners) in sorted(groups.items()):
+        name = Path(folder).name
+        if len(corners) == 1 and name == point_folder(out, temp, code, corners[0]).name:
+            commands[name] = point_command(out, temp, code, corners[0], config)
+        else:
+            commands[name] = lock_command(out, temp, code, sorted(corners), config)
+    return commands
+
+
 def number(value, digits=4):
     if value is None:
         return ""
@@ -327,7 +489,7 @@ def codes_text(table):
     return ", ".join(str(run[0]) if len(run) == 1 else f"{run[0]} to {run[-1]}" for run in runs) or "none"
 
 
-def markdown(bands, made, rows, corners, commit, model_command, out, config, generator):
+def markdown(bands, made, rows, corners, commit, model_command, out, config, generator, results=None):
     lines = [
         "# Temperature hold",
         "",
@@ -346,6 +508,14 @@ def markdown(bands, made, rows, corners, commit, model_command, out, config, gen
         "it locks from all four start phases within the lock-time and phase-error limits of the specification. "
         "The model's own answer at the held temperature stands beside the transistors'.",
         "",
+        *([] if results is None else [
+            "The model's bands read wide at codes away from the nominal one, and the search counts the real "
+            "output, so the fast end of each run is found on transistors at the search temperature. From the "
+            "model's fast end the lock bench holds the code at that temperature, walks down while a code misses "
+            "and up while the next code holds. The run's slow end is the model's, and it only decides whether "
+            "the run has two codes. The search's code is then the one the rule gives with that fast end.",
+            "",
+        ]),
         "## Runs",
         "",
         f"Every figure comes from commit {commit}. The model's figures come from `{model_command}`, and each "
@@ -361,6 +531,22 @@ def markdown(bands, made, rows, corners, commit, model_command, out, config, gen
         common = sorted(set.intersection(*sets))
         lines.append(f"| {corner} | " + " | ".join(codes_text(bands[corner, temp]) for temp in TEMPERATURES)
                      + f" | {', '.join(map(str, common)) or 'none'} |")
+
+    if results is not None:
+        lines += [
+            "",
+            "## Fast end on transistors",
+            "",
+            "| Corner | Searched at | Model's run | Model's code | Held at the search temperature | Fast end | "
+            "Search's code |",
+            "|---|---|---|---|---|---|---|",
+        ]
+        for choice in made:
+            tried = ", ".join(f"{code} {'holds' if holds else 'misses'}" for code, holds in choice.probed) or "none"
+            lines.append(f"| {choice.corner} | {choice.temp:g} C | {codes_text(bands[choice.corner, choice.temp])} | "
+                         f"{'' if choice.model_code is None else choice.model_code} | {tried} | "
+                         f"{'' if choice.fast is None else choice.fast} | "
+                         f"{'none' if choice.code is None else choice.code} |")
 
     lines += [
         "",
@@ -387,8 +573,12 @@ def markdown(bands, made, rows, corners, commit, model_command, out, config, gen
     lines += misses or ["Every chosen code holds at the other end."]
 
     lines += ["", "## Held-code runs", "", "| Run | Command |", "|---|---|"]
-    for temp, code, group in checks(made):
-        lines.append(f"| `{lock_folder(out, temp, code).name}` | `{lock_command(out, temp, code, group, config)}` |")
+    if results is None:
+        for temp, code, group in checks(made):
+            lines.append(f"| `{lock_folder(out, temp, code).name}` | `{lock_command(out, temp, code, group, config)}` |")
+    else:
+        for name, command in run_commands(results, out, config).items():
+            lines.append(f"| `{name}` | `{command}` |")
     return "\n".join(lines) + "\n"
 
 
@@ -397,8 +587,10 @@ def markdown(bands, made, rows, corners, commit, model_command, out, config, gen
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m restria.temperature",
                                      description="Plan and write the temperature-hold record.")
-    parser.add_argument("step", choices=("checks", "record"),
-                        help="checks: print the held-code lock commands; record: write the doc and CSV")
+    parser.add_argument("step", choices=("probes", "checks", "record"),
+                        help="probes: print the next round of fast-end runs at the search temperatures; "
+                             "checks: print the runs of the chosen codes at the other ends; "
+                             "record: write the doc and CSV")
     parser.add_argument("--config", type=Path, default=CONFIG)
     parser.add_argument("--out", type=Path, default=OUT, help="folder of the model and held-code runs")
     parser.add_argument("--commit", help="commit the runs were made on (record)")
@@ -409,38 +601,40 @@ def main(argv=None):
         parser.error("record needs --commit and --model-command")
 
     corners = config_corners(args.config)
+    limits = config_limits(args.config)
     try:
         bands = read_model(args.out / "model", corners)
+        results = read_results(args.out, corners, limits)
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    made = choices(bands, corners)
-    planned = checks(made)
+    made, probes = transistor_choices(bands, corners, results)
+    if args.step == "probes":
+        for temp, code, corner in sorted(set(probes)):
+            print(point_command(args.out, temp, code, corner, args.config))
+        return 0
     if args.step == "checks":
-        for temp, code, group in planned:
-            print(lock_command(args.out, temp, code, group, args.config))
+        for temp, code, corner in held_checks(made, results):
+            print(point_command(args.out, temp, code, corner, args.config))
         return 0
 
-    # A check folder that cannot be read stands as its message, so the record still lists it.
-    locks = {}
-    for temp, code, _ in planned:
-        try:
-            locks[temp, code] = read_lock(lock_folder(args.out, temp, code), temp, code, corners)
-        except MeasurementError as error:
-            locks[temp, code] = str(error)
-    rows = record(bands, made, locks, args.out, config_limits(args.config))
+    rows = transistor_record(bands, made, results)
     generator = "`python3 -m restria.temperature record` (make temperature-hold)"
     args.doc.mkdir(parents=True, exist_ok=True)
     (args.doc / "temperature_hold.md").write_text(
-        markdown(bands, made, rows, corners, args.commit, args.model_command, args.out, args.config, generator))
+        markdown(bands, made, rows, corners, args.commit, args.model_command, args.out, args.config, generator,
+                 results))
     (args.doc / "temperature_hold.csv").write_text(csv_text(rows, generator.replace("`", "")))
 
     unknown = [row for row in rows if row.result.startswith("no result")]
+    undecided = [choice for choice in made if choice.code is None and choice.model_code is not None]
     misses = sum(row.result != "holds" for row in rows) + sum(choice.code is None for choice in made)
     print(f"{len(rows)} checks, {misses} misses; see {relative(args.doc / 'temperature_hold.md')}")
     for row in unknown:
         print(f"error: {row.choice.corner} at {row.temp:g} C, code {row.choice.code}: {row.result}", file=sys.stderr)
-    return 1 if unknown else 0
+    for choice in undecided:
+        print(f"error: {choice.corner} at {choice.temp:g} C: {choice.note}", file=sys.stderr)
+    return 1 if unknown or undecided else 0
 
 
 if __name__ == "__main__":
