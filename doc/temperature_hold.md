@@ -8,67 +8,67 @@ We pick the code with that rule from the model's lock bands at -40, 27 and 85 C,
 
 ## Runs
 
-Every figure comes from commit 961eaaa. The model's figures come from `signoff sim sweeps/temperature_hold.toml model --at temp=-40,27,85 -j 2 --out build/signoff/temperature_hold/model`, and each held-code figure from the run named in its row (the commands are listed under Held-code runs).
+Every figure comes from commit 3c94f6d. The model's figures come from `signoff sim sweeps/temperature_hold.toml model --at temp=-40,27,85 -j 3 --out build/signoff/temperature_hold/model`, and each held-code figure from the run named in its row (the commands are listed under Held-code runs).
 
 ## Codes that lock 4.725 GHz in the model
 
 | Corner | -40 C | 27 C | 85 C | At all three |
 |---|---|---|---|---|
-| tt_1v62 | 6 to 9 | 6 to 10 | 7 to 10 | 7, 8, 9 |
-| tt_1v98 | 5 to 7 | 5 to 8 | 6 to 8 | 6, 7 |
-| ss_1v62 | 7 to 9 | 8 to 10 | 8 to 12 | 8, 9 |
-| ss_1v98 | 6 to 8 | 7 to 8 | 7 to 9 | 7, 8 |
-| ff_1v62 | 0 to 9 | 0 to 8 | 0 to 8 | 0, 1, 2, 3, 4, 5, 6, 7, 8 |
-| ff_1v98 | 0 to 6 | 1 to 6 | 2 to 6 | 2, 3, 4, 5, 6 |
+| tt_1v62 | 6 to 10 | 6 to 10 | 7 to 9 | 7, 8, 9 |
+| tt_1v98 | 5 to 8 | 5 to 8 | 5 to 8 | 5, 6, 7, 8 |
+| ss_1v62 | 7 to 11 | 8 to 11 | 8 to 11 | 8, 9, 10, 11 |
+| ss_1v98 | 6 to 9 | 7 to 9 | 7 to 9 | 7, 8, 9 |
+| ff_1v62 | 0 to 9 | 0 to 8 | 2 to 6 | 2, 3, 4, 5, 6 |
+| ff_1v98 | 0 to 7 | 2 to 6 | 2 to 5 | 2, 3, 4, 5 |
 
 ## Chosen codes at the other end
 
 | Corner | Searched at | Code | Held at | Model locks | Locked | Unlocked phases | Lock cycles | Phase error (deg) | Free 3 f0 (GHz) | Result | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v62 | -40 C | 8 | 85 C | yes | 1 | 0 | 40 | 0.03209 | 4.735 | holds | `lock_85C_code08` |
-| tt_1v62 | 27 C | 9 | -40 C | yes | 0 | 4 |  |  | 5.149 | miss: no lock | `lock_m40C_code09` |
-| tt_1v62 | 27 C | 9 | 85 C | yes | 1 | 0 | 42 | 0.02192 | 4.871 | holds | `lock_85C_code09` |
-| tt_1v62 | 85 C | 9 | -40 C | yes | 0 | 4 |  |  | 5.149 | miss: no lock | `lock_m40C_code09` |
-| tt_1v98 | -40 C | 6 | 85 C | yes | 1 | 0 | 32 | 0.04835 | 4.62 | holds | `lock_85C_code06` |
-| tt_1v98 | 27 C | 7 | -40 C | yes | 1 | 0 | 32 | 0.02318 | 4.977 | holds | `lock_m40C_code07` |
-| tt_1v98 | 27 C | 7 | 85 C | yes | 1 | 0 | 31 | 0.03659 | 4.769 | holds | `lock_85C_code07` |
-| tt_1v98 | 85 C | 7 | -40 C | yes | 1 | 0 | 32 | 0.02318 | 4.977 | holds | `lock_m40C_code07` |
-| ss_1v62 | -40 C | 8 | 85 C | yes | 0 | 4 |  |  | 4.511 | miss: no lock | `lock_85C_code08` |
-| ss_1v62 | 27 C | 9 | -40 C | yes | 1 | 0 | 73 | 0.03703 | 4.962 | holds | `lock_m40C_code09` |
-| ss_1v62 | 27 C | 9 | 85 C | yes | 1 | 0 | 51 | 0.04079 | 4.647 | holds | `lock_85C_code09` |
-| ss_1v62 | 85 C | 11 | -40 C | no | 0 | 4 |  |  | 5.328 | miss: no lock | `lock_m40C_code11` |
-| ss_1v98 | -40 C | 7 | 85 C | yes | 1 | 0 | 47 | 0.05917 | 4.555 | holds | `lock_85C_code07` |
-| ss_1v98 | 27 C | 8 | -40 C | yes | 1 | 0 | 74 | 0.0217 | 5.066 | holds | `lock_m40C_code08` |
-| ss_1v98 | 27 C | 8 | 85 C | yes | 1 | 0 | 49 | 0.03929 | 4.737 | holds | `lock_85C_code08` |
-| ss_1v98 | 85 C | 8 | -40 C | yes | 1 | 0 | 74 | 0.0217 | 5.066 | holds | `lock_m40C_code08` |
-| ff_1v62 | -40 C | 8 | 85 C | yes | 0 | 4 |  |  | 5.044 | miss: no lock | `lock_85C_code08` |
-| ff_1v62 | 27 C | 7 | -40 C | yes | 1 | 0 | 30 | 0.03208 | 4.937 | holds | `lock_m40C_code07` |
-| ff_1v62 | 27 C | 7 | 85 C | yes | 1 | 0 | 20 | 0.01885 | 4.913 | holds | `lock_85C_code07` |
-| ff_1v62 | 85 C | 7 | -40 C | yes | 1 | 0 | 30 | 0.03208 | 4.937 | holds | `lock_m40C_code07` |
-| ff_1v98 | -40 C | 5 | 85 C | yes | 1 | 0 | 14 | 0.01588 | 4.864 | holds | `lock_85C_code05` |
-| ff_1v98 | 27 C | 5 | -40 C | yes | 1 | 0 | 17 | 0.01445 | 4.839 | holds | `lock_m40C_code05` |
-| ff_1v98 | 27 C | 5 | 85 C | yes | 1 | 0 | 14 | 0.01588 | 4.864 | holds | `lock_85C_code05` |
-| ff_1v98 | 85 C | 5 | -40 C | yes | 1 | 0 | 17 | 0.01445 | 4.839 | holds | `lock_m40C_code05` |
+| tt_1v62 | -40 C | 9 | 85 C | yes | 1 | 0 | 43 | 0.02739 | 4.941 | holds | `lock_85C_code09` |
+| tt_1v62 | 27 C | 9 | -40 C | yes | 1 | 0 | 54 | 0.02964 | 5.022 | holds | `lock_m40C_code09` |
+| tt_1v62 | 27 C | 9 | 85 C | yes | 1 | 0 | 43 | 0.02739 | 4.941 | holds | `lock_85C_code09` |
+| tt_1v62 | 85 C | 8 | -40 C | yes | 1 | 0 | 53 | 0.04381 | 4.849 | holds | `lock_m40C_code08` |
+| tt_1v98 | -40 C | 7 | 85 C | yes | 1 | 0 | 30 | 0.03548 | 4.831 | holds | `lock_85C_code07` |
+| tt_1v98 | 27 C | 7 | -40 C | yes | 1 | 0 | 33 | 0.02607 | 4.867 | holds | `lock_m40C_code07` |
+| tt_1v98 | 27 C | 7 | 85 C | yes | 1 | 0 | 30 | 0.03548 | 4.831 | holds | `lock_85C_code07` |
+| tt_1v98 | 85 C | 7 | -40 C | yes | 1 | 0 | 33 | 0.02607 | 4.867 | holds | `lock_m40C_code07` |
+| ss_1v62 | -40 C | 10 | 85 C | yes | 1 | 0 | 56 | 0.04298 | 4.789 | holds | `lock_85C_code10` |
+| ss_1v62 | 27 C | 10 | -40 C | yes | 1 | 0 | 73 | 0.03508 | 4.936 | holds | `lock_m40C_code10` |
+| ss_1v62 | 27 C | 10 | 85 C | yes | 1 | 0 | 56 | 0.04298 | 4.789 | holds | `lock_85C_code10` |
+| ss_1v62 | 85 C | 10 | -40 C | yes | 1 | 0 | 73 | 0.03508 | 4.936 | holds | `lock_m40C_code10` |
+| ss_1v98 | -40 C | 8 | 85 C | yes | 1 | 0 | 49 | 0.0412 | 4.751 | holds | `lock_85C_code08` |
+| ss_1v98 | 27 C | 8 | -40 C | yes | 1 | 0 | 53 | 0.02945 | 4.858 | holds | `lock_m40C_code08` |
+| ss_1v98 | 27 C | 8 | 85 C | yes | 1 | 0 | 49 | 0.0412 | 4.751 | holds | `lock_85C_code08` |
+| ss_1v98 | 85 C | 8 | -40 C | yes | 1 | 0 | 53 | 0.02945 | 4.858 | holds | `lock_m40C_code08` |
+| ff_1v62 | -40 C | 8 | 85 C | no | 0 | 4 |  |  | 5.165 | miss: no lock | `lock_85C_code08` |
+| ff_1v62 | 27 C | 7 | -40 C | yes | 1 | 0 | 29 | 0.02814 | 4.92 | holds | `lock_m40C_code07` |
+| ff_1v62 | 27 C | 7 | 85 C | no | 0 | 4 |  |  | 5.015 | miss: no lock | `lock_85C_code07` |
+| ff_1v62 | 85 C | 5 | -40 C | yes | 1 | 0 | 30 | 0.03726 | 4.643 | holds | `lock_m40C_code05` |
+| ff_1v98 | -40 C | 6 | 85 C | no | 0 | 4 |  |  | 5.075 | miss: no lock | `lock_85C_code06` |
+| ff_1v98 | 27 C | 5 | -40 C | yes | 1 | 0 | 18 | 0.02438 | 4.827 | holds | `lock_m40C_code05` |
+| ff_1v98 | 27 C | 5 | 85 C | yes | 1 | 0 | 13 | 0.02169 | 4.937 | holds | `lock_85C_code05` |
+| ff_1v98 | 85 C | 4 | -40 C | yes | 1 | 0 | 20 | 0.03598 | 4.673 | holds | `lock_m40C_code04` |
 
 ## Misses
 
-- tt_1v62 with code 9, chosen at 27 C, does not hold at -40 C (no lock).
-- tt_1v62 with code 9, chosen at 85 C, does not hold at -40 C (no lock).
-- ss_1v62 with code 8, chosen at -40 C, does not hold at 85 C (no lock).
-- ss_1v62 with code 11, chosen at 85 C, does not hold at -40 C (no lock).
 - ff_1v62 with code 8, chosen at -40 C, does not hold at 85 C (no lock).
+- ff_1v62 with code 7, chosen at 27 C, does not hold at 85 C (no lock).
+- ff_1v98 with code 6, chosen at -40 C, does not hold at 85 C (no lock).
 
 ## Held-code runs
 
 | Run | Command |
 |---|---|
-| `lock_m40C_code05` | `signoff sim sweeps/temperature_hold.toml lock --corner ff_1v98 --at temp=-40 --at code=5 -j 2 --out build/signoff/temperature_hold/lock_m40C_code05` |
+| `lock_m40C_code04` | `signoff sim sweeps/temperature_hold.toml lock --corner ff_1v98 --at temp=-40 --at code=4 -j 2 --out build/signoff/temperature_hold/lock_m40C_code04` |
+| `lock_m40C_code05` | `signoff sim sweeps/temperature_hold.toml lock --corner ff_1v62,ff_1v98 --at temp=-40 --at code=5 -j 2 --out build/signoff/temperature_hold/lock_m40C_code05` |
 | `lock_m40C_code07` | `signoff sim sweeps/temperature_hold.toml lock --corner ff_1v62,tt_1v98 --at temp=-40 --at code=7 -j 2 --out build/signoff/temperature_hold/lock_m40C_code07` |
-| `lock_m40C_code08` | `signoff sim sweeps/temperature_hold.toml lock --corner ss_1v98 --at temp=-40 --at code=8 -j 2 --out build/signoff/temperature_hold/lock_m40C_code08` |
-| `lock_m40C_code09` | `signoff sim sweeps/temperature_hold.toml lock --corner ss_1v62,tt_1v62 --at temp=-40 --at code=9 -j 2 --out build/signoff/temperature_hold/lock_m40C_code09` |
-| `lock_m40C_code11` | `signoff sim sweeps/temperature_hold.toml lock --corner ss_1v62 --at temp=-40 --at code=11 -j 2 --out build/signoff/temperature_hold/lock_m40C_code11` |
+| `lock_m40C_code08` | `signoff sim sweeps/temperature_hold.toml lock --corner ss_1v98,tt_1v62 --at temp=-40 --at code=8 -j 2 --out build/signoff/temperature_hold/lock_m40C_code08` |
+| `lock_m40C_code09` | `signoff sim sweeps/temperature_hold.toml lock --corner tt_1v62 --at temp=-40 --at code=9 -j 2 --out build/signoff/temperature_hold/lock_m40C_code09` |
+| `lock_m40C_code10` | `signoff sim sweeps/temperature_hold.toml lock --corner ss_1v62 --at temp=-40 --at code=10 -j 2 --out build/signoff/temperature_hold/lock_m40C_code10` |
 | `lock_85C_code05` | `signoff sim sweeps/temperature_hold.toml lock --corner ff_1v98 --at temp=85 --at code=5 -j 2 --out build/signoff/temperature_hold/lock_85C_code05` |
-| `lock_85C_code06` | `signoff sim sweeps/temperature_hold.toml lock --corner tt_1v98 --at temp=85 --at code=6 -j 2 --out build/signoff/temperature_hold/lock_85C_code06` |
-| `lock_85C_code07` | `signoff sim sweeps/temperature_hold.toml lock --corner ff_1v62,ss_1v98,tt_1v98 --at temp=85 --at code=7 -j 2 --out build/signoff/temperature_hold/lock_85C_code07` |
-| `lock_85C_code08` | `signoff sim sweeps/temperature_hold.toml lock --corner ff_1v62,ss_1v62,ss_1v98,tt_1v62 --at temp=85 --at code=8 -j 2 --out build/signoff/temperature_hold/lock_85C_code08` |
-| `lock_85C_code09` | `signoff sim sweeps/temperature_hold.toml lock --corner ss_1v62,tt_1v62 --at temp=85 --at code=9 -j 2 --out build/signoff/temperature_hold/lock_85C_code09` |
+| `lock_85C_code06` | `signoff sim sweeps/temperature_hold.toml lock --corner ff_1v98 --at temp=85 --at code=6 -j 2 --out build/signoff/temperature_hold/lock_85C_code06` |
+| `lock_85C_code07` | `signoff sim sweeps/temperature_hold.toml lock --corner ff_1v62,tt_1v98 --at temp=85 --at code=7 -j 2 --out build/signoff/temperature_hold/lock_85C_code07` |
+| `lock_85C_code08` | `signoff sim sweeps/temperature_hold.toml lock --corner ff_1v62,ss_1v98 --at temp=85 --at code=8 -j 2 --out build/signoff/temperature_hold/lock_85C_code08` |
+| `lock_85C_code09` | `signoff sim sweeps/temperature_hold.toml lock --corner tt_1v62 --at temp=85 --at code=9 -j 2 --out build/signoff/temperature_hold/lock_85C_code09` |
+| `lock_85C_code10` | `signoff sim sweeps/temperature_hold.toml lock --corner ss_1v62 --at temp=85 --at code=10 -j 2 --out build/signoff/temperature_hold/lock_85C_code10` |
