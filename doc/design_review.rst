@@ -169,7 +169,7 @@ R23 and R25 concern the start-up search and the enable pin, which are not built 
    * - R21
      - G3 from six kicks is noise-limited and read 0.80 mrad/fC at tt and 85 C, so the model gave 2.5% where the transistors give 10.9%.
      - serious
-     - Twelve instants over a third of a period, both charge signs differenced, linearity at 5 and 2.5 fC, edges read at the unkicked run's level and after two settling edges, and the slope-based G3 printed beside it. The 85 C fault came from the kick's own spike moving the edge threshold.
+     - Twelve instants over a third of a period, both charge signs differenced, linearity at 5 and 2.5 fC (the 2.5 fC check at every third instant, both charges read at those four), edges read at the unkicked run's level and after two settling edges, and the slope-based G3 printed beside it. The 85 C fault came from the kick's own spike moving the edge threshold.
      - ``model_agreement_pct``, ``tests/test_model.py`` (known third harmonic with noise and folded harmonics), and the five-point table in ``doc/model_temperature.md``
    * - R22
      - Kicks at twelve instants over a whole period would read G3 about 21% low through folded harmonics.

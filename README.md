@@ -12,7 +12,7 @@ Restria is a divide-by-three injection-locked ring divider for SKY130. It takes 
                                      (MIM onto rail)            |      \- n2 --> [restria_buffer] --> lo240
 ```
 
-A PMOS feed sets the rail current and so the free-running frequency. Its gate comes from a four-bit resistor ladder fed by the 20 uA bias current, so the code and not the supply sets the feed. A long-channel copy of that current runs the ladder's diode, nine fingers at about 174 uA, so that the diode's mismatch moves the free-running frequency by under 1%. The input is terminated in 50 ohm, AC-coupled into a common-source transconductor, and coupled onto the rail through a 0.6 pF MIM capacitor. Each output buffer is AC-coupled, self-biased and tapered to drive 50 fF of mixer switch gate.
+A PMOS feed sets the rail current and so the free-running frequency. Its gate comes from a four-bit resistor ladder fed by the 20 uA bias current, so the code and not the supply sets the feed. The ladder is n-diffusion, whose drop grows with temperature as the feed's gain falls, so a held code's free-running frequency moves at most 3.5% from -40 to 85 C, against 7.4% with the poly ladder before (model runs of the temperature-hold records on 3c94f6d and 961eaaa, `doc/design_notes.md`). A long-channel copy of that current runs the ladder's diode, nine fingers at about 174 uA, so that the diode's mismatch moves the free-running frequency by under 1%. The input is terminated in 50 ohm, AC-coupled into a common-source transconductor, and coupled onto the rail through a 0.6 pF MIM capacitor. Each output buffer is AC-coupled, self-biased and tapered to drive 50 fF of mixer switch gate.
 
 The ring's pull-downs are nfet_01v8_lvt 80/0.2 against 5.73 x 10.6 um loads, wide so that the contact heads' mismatch stays small. A resistor-loaded ring's frequency is U-shaped in its rail current, so the ladder puts code 0 near the bottom of that curve and code 15 at the highest rail that the feed's headroom allows at ss and 85 C, the slowest point. The codes then reach 4.4, 4.725 and 5.1 GHz at every CI corner and at every crossing corner (`doc/crossings.md`). The ring core (restria_ring) and the transconductor (restria_gm) are drawn by `layout/draw.py`, and every lock, lock-range and phase figure is simulated on their extracted netlists.
 

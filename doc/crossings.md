@@ -49,21 +49,21 @@ A crossing that fails is mended, then kept as a row of `signoff/restria.toml` (a
 
 ## Results
 
-The crossings were last run on the circuits of 961eaaa, with the nine-finger DAC diode, the 5.73 x 10.6 um ring loads and the smaller buffer output stages, the ring and transconductor drawn and extracted. That run was `signoff sim crossings/restria_crossings.toml lock startup -j 5`, the lock and start-up benches of `make crossings` without its model bench, which has only stretch rows and was left out to save about 100 core minutes. Every row was met at all seven points: each point locks all three targets, and both ends of the code range start within 236 ns, with pgate settled by 300 ns.
+The crossings were last run on the circuits of 3c94f6d, with the n-diffusion ladder in the DAC, the nine-finger DAC diode, the 5.73 x 10.6 um ring loads and the smaller buffer output stages, the ring and transconductor drawn and extracted. That run was `signoff sim crossings/restria_crossings.toml lock startup -j 2`, the lock and start-up benches of `make crossings` without its model bench, which has only stretch rows and was left out to save about 100 core minutes. Every row was met at all seven points: each point locks all three targets, and both ends of the code range start within 240 ns, with pgate settled by 311 ns.
 
 | Corner | 3 f0 at codes 0 and 15 (GHz) | lock_4400 (code) | lock_4725 (code) | lock_5100 (code) | phase_error (deg) | lock_time (cycles) | feed V_SD at the ripple's peak, code 15 (V) | largest step (%) |
 |---|---|---|---|---|---|---|---|---|
-| ff_1v62_85C | 4.34 to 5.89 | 1 (1) | 1 (5) | 1 (9) | 0.029 | 20 | 0.43 | 2.6 |
-| ss_1v62_85C | 3.40 to 5.25 | 1 (7) | 1 (10) | 1 (13) | 0.039 | 56 | 0.21 | 3.7 |
-| ff_1v98_m40C | 4.19 to 6.72 | 1 (2) | 1 (4) | 1 (7) | 0.026 | 20 | 0.62 | 3.8 |
-| ss_rclow_1v62_m40C | 4.43 to 6.04 | 1 (1) | 1 (6) | 1 (9) | 0.124 | 21 | 0.34 | 3.0 |
-| ss_rclow_1v62_85C | 4.34 to 5.58 | 1 (3) | 1 (7) | 1 (11) | 0.028 | 23 | 0.40 | 2.4 |
-| ff_rchigh_1v98_m40C | 3.52 to 6.96 | 1 (4) | 1 (6) | 1 (7) | 0.027 | 40 | 0.27 | 5.4 |
-| ff_rchigh_1v98_85C | 3.70 to 6.23 | 1 (4) | 1 (6) | 1 (8) | 0.060 | 41 | 0.36 | 4.0 |
+| ff_1v62_85C | 4.34 to 6.12 | 1 (1) | 1 (5) | 1 (8) | 0.033 | 21 | 0.39 | 3.0 |
+| ss_1v62_85C | 3.40 to 5.26 | 1 (7) | 1 (10) | 1 (13) | 0.043 | 56 | 0.20 | 3.8 |
+| ff_1v98_m40C | 4.19 to 6.68 | 1 (2) | 1 (4) | 1 (7) | 0.036 | 20 | 0.62 | 3.7 |
+| ss_rclow_1v62_m40C | 4.43 to 5.95 | 1 (1) | 1 (6) | 1 (10) | 0.123 | 18 | 0.35 | 2.9 |
+| ss_rclow_1v62_85C | 4.34 to 5.75 | 1 (3) | 1 (7) | 1 (10) | 0.027 | 24 | 0.37 | 2.6 |
+| ff_rchigh_1v98_m40C | 3.52 to 6.67 | 1 (5) | 1 (6) | 1 (8) | 0.044 | 45 | 0.31 | 5.0 |
+| ff_rchigh_1v98_85C | 3.70 to 6.31 | 1 (4) | 1 (6) | 1 (8) | 0.049 | 40 | 0.35 | 4.1 |
 
-The slowest point, ss_1v62_85C, now reaches 5.25 GHz at code 15 (5.31 GHz before), and 5.1 GHz locks at code 13. At both ss points with low passives code 0 sits just below the bottom of the tuning curve, so code 1 runs slower than code 0 (`falling_codes` = 1 there, 0 elsewhere). The copier puts about 2% less current into the feed at ss than before, which moved code 0 across the bottom. 4.4 GHz still locks at codes 1 and 3, so no row is touched, but a search that assumes monotonic tuning must not start from code 0 at those points. The step over 5% at ff_rchigh_1v98_m40C is as before.
+The slowest point, ss_1v62_85C, reaches 5.26 GHz at code 15 (5.25 GHz on 961eaaa), and 5.1 GHz locks at code 13. The diffusion ladder's drop is larger when hot, so the hot points' top codes run a little faster and the cold points' a little slower than with the poly ladder: ss_rclow_1v62_m40C reaches 5.95 GHz at code 15 against 6.04 before. At both ss points with low passives code 0 still sits just below the bottom of the tuning curve, so code 1 runs slower than code 0 (`falling_codes` = 1 there, 0 elsewhere), as on 961eaaa. 4.4 GHz locks at codes 1 and 3 there, so no row is touched, but a search that assumes monotonic tuning must not start from code 0 at those points. The step near 5% at ff_rchigh_1v98_m40C is as before. pgate settles latest at ss_1v62_85C and code 15, 310 ns against at most 300 ns before; we take that to be the diffusion's junction capacitance along the ladder, which was not checked on its own.
 
-The run before this one, on 937e0ee, met every row as well, with the figures of the table in the history of this file.
+The runs before this one, on 961eaaa and 937e0ee, met every row as well, with the figures of the table in the history of this file.
 
 ### Model coverage at the crossings
 

@@ -14,7 +14,7 @@ Restria divides a 4.725 GHz oscillator by three and gives the harmonic-rejection
 
 | Block | Contents |
 |---|---|
-| restria_dac | a long-channel copy of the ibias current that feeds a pfet_01v8_lvt diode of nine 4.4/0.5 fingers with about 174 uA and the ladder with 20 uA, then res_high_po segments of 1, 2, 4 and 8 units (560 ohm each unit), each shorted by a complementary switch when its bit is 0 |
+| restria_dac | a long-channel copy of the ibias current that feeds a pfet_01v8_lvt diode of nine 4.4/0.5 fingers with about 174 uA and the ladder with 20 uA, then n-diffusion (res_generic_nd) segments of 1, 2, 4 and 8 units (560 ohm each unit at 27 C, rising about 20% from -40 to 85 C so that a held code drifts little), each shorted by a complementary switch when its bit is 0 |
 | restria_feed | pfet_01v8_lvt 300/0.5, 68 times one diode finger |
 | restria_ring | three nfet_01v8_lvt 80/0.2 pull-downs (10 fingers of 8 um) against res_high_po 5.73 x 10.6 um loads, drawn |
 | restria_gm | nfet_01v8 24/0.15 common-source stage at about 1.6 mA with a res_high_po load, and a 0.6 pF cap_mim_m3_1 onto the rail, drawn |

@@ -98,4 +98,33 @@ The temperature-hold record (`doc/temperature_hold.md`, `make temperature-hold` 
 
 Two causes show in the record. At 1.62 V the free-running frequency moves more with temperature than the plan assumed: tt code 9 runs at 4.871 GHz at 85 C and 5.149 GHz at -40 C, 5.7% apart, so one step of about 3.7% in from the fast end does not keep 4.725 GHz inside the band at the cold end. The model's bands for codes away from the nominal one are also too wide there. In four of the five misses the model said the held code would lock, and in the ss case chosen at 85 C it offered code 11 at all, which the transistors do not lock at -40 C. The model's other codes take the Q of the nominal code and their own slope ratios, and that reads wide at low supply.
 
-The rule stays. The fix is in the design: a wider lock range at 1.62 V or finer code steps, and a model that is checked against the transistors at a code away from the nominal one. Neither was done in this change, so the record stays open with these misses, and the start-up search must not be built on it until they are closed.
+The rule stays, and the record counts as the first attempt.
+
+### Second attempt: a ladder whose drop follows the feed's falling gain
+
+The drift is not the ring's alone. At a held code, a code step is the feed's gain times the step's drop, and the feed's gain at a fixed diode current falls with the PMOS mobility, about 28% from -40 to 85 C. So the higher codes drift most: at tt and 1.62 V, code 4 moved -1.5% and code 9 -5.5% over the range in free-running runs made by hand with the model bench's decks. The res_high_po ladder's body rises only 6% over the range. An n-diffusion segment (res_generic_nd, +1.42e-3/K) rises about 20%, so the drop takes back most of the lost gain. The ladder is now fifteen res_generic_nd segments of 2.85 x 13.75 um, 560 ohm at 27 C as before. At 27 C the codes stay where they were at tt (code 7 at 4.704 GHz free-running against 4.705), while ss runs about 1.3% slower and ff 1.6% faster at the same code, because the diffusion's sheet corners differ from the poly's. The kit models no mismatch for n-diffusion, so the divide bench's mismatch draw no longer sees the ladder's segments. They have 3.6 times the area of the old segments, and the ladder's share of the spread was already small.
+
+Free-running 3 f0 in GHz from the model runs of the two temperature-hold records (`make temperature-hold` steps on 961eaaa and on 3c94f6d):
+
+| Corner | Code | 961eaaa: -40 C | 85 C | drift | 3c94f6d: -40 C | 85 C | drift |
+|---|---|---|---|---|---|---|---|
+| tt_1v62 | 7 | 4.778 | 4.579 | -4.2% | 4.679 | 4.635 | -0.9% |
+| tt_1v62 | 9 | 5.153 | 4.873 | -5.4% | 5.026 | 4.944 | -1.6% |
+| tt_1v98 | 5 | 4.565 | 4.476 | -1.9% | 4.492 | 4.517 | +0.6% |
+| tt_1v98 | 7 | 4.977 | 4.771 | -4.1% | 4.868 | 4.832 | -0.7% |
+| ss_1v62 | 8 | 4.769 | 4.513 | -5.4% | 4.586 | 4.525 | -1.3% |
+| ss_1v62 | 10 | 5.158 | 4.779 | -7.4% | 4.941 | 4.791 | -3.0% |
+| ss_1v98 | 6 | 4.614 | 4.390 | -4.9% | 4.457 | 4.400 | -1.3% |
+| ss_1v98 | 8 | 5.070 | 4.739 | -6.5% | 4.860 | 4.752 | -2.2% |
+| ff_1v62 | 4 | 4.531 | 4.613 | +1.8% | 4.523 | 4.660 | +3.0% |
+| ff_1v62 | 6 | 4.793 | 4.809 | +0.3% | 4.781 | 4.892 | +2.3% |
+| ff_1v98 | 3 | 4.532 | 4.646 | +2.5% | 4.527 | 4.684 | +3.5% |
+| ff_1v98 | 5 | 4.841 | 4.867 | +0.5% | 4.829 | 4.940 | +2.3% |
+
+Our own estimate of what the rule needs: with one step in from the fast end, a drift D over the range can only be held when the step is at least D and two steps plus D fit inside the lock band, so D must stay under about a third of the band (about 4% for a band of 12%). The drift now stays within 3.5% everywhere, against 7.4% before. The dac bench at ss_1v62_m40C gives a switch ratio of 0.132 (0.117 before, because the diffusion is lower when cold) and the ibias pin at 0.76 V, and the start-up bench at that corner starts both code ends within 236 ns with pgate settled by 282 ns (`signoff sim` runs on 3c94f6d).
+
+The record on 3c94f6d (in the history of `doc/temperature_hold.md`) holds 21 of 24 checks. Every check at tt and ss now holds, at both supplies. The three misses are all at ff and 85 C: ff_1v62 with code 8 chosen at -40 C and code 7 chosen at 27 C, and ff_1v98 with code 6 chosen at -40 C, none of which locks at 85 C (ff_1v62 code 7 runs free at 5.015 GHz there, 5.8% above the input). At ff the drift now goes the other way, up as the die warms, but we read the misses as the model's fast end: at ff and -40 C it gives the codes around the chosen ones bands of 17 to 21% of 4.725 GHz, wider than any lock range the lockrange bench has given (the widest, 14.84%, at tt and -40 C), so it offers fast ends that the transistors may not lock, and the search, which counts the real output, would not take them. The record did not hold those fast ends at -40 C on transistors, so this stays a reading until the third attempt.
+
+### Third attempt: the fast end found on transistors
+
+The record now walks the fast end of each run on transistors at the search temperature, from the model's fast end, down while a code misses and up while the next code holds, and only then applies the rule and holds the search's code at the other ends (`restria/temperature.py`, `make temperature-hold`). The model still proposes the run and its slow end. The circuit is that of 3c94f6d.
