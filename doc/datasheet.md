@@ -51,35 +51,35 @@ The CI corners are tt_1v80_27C, ss_1v62_m40C (slow, cold, low supply, passives h
 
 ## Performance
 
-Every row comes from the clean-clone CI run of 37e0e82 (`.ci/run` with an empty HOME, circuits of 961eaaa), which ended in `SIGNOFF PASS` for restria, restria_gm and restria_ring. The view is "extracted core" where the ring and transconductor are simulated from their extracted layouts with the other blocks as schematics, "schematic" where only schematic blocks take part, and "model" for the lock model.
+Every row comes from the clean-clone CI run of 4d0e25c (`.ci/run` with an empty HOME, circuits of 3c94f6d), which ended in `SIGNOFF PASS` for restria, restria_gm and restria_ring. The view is "extracted core" where the ring and transconductor are simulated from their extracted layouts with the other blocks as schematics, "schematic" where only schematic blocks take part, and "model" for the lock model.
 
 | Row | Limit | Result | Corner | View |
 |---|---|---|---|---|
-| divide_tt: divide by 3 at 4.725 GHz, code 7 | locked | locked, ratio 3.0001, lock in 30 cycles | tt | extracted core |
-| lock_4400: lock at 4.4 GHz with some code | every corner | codes 5, 6 and 0 | tt, ss, ff | extracted core |
-| lock_4725: lock at 4.725 GHz with some code | every corner | codes 7, 8 and 4 | tt, ss, ff | extracted core |
-| lock_5100: lock at 5.1 GHz with some code | every corner | codes 9, 10 and 7 | tt, ss, ff | extracted core |
+| divide_tt: divide by 3 at 4.725 GHz, code 7 | locked | locked, ratio 3.0001, lock in 27 cycles | tt | extracted core |
+| lock_4400: lock at 4.4 GHz with some code | every corner | codes 5, 7 and 0 | tt, ss, ff | extracted core |
+| lock_4725: lock at 4.725 GHz with some code | every corner | codes 7, 9 and 3 | tt, ss, ff | extracted core |
+| lock_5100: lock at 5.1 GHz with some code | every corner | codes 9, 11 and 6 | tt, ss, ff | extracted core |
 | lock_range: input lock range at code 7 | at least 8% | 12.50% (4.393 to 4.983 GHz) | tt | extracted core |
-| spacing_sigma: spacing error sigma, 30 mismatch samples | at most 1.5 deg | 1.055 deg | tt | extracted core, schematic buffers |
-| free_spread: free-running 3 f0 at code 7, sigma over mean, 30 samples (own row) | at most 1% | 0.85% | tt | extracted core, schematic DAC |
-| phase_error: spacing error without mismatch | at most 1 deg | 0.033, 0.036 and 0.032 deg | tt, ss, ff | extracted core |
-| lock_time: worst of four start phases | at most 100 cycles | 37, 65 and 15 cycles | tt, ss, ff | extracted core |
-| startup: codes 0 and 15 from power-up | starts | starts by 232 ns, pgate settled by 283 ns | tt, ss, ff | extracted core |
+| spacing_sigma: spacing error sigma, 30 mismatch samples | at most 1.5 deg | 1.202 deg | tt | extracted core, schematic buffers |
+| free_spread: free-running 3 f0 at code 7, sigma over mean, 30 samples (own row) | at most 1% | 0.88% | tt | extracted core, schematic DAC |
+| phase_error: spacing error without mismatch | at most 1 deg | 0.039, 0.061 and 0.039 deg | tt, ss, ff | extracted core |
+| lock_time: worst of four start phases | at most 100 cycles | 38, 64 and 17 cycles | tt, ss, ff | extracted core |
+| startup: codes 0 and 15 from power-up | starts | starts by 236 ns, pgate settled by 282 ns | tt, ss, ff | extracted core |
 | power: total, locked at code 7 | at most 14 mW | 10.91 mW | tt | extracted core |
-| model_lock_range: model lock range at code 7 | none (printed) | 12.99% | tt | model |
-| model_agreement_pct (goal) | at most 20% | 3.9% (12.99% against 12.50%) | tt | model and extracted core |
-| phase_noise: locked phase noise at 1 MHz less the input's (stretch) | -10.5 to -8.5 dB | -9.41, -9.48 and -9.28 dB | tt, ss, ff | model estimate |
-| coverage_low: lowest input of gap-free coverage (stretch) | at most 4.2 GHz | 3.53, 3.29 and 4.14 GHz | tt, ss, ff | model |
-| coverage_high: highest input of gap-free coverage (stretch) | at least 5.3 GHz | 6.66, 6.27 and 6.81 GHz | tt, ss, ff | model |
+| model_lock_range: model lock range at code 7 | none (printed) | 12.97% | tt | model |
+| model_agreement_pct (goal) | at most 20% | 3.7% (12.97% against 12.50%) | tt | model and extracted core |
+| phase_noise: locked phase noise at 1 MHz less the input's (stretch) | -10.5 to -8.5 dB | -9.41, -9.47 and -9.32 dB | tt, ss, ff | model estimate |
+| coverage_low: lowest input of gap-free coverage (stretch) | at most 4.2 GHz | 3.53, 3.27 and 4.16 GHz | tt, ss, ff | model |
+| coverage_high: highest input of gap-free coverage (stretch) | at least 5.3 GHz | 6.66, 6.12 and 7.08 GHz | tt, ss, ff | model |
 | coverage_gapless: 4.4 to 5.1 GHz without gaps (stretch) | 1 | 1 at every corner | tt, ss, ff | model |
-| model_lock_range_corners: model lock range at code 7 | at least 8% | 12.99, 11.88 and 13.25% | tt, ss, ff | model |
-| dac_switch: ladder switch over its segment | at most 0.2 | 0.053, 0.117 and 0.041 | tt, ss, ff | schematic |
+| model_lock_range_corners: model lock range at code 7 | at least 8% | 12.97, 12.15 and 13.10% | tt, ss, ff | model |
+| dac_switch: ladder switch over its segment | at most 0.2 | 0.053, 0.132 and 0.036 | tt, ss, ff | schematic |
 | ibias_compliance: lowest ibias pin voltage | at least 0.25 V | 1.11, 0.76 and 1.44 V | tt, ss, ff | schematic |
 | ring_oscillates: drawn ring alone, free-running | runs | runs | tt, ss, ff | extracted ring |
 | ring_spacing: drawn ring alone, node spacing | at most 1 deg | 0.059 deg at worst | tt, ss, ff | extracted ring |
 | gm_injection: drawn transconductor into a held rail | at least 1500 uA | 2276 uA at worst | tt, ss, ff | extracted transconductor |
 
-The free-running tuning runs from 3.72 to 6.07 GHz at tt, 3.39 to 5.81 GHz at ss and 4.38 to 6.21 GHz at ff over the 16 codes, monotonic at every corner, and the largest step is 3.9%, 4.7% and 2.7% (lock bench). The feed keeps 0.36 V at the ripple's peak at tt with code 15, and 0.14 V at ss, where no target needs code 15. A second mismatch draw with another seed gives 0.993 degrees and a spread of 0.71% (`mismatch_draws.md`). The seven crossing corners outside CI lock all three targets and start (`crossings.md`).
+The free-running tuning runs from 3.74 to 6.10 GHz at tt, 3.42 to 5.66 GHz at ss and 4.39 to 6.50 GHz at ff over the 16 codes in the model's block runs, and the lock bench's largest step is 3.9%, 4.2% and 3.0%. The feed keeps 0.36 V at the ripple's peak at tt with code 15, and 0.16 V at ss, where no target needs code 15. A second mismatch draw with another seed gives 1.102 degrees and a spread of 0.71% (`mismatch_draws.md`). With the n-diffusion ladder a held code's free-running frequency moves at most 3.5% from -40 to 85 C at any process corner and supply end (`design_notes.md`). The seven crossing corners outside CI lock all three targets and start (`crossings.md`).
 
 ## Power
 
@@ -88,13 +88,13 @@ The model bench's locked run at code 7 reads the current of each block's vdd pin
 | Block | tt (mW) | ss (mW) |
 |---|---|---|
 | restria_dac, with the pin-current copier | 0.39 | 0.35 |
-| restria_feed and restria_ring | 4.08 | 3.83 |
+| restria_feed and restria_ring | 4.08 | 3.63 |
 | restria_input | 0.10 | 0.08 |
 | restria_gm | 4.20 | 3.56 |
-| three restria_buffer | 2.14 | 1.52 |
-| Total | 10.92 | 9.34 |
+| three restria_buffer | 2.14 | 1.51 |
+| Total | 10.91 | 9.13 |
 
-These come from the CI run of 37e0e82. The total at tt agrees with the divide bench's 10.91 mW. At ff code 7 runs free at 5.10 GHz and does not lock 4.725 GHz, so its block figures are left out here.
+These come from the CI run of 4d0e25c. The total at tt agrees with the divide bench's 10.91 mW. At ff code 7 runs free at 5.22 GHz and does not lock 4.725 GHz, so its block figures are left out here.
 
 ## Input and outputs
 
@@ -104,24 +104,24 @@ Into 50 fF of switch gate the outputs rise from 10% to 90% of vddo in 73.3 ps at
 
 ## Lock model
 
-The model (`restria/model.py`) takes its figures from block runs that its bench makes at the same corner, with the extracted core. One ngspice session runs the 16 codes free-running and gives each code's f0, the load resistance (from the ring's DC current and drop), the node's fundamental and the third-to-first harmonic ratio of its slope. Forty-eight more runs kick n1, n2 and n3 together at twelve instants over a third of a period, with +5, -5, +2.5 and -2.5 fC, and the phase that each kick leaves gives the third harmonic of the nodes' impulse sensitivity (G3). The two signs are differenced, the two charges must agree within 3%, and each shift is read over six edges after two settling edges at the unkicked run's level. Twelve instants fold harmonics 33 and 39 onto the third, which biases G3 by under 3%. A locked run at code 7 gives the rail's swing at the input frequency and the block powers, and a `.noise` run gives one stage's noise current at the ring's balance point.
+The model (`restria/model.py`) takes its figures from block runs that its bench makes at the same corner, with the extracted core. One ngspice session runs the 16 codes free-running and gives each code's f0, the load resistance (from the ring's DC current and drop), the node's fundamental and the third-to-first harmonic ratio of its slope. Thirty-two more runs kick n1, n2 and n3 together, with +5 and -5 fC at twelve instants over a third of a period and with +2.5 and -2.5 fC at every third of those instants, and the phase that each kick leaves gives the third harmonic of the nodes' impulse sensitivity (G3). The two signs are differenced, the two charges read at the same four instants must agree within 3%, and each shift is read over six edges after two settling edges at the unkicked run's level. Twelve instants fold harmonics 33 and 39 onto the third, which biases G3 by under 3%. A locked run at code 7 gives the rail's swing at the input frequency and the block powers, and a `.noise` run gives one stage's noise current at the ring's balance point.
 
-Adler's equation at code 7 then reads d(theta)/dt = dw - (G3 I / 2) sin(theta), where G3 is the measured third harmonic and I the current that the rail's swing drives through one load with its node held. The other codes follow Adler's equation in Razavi's form, with each code's own slope ratio and stage current and the Q that code 7 implies. The plan's linear-ring Q of 0.65 would read 29.5% at tt, so it is printed beside the model's figure and not used (`design_notes.md`). No factor is fitted to a transistor result.
+Adler's equation at code 7 then reads d(theta)/dt = dw - (G3 I / 2) sin(theta), where G3 is the measured third harmonic and I the current that the rail's swing drives through one load with its node held. The other codes follow Adler's equation in Razavi's form, with each code's own slope ratio and stage current and the Q that code 7 implies. The plan's linear-ring Q of 0.65 reads 26.5% at tt in this run, so it is printed beside the model's figure and not used (`design_notes.md`). No factor is fitted to a transistor result.
 
-| Figure (CI run of 37e0e82) | tt | ss | ff |
+| Figure (CI run of 4d0e25c) | tt | ss | ff |
 |---|---|---|---|
-| Third harmonic of the impulse sensitivity (mrad/fC) | 3.89 | 3.89 | 3.67 |
-| G3 at 2.5 fC over G3 at 5 fC | 0.997 | 0.997 | 0.998 |
-| Rail swing at 4.725 GHz, locked run (mV) | 223 | 225 | 212 |
-| Injection through the three loads, nodes held (mA) | 0.99 | 0.91 | 1.07 |
-| Stage current at f0 (mA) | 1.21 | 1.24 | 1.20 |
-| Slope ratio, third over first | 0.21 | 0.30 | 0.14 |
-| Q implied at code 7 | 1.33 | 1.84 | 1.06 |
-| Lock range at code 7 | 12.99% | 11.88% | 13.25% |
-| Lock range with the linear-ring Q | 26.6% | 33.6% | 21.6% |
+| Third harmonic of the impulse sensitivity (mrad/fC) | 3.88 | 4.04 | 3.63 |
+| G3 at 2.5 fC over G3 at 5 fC, read at four instants | 0.998 | 0.995 | 0.997 |
+| Rail swing at 4.725 GHz, locked run (mV) | 223 | 221 | 212 |
+| Injection through the three loads, nodes held (mA) | 0.99 | 0.89 | 1.07 |
+| Stage current at f0 (mA) | 1.21 | 1.22 | 1.22 |
+| Slope ratio, third over first | 0.21 | 0.27 | 0.16 |
+| Q implied at code 7 | 1.33 | 1.60 | 1.18 |
+| Lock range at code 7 | 12.97% | 12.15% | 13.10% |
+| Lock range with the linear-ring Q | 26.5% | 30.0% | 23.7% |
 | Transistor lock range at code 7 | 12.50% | 12.70% | code 7 does not lock |
 
-The transistor figure at ss comes from `signoff sim signoff/restria.toml lockrange --corner ss_1v62_m40C` on 961eaaa, outside CI. At ff the model and the transistors were compared at code 4, which locks 4.725 GHz there: 13.89% against 12.70%. `model_temperature.md` has these points and tt at -40 and 85 C, all within 20%. The lock range against input amplitude (`lock_range_amplitude.md`) was measured on the circuits before the nine-finger diode and the wide loads and was not run again.
+The transistor figure at ss comes from `signoff sim signoff/restria.toml lockrange --corner ss_1v62_m40C` on 961eaaa, outside CI, before the n-diffusion ladder. At ff the model and the transistors were compared at code 4, which locked 4.725 GHz there on 961eaaa: 13.89% against 12.70%. `model_temperature.md` has these points and tt at -40 and 85 C, all within 20% on 961eaaa; they were not run again on 3c94f6d, whose ladder moves the codes' frequencies at ss, ff and the temperature ends. The lock range against input amplitude (`lock_range_amplitude.md`) was measured on the circuits before the nine-finger diode and the wide loads and was not run again.
 
 The phase noise is a model estimate, because ngspice has no periodic noise analysis. One stage's white noise current (19.2 pA/rtHz at tt) is weighted by the impulse sensitivity, shaped by the node's slope and scaled to the measured third harmonic, which gives -94.3 dBc/Hz at 1 MHz for the free-running ring at tt. Inside the lock bandwidth (102 MHz at tt) the output follows the input less 20 log10 3, so with the assumed input the locked output reads -119.4 dBc/Hz at 1 MHz, 9.4 dB below the input. A quieter input would bring the ring's own noise forward (with -120 dBc/Hz at the input the excess is about -8.5 dB).
 
@@ -131,19 +131,19 @@ The mismatch estimate reads each device's share of the spacing from the slopes o
 
 ![Free-running 3 f0 against code at each CI corner, with the 4.4 to 5.1 GHz band](tuning.png)
 
-*3 f0 against code at each CI corner, with the 4.4 to 5.1 GHz band. Extracted core, lock bench, clean-clone CI run of 37e0e82.*
+*3 f0 against code at each CI corner, with the 4.4 to 5.1 GHz band. Extracted core, lock bench, clean-clone CI run of 4d0e25c.*
 
 ![The three outputs locked at tt](divide_tt.png)
 
-*The three outputs locked at 4.725 GHz, tt, code 7. Extracted core, divide bench, clean-clone CI run of 37e0e82.*
+*The three outputs locked at 4.725 GHz, tt, code 7. Extracted core, divide bench, clean-clone CI run of 4d0e25c.*
 
 ![Signed spacing error of the 30 mismatch samples](spacing_histogram.png)
 
-*Signed spacing error of the 30 mismatch samples of the CI draw. Extracted core, schematic buffers, divide bench, clean-clone CI run of 37e0e82.*
+*Signed spacing error of the 30 mismatch samples of the CI draw. Extracted core, schematic buffers, divide bench, clean-clone CI run of 4d0e25c.*
 
 ![Input, free-running ring and locked output phase noise](phase_noise.png)
 
-*Phase noise of the assumed input, the free-running ring and the locked output at tt. Model estimate, model bench, clean-clone CI run of 37e0e82.*
+*Phase noise of the assumed input, the free-running ring and the locked output at tt. Model estimate, model bench, clean-clone CI run of 4d0e25c.*
 
 ![Lock range at code 7 against input amplitude](lock_range_amplitude.png)
 

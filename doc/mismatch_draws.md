@@ -1,13 +1,17 @@
 # Mismatch draws
 
-Each draw is 30 mismatch samples of the divide bench at tt_1v80_27C with the nominal code 7, on the circuits of 961eaaa (extracted ring and transconductor, the other blocks as schematics). The CI draw uses signoff's fixed seed. The second draw was run once, outside CI, with `--seed 7`. Both lock every sample.
+Each draw is 30 mismatch samples of the divide bench at tt_1v80_27C with the nominal code 7 (extracted ring and transconductor, the other blocks as schematics). The CI draw uses signoff's fixed seed. The second draw was run once, outside CI, with `--seed 7`. Every draw below locks every sample.
 
-| Draw | Command | Locked | Spacing error sigma | Ring nodes' sigma | Free-running 3 f0, sigma over mean | Free-running 3 f0, range |
-|---|---|---|---|---|---|---|
-| CI seed | the clean-clone CI run of 37e0e82 (`make test`) | 30 of 30 | 1.055 deg | 0.259 deg | 0.85% | 4.638 to 4.788 GHz |
-| seed 7 | `signoff sim signoff/restria.toml divide --corner tt_1v80_27C --samples 30 --seed 7` on 961eaaa | 30 of 30 | 0.993 deg | 0.257 deg | 0.71% | 4.644 to 4.767 GHz |
+| Circuits | Draw | Command | Locked | Spacing error sigma | Ring nodes' sigma | Free-running 3 f0, sigma over mean | Free-running 3 f0, range |
+|---|---|---|---|---|---|---|---|
+| 3c94f6d (n-diffusion ladder) | CI seed | the clean-clone CI run of 4d0e25c (`make test`) | 30 of 30 | 1.202 deg | 0.249 deg | 0.88% | 4.597 to 4.765 GHz |
+| 3c94f6d (n-diffusion ladder) | seed 7 | `signoff sim signoff/restria.toml divide --corner tt_1v80_27C --samples 30 --seed 7` on 3c94f6d | 30 of 30 | 1.102 deg | 0.281 deg | 0.71% | 4.646 to 4.769 GHz |
+| 961eaaa (poly ladder) | CI seed | the clean-clone CI run of 37e0e82 (`make test`) | 30 of 30 | 1.055 deg | 0.259 deg | 0.85% | 4.638 to 4.788 GHz |
+| 961eaaa (poly ladder) | seed 7 | the same command on 961eaaa | 30 of 30 | 0.993 deg | 0.257 deg | 0.71% | 4.644 to 4.767 GHz |
 
-The specification's limit on the spacing sigma is 1.5 degrees, and the project's own limit on the spread is 1%. Both draws meet them. The aim of 1.0 degree on both draws is met on the second and missed by 5% on the CI draw, which `design_notes.md` explains.
+The specification's limit on the spacing sigma is 1.5 degrees, and the project's own limit on the spread is 1%. All four draws meet them. The aim of 1.0 degree on both draws is missed on 3c94f6d, by 20% and 10%, and `design_notes.md` records the four attempts at it.
+
+The ladder change touches no device on the spacing's path, yet both draws moved by about 0.1 degree. The kit's n-diffusion resistor carries no mismatch, so each sample draws 15 fewer mismatch values than before, and we take it that every later device in the netlist then gets other values, which would make the new draws new samples of the same spread. We have not checked that reading device by device. Four draws of 30 give 0.99 to 1.20 degrees, a scatter of the size that 30 samples allow (about 13%).
 
 For comparison, the CI draw on the circuits of ec5cf7b (the nine-finger diode and the wide loads not yet in) gave 1.183 degrees and a spread of 2.17%, from 4.456 to 4.946 GHz, in a run of the same command with the divide bench's free-running figure added.
 
