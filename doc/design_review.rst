@@ -179,5 +179,5 @@ R23 and R25 concern the start-up search and the enable pin, which are not built 
    * - R24
      - The middle of the locking run is not safe over temperature, because warming lowers a code's top edge more than its bottom edge.
      - serious
-     - The search rule takes the code one step in from the fast end of the run. The temperature-hold record applies it at each end of the temperature range and holds the chosen code at the other end on transistors. On 961eaaa 19 of 24 checks hold. The five misses are all at 1.62 V and stay open until the lock range or the code steps change there.
+     - The search rule takes the code one step in from the fast end of the run. The ladder is n-diffusion, so a held code drifts at most 3.5% over -40 to 85 C (7.4% before). The temperature-hold record applies the rule at each end of the temperature range, with the run's fast end walked on transistors at the search temperature, and holds the chosen code at the other end on transistors. On 3c94f6d 23 of 24 checks hold (19 of 24 on 961eaaa with the poly ladder, 21 of 24 on 3c94f6d with the model's fast end). The miss, ff_1v62 searched at -40 C and held at 85 C, stays open in ``signoff/pending`` after three recorded attempts.
      - ``doc/temperature_hold.md`` (``make temperature-hold``) and ``tests/test_temperature.py``

@@ -40,7 +40,7 @@ The figures below come from the clean-clone CI run of 4d0e25c (`.ci/run` with an
 | Ring node spacing, drawn ring alone | at most 1 deg | 0.059 deg at worst | all three | extracted ring |
 | Transconductor into a held rail, drawn | at least 1500 uA | 2276 uA at worst | all three | extracted transconductor |
 
-The corners are tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C. The seven crossing corners outside CI met every lock and start-up row on 3c94f6d (`doc/crossings.md`). On 961eaaa, before the n-diffusion ladder, the model was within 20% of the transistors' lock range at tt at -40, 27 and 85 C and at the slow and fast corners (`doc/model_temperature.md`); that table was not run again. The temperature-hold record for the start-up search holds the chosen code at 19 of 24 points and misses at five, all at 1.62 V (`doc/temperature_hold.md`), which stays open in `signoff/pending`.
+The corners are tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C. The seven crossing corners outside CI met every lock and start-up row on 3c94f6d (`doc/crossings.md`). On 961eaaa, before the n-diffusion ladder, the model was within 20% of the transistors' lock range at tt at -40, 27 and 85 C and at the slow and fast corners (`doc/model_temperature.md`); that table was not run again. The temperature-hold record for the start-up search, with each run's fast end found on transistors, holds the chosen code at 23 of 24 checks on 3c94f6d and misses at ff_1v62 searched at -40 C and held at 85 C (`doc/temperature_hold.md`), which stays open in `signoff/pending` after three recorded attempts.
 
 ## Pins
 
@@ -67,7 +67,7 @@ make sim     # divide bench at typical, prints lock, spacings and power, writes 
 make test    # unit tests, the drawn cores, then signoff run on each configuration in signoff/
 ```
 
-Both make the Python environment they need, so a fresh clone needs only the tools above (`doc/fresh_clone.md` records `make sim` in one). `make unit` runs the unit tests alone, `make layout` draws the ring and transconductor into `build/gds/` with their pictures in `doc/`, and `make sizing` rebuilds the gm/ID, ring delay, node noise and ring tuning tables in `sizing/tables/` from their decks. Four targets run by hand, outside CI, and their results are recorded in `doc/`. `make crossings` runs the crossing corners (`doc/crossings.md`). `make sweeps` runs the lock range against input amplitude on transistors and in the model, and the model's coverage at every crossing (`doc/lock_range_amplitude.md`). `make temperature-hold` picks the start-up search's code from the model at -40, 27 and 85 C at each process and supply end, and holds it on transistors at the other temperature end (`doc/temperature_hold.md`; `HOLD_JOBS=N` runs N model points at once). `make datasheet RUN="..."` remakes the datasheet's plots from the last `signoff run signoff/restria.toml` in `build/signoff/restria/`, naming that run in every caption.
+Both make the Python environment they need, so a fresh clone needs only the tools above (`doc/fresh_clone.md` records `make sim` in one). `make unit` runs the unit tests alone, `make layout` draws the ring and transconductor into `build/gds/` with their pictures in `doc/`, and `make sizing` rebuilds the gm/ID, ring delay, node noise and ring tuning tables in `sizing/tables/` from their decks. Four targets run by hand, outside CI, and their results are recorded in `doc/`. `make crossings` runs the crossing corners (`doc/crossings.md`). `make sweeps` runs the lock range against input amplitude on transistors and in the model, and the model's coverage at every crossing (`doc/lock_range_amplitude.md`). `make temperature-hold` takes the run of locking codes from the model at -40, 27 and 85 C at each process and supply end, walks its fast end on transistors at that temperature, and holds the start-up search's code on transistors at the other temperature end (`doc/temperature_hold.md`; `HOLD_JOBS=N` runs N model points and N held-code runs at once). `make datasheet RUN="..."` remakes the datasheet's plots from the last `signoff run signoff/restria.toml` in `build/signoff/restria/`, naming that run in every caption.
 
 ## Files
 

@@ -128,3 +128,7 @@ The record on 3c94f6d (in the history of `doc/temperature_hold.md`) holds 21 of 
 ### Third attempt: the fast end found on transistors
 
 The record now walks the fast end of each run on transistors at the search temperature, from the model's fast end, down while a code misses and up while the next code holds, and only then applies the rule and holds the search's code at the other ends (`restria/temperature.py`, `make temperature-hold`). The model still proposes the run and its slow end. The circuit is that of 3c94f6d.
+
+The record on 3c94f6d with that walk (`doc/temperature_hold.md`, the model runs of the second attempt and 45 held-code runs, made with the steps of `make temperature-hold` by hand) holds 23 of 24 checks. The walk moved the search's code at 8 of the 18 points, always down by one, and in each case the transistors' fast end lay at or below the model's. The one miss is ff_1v62 searched at -40 C. There the transistors lock codes 5 to 8 (the model said 0 to 9), so the search takes code 7, which runs free at 4.924 GHz cold and 5.015 GHz hot, and at 85 C 4.725 GHz lies 5.8% below it, outside the band (code 6, 3.4% below at 85 C, holds). At ff the diffusion ladder over-corrects, so a held code speeds up by 2 to 3.5% as it warms, while the band is widest cold (code 8 still locks 7.5% below its free-running frequency at -40 C) and narrowest hot. The rule's one step in from the fast end then leaves too little room at the hot end.
+
+This is the third recorded attempt, and the row stays open in `signoff/pending` with its best figure, 23 of 24 checks. Two changes would reach it, and neither was tried: a ladder that mixes res_high_po and n-diffusion segments, so that ff does not over-correct while ss keeps most of the gain (ss drifts -1.3 to -3.0% and ff +2.3 to +3.5% now), or a wider band at ff and 85 C.

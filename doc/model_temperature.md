@@ -1,5 +1,7 @@
 # The lock model against the transistors
 
+The table below was made on 961eaaa, with the res_high_po ladder. The n-diffusion ladder of 3c94f6d moves each code's frequency at ss, ff and the temperature ends, and the 2.5 fC linearity check now runs at four of the twelve instants; the five points were not run again on those circuits. At tt and 27 C the CI run of 4d0e25c gives 12.97% from the model against 12.50% from the transistors.
+
 The lock model's lock range is compared here with the transistor lock-range bench at five points: tt at -40, 27 and 85 C, and the slow and fast CI corners, each at a code that locks 4.725 GHz there. Every run is on the circuits of 961eaaa, outside CI. Both benches hold the same code (`--at code=N` where it is not the nominal 7), and the transistor side uses the extracted ring and transconductor.
 
 The model measures G3, the third harmonic of the three nodes' impulse sensitivity, from kicks at twelve instants over a third of a period, with charges of +5 and -5 fC differenced and the same again at 2.5 fC as a linearity check. The slope-based figure beside it is the G3 that Adler's equation with the linear ring's Q would need for the slope's third-to-first ratio. It is printed so that a reader can see when the two part, and it is not used.

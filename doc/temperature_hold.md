@@ -6,9 +6,11 @@ The start-up search picks the tuning code at whatever temperature the die is at,
 
 We pick the code with that rule from the model's lock bands at -40, 27 and 85 C, at each process corner and at both supply ends (vddo equal to vdd). Each chosen code is then held in the lock bench on transistors at the other temperature end, or at both ends for a code chosen at 27 C. A code holds when it locks from all four start phases within the lock-time and phase-error limits of the specification. The model's own answer at the held temperature stands beside the transistors'.
 
+The model's bands read wide at codes away from the nominal one, and the search counts the real output, so the fast end of each run is found on transistors at the search temperature. From the model's fast end the lock bench holds the code at that temperature, walks down while a code misses and up while the next code holds. The run's slow end is the model's, and it only decides whether the run has two codes. The search's code is then the one the rule gives with that fast end.
+
 ## Runs
 
-Every figure comes from commit 3c94f6d. The model's figures come from `signoff sim sweeps/temperature_hold.toml model --at temp=-40,27,85 -j 3 --out build/signoff/temperature_hold/model`, and each held-code figure from the run named in its row (the commands are listed under Held-code runs).
+Every figure comes from commit 3c94f6d (circuits; the fast-end walk and the record by the tool of de22e08). The model's figures come from `signoff sim sweeps/temperature_hold.toml model --at temp=-40,27,85 -j 3 --out build/signoff/temperature_hold/model`, and each held-code figure from the run named in its row (the commands are listed under Held-code runs).
 
 ## Codes that lock 4.725 GHz in the model
 
@@ -21,54 +23,108 @@ Every figure comes from commit 3c94f6d. The model's figures come from `signoff s
 | ff_1v62 | 0 to 9 | 0 to 8 | 2 to 6 | 2, 3, 4, 5, 6 |
 | ff_1v98 | 0 to 7 | 2 to 6 | 2 to 5 | 2, 3, 4, 5 |
 
+## Fast end on transistors
+
+| Corner | Searched at | Model's run | Model's code | Held at the search temperature | Fast end | Search's code |
+|---|---|---|---|---|---|---|
+| tt_1v62 | -40 C | 6 to 10 | 9 | 8 holds, 9 holds, 10 misses | 9 | 8 |
+| tt_1v62 | 27 C | 6 to 10 | 9 | 9 holds, 10 misses | 9 | 8 |
+| tt_1v62 | 85 C | 7 to 9 | 8 | 8 holds, 9 holds, 10 misses | 9 | 8 |
+| tt_1v98 | -40 C | 5 to 8 | 7 | 6 holds, 7 holds, 8 holds, 9 misses | 8 | 7 |
+| tt_1v98 | 27 C | 5 to 8 | 7 | 8 holds, 9 misses | 8 | 7 |
+| tt_1v98 | 85 C | 5 to 8 | 7 | 7 holds, 8 misses | 7 | 6 |
+| ss_1v62 | -40 C | 7 to 11 | 10 | 10 holds, 11 misses | 10 | 9 |
+| ss_1v62 | 27 C | 8 to 11 | 10 | 11 holds, 12 misses | 11 | 10 |
+| ss_1v62 | 85 C | 8 to 11 | 10 | 9 holds, 10 holds, 11 holds, 12 misses | 11 | 10 |
+| ss_1v98 | -40 C | 6 to 9 | 8 | 8 holds, 9 misses | 8 | 7 |
+| ss_1v98 | 27 C | 7 to 9 | 8 | 9 holds, 10 misses | 9 | 8 |
+| ss_1v98 | 85 C | 7 to 9 | 8 | 7 holds, 8 holds, 9 holds, 10 misses | 9 | 8 |
+| ff_1v62 | -40 C | 0 to 9 | 8 | 5 holds, 6 holds, 7 holds, 8 holds, 9 misses | 8 | 7 |
+| ff_1v62 | 27 C | 0 to 8 | 7 | 7 holds, 8 misses | 7 | 6 |
+| ff_1v62 | 85 C | 2 to 6 | 5 | 6 holds, 7 misses, 8 misses | 6 | 5 |
+| ff_1v98 | -40 C | 0 to 7 | 6 | 4 holds, 5 holds, 6 holds, 7 misses | 6 | 5 |
+| ff_1v98 | 27 C | 2 to 6 | 5 | 6 holds, 7 misses | 6 | 5 |
+| ff_1v98 | 85 C | 2 to 5 | 4 | 5 holds, 6 misses | 5 | 4 |
+
 ## Chosen codes at the other end
 
 | Corner | Searched at | Code | Held at | Model locks | Locked | Unlocked phases | Lock cycles | Phase error (deg) | Free 3 f0 (GHz) | Result | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v62 | -40 C | 9 | 85 C | yes | 1 | 0 | 43 | 0.02739 | 4.941 | holds | `lock_85C_code09` |
-| tt_1v62 | 27 C | 9 | -40 C | yes | 1 | 0 | 54 | 0.02964 | 5.022 | holds | `lock_m40C_code09` |
-| tt_1v62 | 27 C | 9 | 85 C | yes | 1 | 0 | 43 | 0.02739 | 4.941 | holds | `lock_85C_code09` |
+| tt_1v62 | -40 C | 8 | 85 C | yes | 1 | 0 | 40 | 0.03892 | 4.797 | holds | `lock_85C_code08_tt_1v62` |
+| tt_1v62 | 27 C | 8 | -40 C | yes | 1 | 0 | 53 | 0.04381 | 4.849 | holds | `lock_m40C_code08` |
+| tt_1v62 | 27 C | 8 | 85 C | yes | 1 | 0 | 40 | 0.03892 | 4.797 | holds | `lock_85C_code08_tt_1v62` |
 | tt_1v62 | 85 C | 8 | -40 C | yes | 1 | 0 | 53 | 0.04381 | 4.849 | holds | `lock_m40C_code08` |
 | tt_1v98 | -40 C | 7 | 85 C | yes | 1 | 0 | 30 | 0.03548 | 4.831 | holds | `lock_85C_code07` |
 | tt_1v98 | 27 C | 7 | -40 C | yes | 1 | 0 | 33 | 0.02607 | 4.867 | holds | `lock_m40C_code07` |
 | tt_1v98 | 27 C | 7 | 85 C | yes | 1 | 0 | 30 | 0.03548 | 4.831 | holds | `lock_85C_code07` |
-| tt_1v98 | 85 C | 7 | -40 C | yes | 1 | 0 | 33 | 0.02607 | 4.867 | holds | `lock_m40C_code07` |
-| ss_1v62 | -40 C | 10 | 85 C | yes | 1 | 0 | 56 | 0.04298 | 4.789 | holds | `lock_85C_code10` |
+| tt_1v98 | 85 C | 6 | -40 C | yes | 1 | 0 | 37 | 0.04431 | 4.677 | holds | `lock_m40C_code06_tt_1v98` |
+| ss_1v62 | -40 C | 9 | 85 C | yes | 1 | 0 | 51 | 0.04625 | 4.66 | holds | `lock_85C_code09_ss_1v62` |
 | ss_1v62 | 27 C | 10 | -40 C | yes | 1 | 0 | 73 | 0.03508 | 4.936 | holds | `lock_m40C_code10` |
 | ss_1v62 | 27 C | 10 | 85 C | yes | 1 | 0 | 56 | 0.04298 | 4.789 | holds | `lock_85C_code10` |
 | ss_1v62 | 85 C | 10 | -40 C | yes | 1 | 0 | 73 | 0.03508 | 4.936 | holds | `lock_m40C_code10` |
-| ss_1v98 | -40 C | 8 | 85 C | yes | 1 | 0 | 49 | 0.0412 | 4.751 | holds | `lock_85C_code08` |
+| ss_1v98 | -40 C | 7 | 85 C | yes | 1 | 0 | 45 | 0.05516 | 4.566 | holds | `lock_85C_code07_ss_1v98` |
 | ss_1v98 | 27 C | 8 | -40 C | yes | 1 | 0 | 53 | 0.02945 | 4.858 | holds | `lock_m40C_code08` |
 | ss_1v98 | 27 C | 8 | 85 C | yes | 1 | 0 | 49 | 0.0412 | 4.751 | holds | `lock_85C_code08` |
 | ss_1v98 | 85 C | 8 | -40 C | yes | 1 | 0 | 53 | 0.02945 | 4.858 | holds | `lock_m40C_code08` |
-| ff_1v62 | -40 C | 8 | 85 C | no | 0 | 4 |  |  | 5.165 | miss: no lock | `lock_85C_code08` |
-| ff_1v62 | 27 C | 7 | -40 C | yes | 1 | 0 | 29 | 0.02814 | 4.92 | holds | `lock_m40C_code07` |
-| ff_1v62 | 27 C | 7 | 85 C | no | 0 | 4 |  |  | 5.015 | miss: no lock | `lock_85C_code07` |
+| ff_1v62 | -40 C | 7 | 85 C | no | 0 | 4 |  |  | 5.015 | miss: no lock | `lock_85C_code07` |
+| ff_1v62 | 27 C | 6 | -40 C | yes | 1 | 0 | 31 | 0.04314 | 4.778 | holds | `lock_m40C_code06_ff_1v62` |
+| ff_1v62 | 27 C | 6 | 85 C | yes | 1 | 0 | 20 | 0.01694 | 4.89 | holds | `lock_85C_code06_ff_1v62` |
 | ff_1v62 | 85 C | 5 | -40 C | yes | 1 | 0 | 30 | 0.03726 | 4.643 | holds | `lock_m40C_code05` |
-| ff_1v98 | -40 C | 6 | 85 C | no | 0 | 4 |  |  | 5.075 | miss: no lock | `lock_85C_code06` |
+| ff_1v98 | -40 C | 5 | 85 C | yes | 1 | 0 | 13 | 0.02169 | 4.937 | holds | `lock_85C_code05` |
 | ff_1v98 | 27 C | 5 | -40 C | yes | 1 | 0 | 18 | 0.02438 | 4.827 | holds | `lock_m40C_code05` |
 | ff_1v98 | 27 C | 5 | 85 C | yes | 1 | 0 | 13 | 0.02169 | 4.937 | holds | `lock_85C_code05` |
 | ff_1v98 | 85 C | 4 | -40 C | yes | 1 | 0 | 20 | 0.03598 | 4.673 | holds | `lock_m40C_code04` |
 
 ## Misses
 
-- ff_1v62 with code 8, chosen at -40 C, does not hold at 85 C (no lock).
-- ff_1v62 with code 7, chosen at 27 C, does not hold at 85 C (no lock).
-- ff_1v98 with code 6, chosen at -40 C, does not hold at 85 C (no lock).
+- ff_1v62 with code 7, chosen at -40 C, does not hold at 85 C (no lock).
 
 ## Held-code runs
 
 | Run | Command |
 |---|---|
-| `lock_m40C_code04` | `signoff sim sweeps/temperature_hold.toml lock --corner ff_1v98 --at temp=-40 --at code=4 -j 2 --out build/signoff/temperature_hold/lock_m40C_code04` |
-| `lock_m40C_code05` | `signoff sim sweeps/temperature_hold.toml lock --corner ff_1v62,ff_1v98 --at temp=-40 --at code=5 -j 2 --out build/signoff/temperature_hold/lock_m40C_code05` |
-| `lock_m40C_code07` | `signoff sim sweeps/temperature_hold.toml lock --corner ff_1v62,tt_1v98 --at temp=-40 --at code=7 -j 2 --out build/signoff/temperature_hold/lock_m40C_code07` |
-| `lock_m40C_code08` | `signoff sim sweeps/temperature_hold.toml lock --corner ss_1v98,tt_1v62 --at temp=-40 --at code=8 -j 2 --out build/signoff/temperature_hold/lock_m40C_code08` |
-| `lock_m40C_code09` | `signoff sim sweeps/temperature_hold.toml lock --corner tt_1v62 --at temp=-40 --at code=9 -j 2 --out build/signoff/temperature_hold/lock_m40C_code09` |
-| `lock_m40C_code10` | `signoff sim sweeps/temperature_hold.toml lock --corner ss_1v62 --at temp=-40 --at code=10 -j 2 --out build/signoff/temperature_hold/lock_m40C_code10` |
+| `lock_27C_code06_ff_1v98` | `signoff sim sweeps/temperature_hold.toml lock --corner ff_1v98 --at temp=27 --at code=6 -j 2 --out build/signoff/temperature_hold/lock_27C_code06_ff_1v98` |
+| `lock_27C_code07_ff_1v62` | `signoff sim sweeps/temperature_hold.toml lock --corner ff_1v62 --at temp=27 --at code=7 -j 2 --out build/signoff/temperature_hold/lock_27C_code07_ff_1v62` |
+| `lock_27C_code07_ff_1v98` | `signoff sim sweeps/temperature_hold.toml lock --corner ff_1v98 --at temp=27 --at code=7 -j 2 --out build/signoff/temperature_hold/lock_27C_code07_ff_1v98` |
+| `lock_27C_code08_ff_1v62` | `signoff sim sweeps/temperature_hold.toml lock --corner ff_1v62 --at temp=27 --at code=8 -j 2 --out build/signoff/temperature_hold/lock_27C_code08_ff_1v62` |
+| `lock_27C_code08_tt_1v98` | `signoff sim sweeps/temperature_hold.toml lock --corner tt_1v98 --at temp=27 --at code=8 -j 2 --out build/signoff/temperature_hold/lock_27C_code08_tt_1v98` |
+| `lock_27C_code09_ss_1v98` | `signoff sim sweeps/temperature_hold.toml lock --corner ss_1v98 --at temp=27 --at code=9 -j 2 --out build/signoff/temperature_hold/lock_27C_code09_ss_1v98` |
+| `lock_27C_code09_tt_1v62` | `signoff sim sweeps/temperature_hold.toml lock --corner tt_1v62 --at temp=27 --at code=9 -j 2 --out build/signoff/temperature_hold/lock_27C_code09_tt_1v62` |
+| `lock_27C_code09_tt_1v98` | `signoff sim sweeps/temperature_hold.toml lock --corner tt_1v98 --at temp=27 --at code=9 -j 2 --out build/signoff/temperature_hold/lock_27C_code09_tt_1v98` |
+| `lock_27C_code10_ss_1v98` | `signoff sim sweeps/temperature_hold.toml lock --corner ss_1v98 --at temp=27 --at code=10 -j 2 --out build/signoff/temperature_hold/lock_27C_code10_ss_1v98` |
+| `lock_27C_code10_tt_1v62` | `signoff sim sweeps/temperature_hold.toml lock --corner tt_1v62 --at temp=27 --at code=10 -j 2 --out build/signoff/temperature_hold/lock_27C_code10_tt_1v62` |
+| `lock_27C_code11_ss_1v62` | `signoff sim sweeps/temperature_hold.toml lock --corner ss_1v62 --at temp=27 --at code=11 -j 2 --out build/signoff/temperature_hold/lock_27C_code11_ss_1v62` |
+| `lock_27C_code12_ss_1v62` | `signoff sim sweeps/temperature_hold.toml lock --corner ss_1v62 --at temp=27 --at code=12 -j 2 --out build/signoff/temperature_hold/lock_27C_code12_ss_1v62` |
 | `lock_85C_code05` | `signoff sim sweeps/temperature_hold.toml lock --corner ff_1v98 --at temp=85 --at code=5 -j 2 --out build/signoff/temperature_hold/lock_85C_code05` |
 | `lock_85C_code06` | `signoff sim sweeps/temperature_hold.toml lock --corner ff_1v98 --at temp=85 --at code=6 -j 2 --out build/signoff/temperature_hold/lock_85C_code06` |
+| `lock_85C_code06_ff_1v62` | `signoff sim sweeps/temperature_hold.toml lock --corner ff_1v62 --at temp=85 --at code=6 -j 2 --out build/signoff/temperature_hold/lock_85C_code06_ff_1v62` |
 | `lock_85C_code07` | `signoff sim sweeps/temperature_hold.toml lock --corner ff_1v62,tt_1v98 --at temp=85 --at code=7 -j 2 --out build/signoff/temperature_hold/lock_85C_code07` |
+| `lock_85C_code07_ss_1v98` | `signoff sim sweeps/temperature_hold.toml lock --corner ss_1v98 --at temp=85 --at code=7 -j 2 --out build/signoff/temperature_hold/lock_85C_code07_ss_1v98` |
 | `lock_85C_code08` | `signoff sim sweeps/temperature_hold.toml lock --corner ff_1v62,ss_1v98 --at temp=85 --at code=8 -j 2 --out build/signoff/temperature_hold/lock_85C_code08` |
+| `lock_85C_code08_tt_1v62` | `signoff sim sweeps/temperature_hold.toml lock --corner tt_1v62 --at temp=85 --at code=8 -j 2 --out build/signoff/temperature_hold/lock_85C_code08_tt_1v62` |
+| `lock_85C_code08_tt_1v98` | `signoff sim sweeps/temperature_hold.toml lock --corner tt_1v98 --at temp=85 --at code=8 -j 2 --out build/signoff/temperature_hold/lock_85C_code08_tt_1v98` |
 | `lock_85C_code09` | `signoff sim sweeps/temperature_hold.toml lock --corner tt_1v62 --at temp=85 --at code=9 -j 2 --out build/signoff/temperature_hold/lock_85C_code09` |
+| `lock_85C_code09_ss_1v62` | `signoff sim sweeps/temperature_hold.toml lock --corner ss_1v62 --at temp=85 --at code=9 -j 2 --out build/signoff/temperature_hold/lock_85C_code09_ss_1v62` |
+| `lock_85C_code09_ss_1v98` | `signoff sim sweeps/temperature_hold.toml lock --corner ss_1v98 --at temp=85 --at code=9 -j 2 --out build/signoff/temperature_hold/lock_85C_code09_ss_1v98` |
 | `lock_85C_code10` | `signoff sim sweeps/temperature_hold.toml lock --corner ss_1v62 --at temp=85 --at code=10 -j 2 --out build/signoff/temperature_hold/lock_85C_code10` |
+| `lock_85C_code10_ss_1v98` | `signoff sim sweeps/temperature_hold.toml lock --corner ss_1v98 --at temp=85 --at code=10 -j 2 --out build/signoff/temperature_hold/lock_85C_code10_ss_1v98` |
+| `lock_85C_code10_tt_1v62` | `signoff sim sweeps/temperature_hold.toml lock --corner tt_1v62 --at temp=85 --at code=10 -j 2 --out build/signoff/temperature_hold/lock_85C_code10_tt_1v62` |
+| `lock_85C_code11_ss_1v62` | `signoff sim sweeps/temperature_hold.toml lock --corner ss_1v62 --at temp=85 --at code=11 -j 2 --out build/signoff/temperature_hold/lock_85C_code11_ss_1v62` |
+| `lock_85C_code12_ss_1v62` | `signoff sim sweeps/temperature_hold.toml lock --corner ss_1v62 --at temp=85 --at code=12 -j 2 --out build/signoff/temperature_hold/lock_85C_code12_ss_1v62` |
+| `lock_m40C_code04` | `signoff sim sweeps/temperature_hold.toml lock --corner ff_1v98 --at temp=-40 --at code=4 -j 2 --out build/signoff/temperature_hold/lock_m40C_code04` |
+| `lock_m40C_code05` | `signoff sim sweeps/temperature_hold.toml lock --corner ff_1v62,ff_1v98 --at temp=-40 --at code=5 -j 2 --out build/signoff/temperature_hold/lock_m40C_code05` |
+| `lock_m40C_code06_ff_1v62` | `signoff sim sweeps/temperature_hold.toml lock --corner ff_1v62 --at temp=-40 --at code=6 -j 2 --out build/signoff/temperature_hold/lock_m40C_code06_ff_1v62` |
+| `lock_m40C_code06_ff_1v98` | `signoff sim sweeps/temperature_hold.toml lock --corner ff_1v98 --at temp=-40 --at code=6 -j 2 --out build/signoff/temperature_hold/lock_m40C_code06_ff_1v98` |
+| `lock_m40C_code06_tt_1v98` | `signoff sim sweeps/temperature_hold.toml lock --corner tt_1v98 --at temp=-40 --at code=6 -j 2 --out build/signoff/temperature_hold/lock_m40C_code06_tt_1v98` |
+| `lock_m40C_code07` | `signoff sim sweeps/temperature_hold.toml lock --corner ff_1v62,tt_1v98 --at temp=-40 --at code=7 -j 2 --out build/signoff/temperature_hold/lock_m40C_code07` |
+| `lock_m40C_code07_ff_1v98` | `signoff sim sweeps/temperature_hold.toml lock --corner ff_1v98 --at temp=-40 --at code=7 -j 2 --out build/signoff/temperature_hold/lock_m40C_code07_ff_1v98` |
+| `lock_m40C_code08` | `signoff sim sweeps/temperature_hold.toml lock --corner ss_1v98,tt_1v62 --at temp=-40 --at code=8 -j 2 --out build/signoff/temperature_hold/lock_m40C_code08` |
+| `lock_m40C_code08_ff_1v62` | `signoff sim sweeps/temperature_hold.toml lock --corner ff_1v62 --at temp=-40 --at code=8 -j 2 --out build/signoff/temperature_hold/lock_m40C_code08_ff_1v62` |
+| `lock_m40C_code08_tt_1v98` | `signoff sim sweeps/temperature_hold.toml lock --corner tt_1v98 --at temp=-40 --at code=8 -j 2 --out build/signoff/temperature_hold/lock_m40C_code08_tt_1v98` |
+| `lock_m40C_code09` | `signoff sim sweeps/temperature_hold.toml lock --corner tt_1v62 --at temp=-40 --at code=9 -j 2 --out build/signoff/temperature_hold/lock_m40C_code09` |
+| `lock_m40C_code09_ff_1v62` | `signoff sim sweeps/temperature_hold.toml lock --corner ff_1v62 --at temp=-40 --at code=9 -j 2 --out build/signoff/temperature_hold/lock_m40C_code09_ff_1v62` |
+| `lock_m40C_code09_ss_1v98` | `signoff sim sweeps/temperature_hold.toml lock --corner ss_1v98 --at temp=-40 --at code=9 -j 2 --out build/signoff/temperature_hold/lock_m40C_code09_ss_1v98` |
+| `lock_m40C_code09_tt_1v98` | `signoff sim sweeps/temperature_hold.toml lock --corner tt_1v98 --at temp=-40 --at code=9 -j 2 --out build/signoff/temperature_hold/lock_m40C_code09_tt_1v98` |
+| `lock_m40C_code10` | `signoff sim sweeps/temperature_hold.toml lock --corner ss_1v62 --at temp=-40 --at code=10 -j 2 --out build/signoff/temperature_hold/lock_m40C_code10` |
+| `lock_m40C_code10_tt_1v62` | `signoff sim sweeps/temperature_hold.toml lock --corner tt_1v62 --at temp=-40 --at code=10 -j 2 --out build/signoff/temperature_hold/lock_m40C_code10_tt_1v62` |
+| `lock_m40C_code11_ss_1v62` | `signoff sim sweeps/temperature_hold.toml lock --corner ss_1v62 --at temp=-40 --at code=11 -j 2 --out build/signoff/temperature_hold/lock_m40C_code11_ss_1v62` |
