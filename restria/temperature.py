@@ -315,31 +315,6 @@ def read_model(folder, corners):
     return bands
 
 
-def read_lock(folder, temp, code, corners):
-    """Figures of each corner's held-code lock run under one check folder, or why there are none."""
-    runs = Path(folder) / "spec" / "lock"
-    if not runs.is_dir():
-        raise MeasurementError(f"{runs}: no held-code runs")
-    found = {}
-    for run in sorted(path for path in runs.iterdir() if path.is_dir()):
-        corner = run_corner(run, corners)
-        try:
-            point = run_point(run)
-            if point != (temp, code):
-                raise MeasurementError(f"{run}: ran at {point[0]:g} C with code {point[1]}, "
-                                       f"not {temp:g} C with code {code}")
-            figures = read_figures(run / "command.log")
-            missing = [name for name in LOCK_FIGURES if name not in figures]
-            if missing:
-                raise MeasurementError(f"{run / 'command.log'}: no {', '.join(missing)}")
-            if figures["code_4725"] != code:
-                raise MeasurementError(f"{run / 'command.log'}: code_4725 is {figures['code_4725']:g}, not {code}")
-            found[corner] = figures
-        except MeasurementError as error:
-            found[corner] = str(error)
-    return found
-
-
 def read_results(out, corners, limits):
     """Every held-code run under out, as (corner, temp, code) -> (figures, result, run folder).
 
@@ -412,27 +387,7 @@ def judge(figures, limits):
     return "holds" if not misses else "miss: " + ", ".join(misses)
 
 
-def record(bands, made, locks, out, limits):
-    """Every check of the record; locks maps (temp, code) to read_lock's answer."""
-    rows = []
-    for choice in made:
-        if choice.code is None:
-            continue
-        for temp in CHECKED_AT[choice.temp]:
-            low, high = bands[choice.corner, temp][choice.code]
-            model_locks = int(low <= TARGET_GHZ <= high)
-            found = locks[temp, choice.code]
-            figures = found.get(choice.corner) if isinstance(found, dict) else found
-            run = relative(lock_folder(out, temp, choice.code))
-            if isinstance(figures, dict):
-                rows.append(Check(choice, temp, model_locks, figures, judge(figures, limits), run))
-            else:
-                reason = figures or f"no run of {choice.corner} in {run}"
-                rows.append(Check(choice, temp, model_locks, None, f"no result: {reason}", run))
-    return rows
-
-
-def transistor_record(bands, made, results):
+def transistor_record(bands, made, results, out=OUT):
     """Every other-end check of the chosen codes, from the scanned held runs."""
     rows = []
     for choice in made:
@@ -446,7 +401,7 @@ def transistor_record(bands, made, results):
                 figures, result, run = results[key]
                 rows.append(Check(choice, temp, model_locks, figures, result, run))
             else:
-                run = relative(point_folder(OUT, temp, choice.code, choice.corner))
+                run = relative(point_folder(out, temp, choice.code, choice.corner))
                 rows.append(Check(choice, temp, model_locks, None, "no result: not run", run))
     return rows
 
@@ -489,7 +444,7 @@ def codes_text(table):
     return ", ".join(str(run[0]) if len(run) == 1 else f"{run[0]} to {run[-1]}" for run in runs) or "none"
 
 
-def markdown(bands, made, rows, corners, commit, model_command, out, config, generator, results=None):
+def markdown(bands, made, rows, corners, commit, model_command, out, config, generator, results):
     lines = [
         "# Temperature hold",
         "",
@@ -508,14 +463,12 @@ def markdown(bands, made, rows, corners, commit, model_command, out, config, gen
         "it locks from all four start phases within the lock-time and phase-error limits of the specification. "
         "The model's own answer at the held temperature stands beside the transistors'.",
         "",
-        *([] if results is None else [
-            "The model's bands read wide at codes away from the nominal one, and the search counts the real "
+        "The model's bands read wide at codes away from the nominal one, and the search counts the real "
             "output, so the fast end of each run is found on transistors at the search temperature. From the "
             "model's fast end the lock bench holds the code at that temperature, walks down while a code misses "
             "and up while the next code holds. The run's slow end is the model's, and it only decides whether "
-            "the run has two codes. The search's code is then the one the rule gives with that fast end.",
-            "",
-        ]),
+        "the run has two codes. The search's code is then the one the rule gives with that fast end.",
+        "",
         "## Runs",
         "",
         f"Every figure comes from commit {commit}. The model's figures come from `{model_command}`, and each "
@@ -532,21 +485,20 @@ def markdown(bands, made, rows, corners, commit, model_command, out, config, gen
         lines.append(f"| {corner} | " + " | ".join(codes_text(bands[corner, temp]) for temp in TEMPERATURES)
                      + f" | {', '.join(map(str, common)) or 'none'} |")
 
-    if results is not None:
-        lines += [
-            "",
-            "## Fast end on transistors",
-            "",
-            "| Corner | Searched at | Model's run | Model's code | Held at the search temperature | Fast end | "
-            "Search's code |",
-            "|---|---|---|---|---|---|---|",
-        ]
-        for choice in made:
-            tried = ", ".join(f"{code} {'holds' if holds else 'misses'}" for code, holds in choice.probed) or "none"
-            lines.append(f"| {choice.corner} | {choice.temp:g} C | {codes_text(bands[choice.corner, choice.temp])} | "
-                         f"{'' if choice.model_code is None else choice.model_code} | {tried} | "
-                         f"{'' if choice.fast is None else choice.fast} | "
-                         f"{'none' if choice.code is None else choice.code} |")
+    lines += [
+        "",
+        "## Fast end on transistors",
+        "",
+        "| Corner | Searched at | Model's run | Model's code | Held at the search temperature | Fast end | "
+        "Search's code |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for choice in made:
+        tried = ", ".join(f"{code} {'holds' if holds else 'misses'}" for code, holds in choice.probed) or "none"
+        lines.append(f"| {choice.corner} | {choice.temp:g} C | {codes_text(bands[choice.corner, choice.temp])} | "
+                     f"{'' if choice.model_code is None else choice.model_code} | {tried} | "
+                     f"{'' if choice.fast is None else choice.fast} | "
+                     f"{'none' if choice.code is None else choice.code} |")
 
     lines += [
         "",
@@ -573,12 +525,8 @@ def markdown(bands, made, rows, corners, commit, model_command, out, config, gen
     lines += misses or ["Every chosen code holds at the other end."]
 
     lines += ["", "## Held-code runs", "", "| Run | Command |", "|---|---|"]
-    if results is None:
-        for temp, code, group in checks(made):
-            lines.append(f"| `{lock_folder(out, temp, code).name}` | `{lock_command(out, temp, code, group, config)}` |")
-    else:
-        for name, command in run_commands(results, out, config).items():
-            lines.append(f"| `{name}` | `{command}` |")
+    for name, command in run_commands(results, out, config).items():
+        lines.append(f"| `{name}` | `{command}` |")
     return "\n".join(lines) + "\n"
 
 
@@ -618,7 +566,7 @@ def main(argv=None):
             print(point_command(args.out, temp, code, corner, args.config))
         return 0
 
-    rows = transistor_record(bands, made, results)
+    rows = transistor_record(bands, made, results, args.out)
     generator = "`python3 -m restria.temperature record` (make temperature-hold)"
     args.doc.mkdir(parents=True, exist_ok=True)
     (args.doc / "temperature_hold.md").write_text(

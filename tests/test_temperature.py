@@ -311,14 +311,6 @@ def old_style_runs(out):
     return corners, planned
 
 
-def test_record_refuses_a_run_at_the_wrong_code(tmp_path):
-    corners, planned = old_style_runs(tmp_path / "out")
-    temp, code, group = planned[0]
-    folder = temperature.lock_folder(tmp_path / "out", temp, code)
-    found = temperature.read_lock(folder, temp, code + 1, corners)
-    assert all(isinstance(value, str) and "not" in value for value in found.values())
-
-
 def test_grouped_runs_are_read_as_results(tmp_path):
     corners, planned = old_style_runs(tmp_path / "out")
     results = temperature.read_results(tmp_path / "out", corners, temperature.config_limits())
