@@ -15,7 +15,7 @@ The times below come from the clean-clone `.ci/run` of a88c94c on an 8-core mach
 
 That is 294 core-minutes counted from wall times, or 258 core-minutes of CPU, both over the 200 that we allow. The wall-time count is high because the benches of a configuration share the 8 cores, and each run goes slower beside seven others.
 
-The model bench's linearity check at 2.5 fC now runs at four of the twelve instants, so a corner takes 37 ngspice runs in place of 53. Its runs took 487 to 518 s and its fault's 307 s, against 560 to 572 and 509 to 517 s in the idle CI run of 37e0e82, some 27 core-minutes less over the six model runs of a CI. The lock bench took longer, 1563 to 1613 s a corner against 1301 to 1335 s, and we have not found why; its ss corner now searches codes 7, 9 and 11 in place of 6, 8 and 10. The lock bench is the largest item and the longest single run, so it is where the next saving lies.
+The model bench's linearity check at 2.5 fC now runs at four of the twelve instants, so a corner takes 37 ngspice runs in place of 53. Its runs took 487 to 518 s and its fault's 307 s, against 560 to 572 and 509 to 517 s in the idle CI run of 37e0e82, some 27 core-minutes less over the six model runs of a CI. The lock bench took longer, 1563 to 1613 s a corner against 1301 to 1335 s, and we have not found why; its ss corner now locks its three targets at codes 7, 9 and 11 in place of 6, 8 and 10. The lock bench is the largest item and the longest single run, so it is where the next saving lies.
 
 The CI run of 4d0e25c, made with the temperature-hold record's runs beside it at nice 15, took 44 min 22 s and 311 core-minutes of CPU; its times are in the history of this file.
 
