@@ -464,9 +464,9 @@ def markdown(bands, made, rows, corners, commit, model_command, out, config, gen
         "The model's own answer at the held temperature stands beside the transistors'.",
         "",
         "The model's bands read wide at codes away from the nominal one, and the search counts the real "
-            "output, so the fast end of each run is found on transistors at the search temperature. From the "
-            "model's fast end the lock bench holds the code at that temperature, walks down while a code misses "
-            "and up while the next code holds. The run's slow end is the model's, and it only decides whether "
+        "output, so the fast end of each run is found on transistors at the search temperature. From the "
+        "model's fast end the lock bench holds the code at that temperature, walks down while a code misses "
+        "and up while the next code holds. The run's slow end is the model's, and it only decides whether "
         "the run has two codes. The search's code is then the one the rule gives with that fast end.",
         "",
         "## Runs",
