@@ -13,6 +13,9 @@ PYTHON := $(VENV)/bin/python
 PACKAGES := numpy matplotlib pytest gdstk
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
+# the stock OpenROAD flow, for the logic's flow bench
+export FLOW_HOME ?= /opt/orfs/flow
+
 .PHONY: all venv sim test unit signoff crossings sweeps temperature-hold sizing layout datasheet clean
 
 all: test
