@@ -16,7 +16,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # the stock OpenROAD flow, for the logic's flow bench
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all venv sim test unit signoff crossings sweeps temperature-hold sizing layout datasheet clean
+.PHONY: all venv sim test unit signoff logic crossings sweeps temperature-hold sizing layout datasheet clean
 
 all: test
 
@@ -38,7 +38,7 @@ unit: venv
 # every configuration in signoff/, each to its own verdict, after the layout is drawn
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: venv layout
+signoff: venv layout logic
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit signoff
@@ -87,6 +87,10 @@ temperature-hold: venv layout
 sizing: venv layout
 	signoff extract signoff/restria_ring.toml restria_ring
 	$(PYTHON) sizing/tables.py
+
+# restria_search as standard cells in SPICE, for the power-down bench
+logic: venv
+	$(PYTHON) -m restria.netlist build/logic/restria_search.spice
 
 # drawn cores and their pictures
 layout: venv

@@ -4,7 +4,18 @@
 .param rampstart={tramp > 0 ? 0 : 1}
 vsupply vdd 0 pwl(0 {vdd*rampstart} {max(tramp, 1p)} {vdd})
 vsupplyo vddo 0 pwl(0 {vddo*rampstart} {max(tramp, 1p)} {vddo})
-ibias ibias 0 pwl(0 {20u*rampstart} {max(tramp, 1p)} 20u)
+ibias ibias 0 pwl(0 {20u*rampstart*(1 - generator)} {max(tramp, 1p)} {20u*(1 - generator)})
+
+* bias generator's mirror, for benches where the pin must be free to fall to vss
+igenerator 0 reference pwl(0 {20u*rampstart*generator} {max(tramp, 1p)} {20u*generator})
+xreference reference reference 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgenerator ibias reference 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* enable, with the supplies or rising at ten, from a logic gate's 1 kohm
+venable enable 0 pwl(0 {vdd*rampstart*(ten > 0 ? 0 : 1)} {max(tramp, 1p)} {vdd*(ten > 0 ? 0 : 1)}
++ {max(ten, tramp + 2p)} {vdd*(ten > 0 ? 0 : 1)} {max(ten, tramp + 2p) + 100p} {vdd})
+renable enable en 1k
+
 vcode0 code0 0 {vdd*(code - 2*floor(code/2))}
 vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vcode2 code2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
@@ -14,7 +25,10 @@ vcode3 code3 0 {vdd*floor(code/8)}
 bsource source 0 v = amplitude*sin(2*pi*fin*(time - ton) + phase)*min(max((time - ton)*fin, 0), 1)
 rsource source rfin 50
 
-xdut vdd vddo 0 ibias code0 code1 code2 code3 rfin lo000 lo120 lo240 restria
+xdut vdd vddo 0 ibias en code0 code1 code2 code3 rfin lo000 lo120 lo240 pclk restria
+
+* the search logic's first flop, as its clock pin (1.79 fF for sky130_fd_sc_hd__dfrtp_1 at tt)
+cpclk pclk 0 1.79f
 
 * mixer switch gates, 15/0.5 takes 90 fC from 0 to 1.8 V (50 fF)
 xswitch000 0 lo000 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58

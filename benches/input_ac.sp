@@ -17,7 +17,7 @@ ibias pbias 0 20u
 * 50 ohm port
 vport rfin 0 dc 0 ac 1 portnum 1 z0 50
 
-xinput vdd 0 rfin pbias gate restria_input
+xinput vdd 0 rfin pbias gate vdd restria_input
 xgm vdd 0 gate rail restria_gm
 
 .control

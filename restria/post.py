@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from restria.measure import OUTPUTS, RING_NODES, measure_divide, measure_free, measure_ring, measure_startup
-from restria.waveform import MeasurementError, read_record, read_stimulus
+from restria.waveform import MeasurementError, Record, read_record, read_stimulus
 
 REQUIRED = {"divide": OUTPUTS + RING_NODES, "free": OUTPUTS, "startup": OUTPUTS, "ring": RING_NODES}
 OPTIONAL = {"divide": ("rail",), "free": (), "startup": ("pgate",), "ring": ("rail",)}
@@ -19,6 +19,22 @@ def format_value(value):
     return f"{float(value):.6g}"
 
 
+def from_enable(record, stimulus):
+    """The record from en rising on, with its time counted from the rise."""
+    if "t_en" not in stimulus:
+        raise MeasurementError(f"{getattr(stimulus, 'path', 'the stimulus')}: no t_en setting (when en rises)")
+    rise = float(stimulus["t_en"])
+    time = np.asarray(record["time"], dtype=float)
+    if not 0 <= rise < time[-1]:
+        raise MeasurementError(f"en rises at {rise * 1e9:g} ns, outside the record (0 to {time[-1] * 1e9:g} ns)")
+
+    kept = time >= rise
+    columns = {name: np.asarray(column)[kept] for name, column in record.items()}
+    shifted = Record(getattr(record, "path", "the record"), columns)
+    shifted["time"] = time[kept] - rise
+    return shifted
+
+
 def _figures(kind, record_path, stimulus_path, cycles):
     record = read_record(record_path, ("time",) + REQUIRED[kind], OPTIONAL[kind])
     if kind == "ring":
@@ -28,7 +44,7 @@ def _figures(kind, record_path, stimulus_path, cycles):
         return measure_divide(record, stimulus)
     if kind == "free":
         return measure_free(record, stimulus, cycles)
-    return measure_startup(record, stimulus)
+    return measure_startup(from_enable(record, stimulus), stimulus)
 
 
 def main(argv=None):

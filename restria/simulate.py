@@ -53,7 +53,7 @@ def _write_record(path):
 
 
 def deck_text(name, control, header, netlist, root=ROOT, top=None, extra=(),
-              saved="v(lo000) v(lo120) v(lo240) v(xdut.rail)"):
+              saved="v(lo000) v(lo120) v(lo240) v(xdut.rail)", fixture=None):
     """Text of one search deck around its control lines."""
     # The defaults come before the sign-off header, because ngspice keeps the last
     # definition of a parameter and signoff repeats nothing after a command's deck.
@@ -63,7 +63,7 @@ def deck_text(name, control, header, netlist, root=ROOT, top=None, extra=(),
         f".include {header}",
         f".include {netlist}",
         f".include {top or root / 'spice' / 'restria.spice'}",
-        f".include {root}/benches/fixture.spice",
+        f".include {fixture or root / 'benches' / 'fixture.spice'}",
         *extra,
         ".control",
         "set wr_singlescale",

@@ -14,9 +14,9 @@ vsupply vddo 0 {supply}
 
 * ring, buffers and switch loads as on the chip
 xring rail 0 n1 n2 n3 restria_ring
-xbuf000 vddo 0 n1 lo000 restria_buffer
-xbuf120 vddo 0 n3 lo120 restria_buffer
-xbuf240 vddo 0 n2 lo240 restria_buffer
+xbuf000 vddo 0 n1 lo000 vddo restria_buffer
+xbuf120 vddo 0 n3 lo120 vddo restria_buffer
+xbuf240 vddo 0 n2 lo240 vddo restria_buffer
 xswitch000 0 lo000 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xswitch120 0 lo120 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xswitch240 0 lo240 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58

@@ -1,16 +1,29 @@
 * restria_dac: tuning ladder from the bias current to the feed gate
-.subckt restria_dac vdd vss ibias code0 code1 code2 code3 pgate pbias
+.subckt restria_dac vdd vss ibias code0 code1 code2 code3 pgate pbias en
 
 * pin current copier
 * The pin's 20 uA is copied into the ladder and, 7.71 times over, onto the diode, so that the
 * diode can have nine fingers at the old current density. Long channels keep the copies'
 * own mismatch small against the diode's. lvt keeps the pin above 0.25 V at ss cold.
-xpin ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xcopy nref ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xpin ibias ibias mirror vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xcopy nref ibias mirror vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xref nref nref vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * 7.71 rather than 8 takes up the copies' channel-length modulation at tt
 xsink pbias nref vss vss sky130_fd_pr__nfet_01v8 w=123.4 l=4 ad=35.79 as=35.79 pd=247.38 ps=247.38
 xtail tail nref vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* power-down
+* The header opens the pin's path from vdd, so the bias generator's 20 uA cannot flow
+* once pbias and pgate are pulled up, and the pin falls towards vss. Both copies share its
+* drain, so the copy ratio is kept. 16/0.25 drops about 20 mV at 40 uA and ss cold.
+* None of these pfets is 0.15 um long, because L=0.15 leaks 20,000 times more than L=0.25 at
+* ff and 85 C, which in the pull-ups would also add 40 nA to the ladder while enabled. The
+* pull-ups are 0.5 um long because at 0.25 um the start-up bench at tt and code 0 stopped
+* on a time step too small at enb.
+xhead mirror enb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnrefoff nref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpbiasup pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpgateup pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * diode, nine fingers of the old 4.4/0.5 at its current density, so the feed's corners and
 * code currents stay as they were while the diode's threshold mismatch falls by three
@@ -69,6 +82,10 @@ xin1 bitn1 code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 xip1 bitn1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xin0 bitn0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xip0 bitn0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* enable inverter, minimum size
+xeni enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * series resistor to the ladder's sink, keeps the sink's capacitance off pgate
 xriso pgate tail vss sky130_fd_pr__res_high_po w=2.85 l=2.35
