@@ -150,8 +150,6 @@ Third review: the first landing and the amended tuning plan
 Fourth review: holding the lock on every die
 --------------------------------------------
 
-R23 and R25 concern the start-up search and the enable pin, which are not built yet.
-
 .. list-table::
    :header-rows: 1
    :widths: 6 34 10 26 24
@@ -180,4 +178,14 @@ R23 and R25 concern the start-up search and the enable pin, which are not built 
      - The middle of the locking run is not safe over temperature, because warming lowers a code's top edge more than its bottom edge.
      - serious
      - The search rule takes the code one step in from the fast end of the run. The ladder is n-diffusion, so a held code drifts at most 3.5% over -40 to 85 C (7.4% before). The temperature-hold record applies the rule at each end of the temperature range, with the run's fast end walked on transistors at the search temperature, and holds the chosen code at the other end on transistors. On 3c94f6d 23 of 24 checks hold (19 of 24 on 961eaaa with the poly ladder, 21 of 24 on 3c94f6d with the model's fast end). The miss, ff_1v62 searched at -40 C and held at 85 C, stays open in ``signoff/pending`` after three recorded attempts.
-     - ``doc/temperature_hold.md`` (``make temperature-hold``) and ``tests/test_temperature.py``
+     - ``doc/temperature_hold.md`` (``make temperature-hold``) and ``tests/test_temperature.py``, and the logic bench (``search``), whose cases are searched at one temperature end and checked at the other. Four of its 43 cases fail and stay listed (``search_listed_misses`` in ``signoff/pending``), three of them the same ff miss from -40 to 85 C.
+   * - R23
+     - A whole-circuit search run with a 41 ns window counts about 8 edges, so every code reads within tolerance. A microsecond of the whole divider was priced at two hours.
+     - serious
+     - The cosim wrapper sets a window of 16 refclk cycles at 78.75 MHz (203 ns, exactly 40 counts at lock, one count 2.5%, tolerance one count). The deck was timed before its budget was set: with the prescaler and the enable switches in place it runs at about 0.65 s a nanosecond at tt.
+     - ``whole_locked``, ``whole_divided`` and ``whole_phase_error`` at every corner (``whole`` bench), and ``doc/bench_times.md``
+   * - R25
+     - Power-down current is about 17 times its budget with refclk running into the flops and pgate pulled up against the sinking bias generator.
+     - serious
+     - refclk is ANDed with en at the logic's pin. A header opens the pin copier's source before pbias and pgate are pulled up, so the generator's 20 uA has no path. The buffers' headers and pull-down hold every output low with no crowbar current.
+     - ``powerdown_current_tt`` (1 uA), ``powerdown_current`` (5 uA) and the outputs-low rows of the ``powerdown`` bench, with ibias sunk by a bench-side mirror and refclk running, and ``logic_powerdown_current`` for the synthesised logic with refclk running

@@ -93,6 +93,7 @@ def fixture_without_codes(text):
 # this refclk, so the two must change together.
 REFCLK_HZ = 78.75e6
 EN_RISE = 5e-9
+REFCLK_SHARPNESS = 20
 STOP = 4e-6
 
 
@@ -108,10 +109,13 @@ def compile_logic(folder, sources=LOGIC):
 
 def logic_lines(vdd, vvp):
     """Sources for refclk and the mode pins, the bridges and the d_cosim instance."""
-    half = 0.5 / REFCLK_HZ
     return [
         "* reference clock and mode pins, search on and code pins at 0",
-        f"vrefclk refclk 0 pulse(0 {vdd} 0 100p 100p {half - 100e-12:.6g} {1 / REFCLK_HZ:.6g})",
+        # A pulse source's edges land on the ring noise's 10 ps breakpoints every few hundred
+        # cycles, and two breakpoints a rounding error apart stopped the run with "timestep too
+        # small" at 1.587 us at every corner. This clock has smooth edges of about 0.2 ns and
+        # no breakpoints.
+        f"brefclk refclk 0 v = {vdd / 2:.4g}*(1 + tanh({REFCLK_SHARPNESS}*sin(2*pi*{REFCLK_HZ:.6g}*time)))",
         f"vauto auto 0 {vdd}",
         *(f"vpin{bit} pin{bit} 0 0" for bit in range(4)),
         "",

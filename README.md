@@ -50,15 +50,31 @@ The corners are tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C. The seven crossing co
 | vddo | supply | 1.62 to 1.98 V, for the three buffers only |
 | vss | ground | 0 V, tapped to the substrate |
 | ibias | input | 20 uA drawn out of the pin, which stays at 0.25 V or more |
-| code0 to code3 | input | static CMOS on vdd, code0 is the LSB, code 0 is the lowest frequency |
+| en | input | static CMOS on vdd, low powers the divider down and resets the logic |
+| auto | input | static CMOS on vdd, high lets the search set the code, low passes code0 to code3 through |
+| code0 to code3 | input | static CMOS on vdd, code0 is the LSB, code 0 is the lowest frequency, used while auto is low |
+| refclk | input | CMOS clock on vdd, the receiver's 16.368 MHz reference |
 | rfin | input | 300 mV peak at 4.725 GHz from 50 ohm, AC-coupled inside |
-| lo000, lo120, lo240 | output | rail to rail on vddo, each into 50 fF |
+| lo000, lo120, lo240 | output | rail to rail on vddo, each into 50 fF, held low while en is low |
+| locked | output | CMOS on vdd, high while the last two windows counted within tolerance |
 
 The nominal code is 7. It is set once, in `signoff/restria.toml` (`set nominal_code`), and every bench reads it there.
 
+## Enable and the code search
+
+With en low every block is off: the feed's gate and pbias are pulled to vdd, a header opens the bias pin's copier so that the bias generator's current has no path, the transconductor's gate is held at vss, the buffers' headers cut their supply and their outputs stay low, and refclk is gated at the logic's pin. When en rises, the ring starts, and with auto high the start-up search (`rtl/restria_search.sv`, on sky130_fd_sc_hd at vdd) sets the code. restria_prescaler divides lo000 by eight, and the logic counts that clock over 32 refclk cycles (1.96 us), where 4.725 GHz reads 385 counts and one count is 0.26%. A bisection over the 16 codes finds a code within two counts, a walk up and down finds the run of codes within tolerance, and the search holds the code one step in from the run's fast end (the fast end itself for a run of two). Then locked follows the count, and two windows out of tolerance drop it and start the search again from the held code. With auto low the code pins set the code, as before, and locked still follows the count.
+
+| Mode | en | auto | Code | locked |
+|---|---|---|---|---|
+| powered down | low | any | 0 | low |
+| search | high | high | set by the search | high while the count is within tolerance |
+| manual | high | low | code0 to code3 | high while the count is within tolerance |
+
+The logic is signed off by its Icarus bench (`rtl/tb/`, 43 cases from the lock model's bands at the three CI corners, shifted by 3 sigma of mismatch and by the temperature-hold record's drift), a reset test that drives unknown inputs, and the stock OpenROAD flow (`flow/run.sh`). The whole divider runs with the logic in ngspice through d_cosim at every corner, with windows of 203 ns (`rtl/restria_search_cosim.sv`).
+
 ## Tools
 
-The project needs the `signoff` command, which runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Besides it we use ngspice 45 with the sky130A PDK under `$PDK_ROOT`, Magic (its sky130 device generators and extraction), KLayout and Netgen, which signoff runs for the drawn cells, GNU make and Python 3.11 or later. The Makefile makes its own Python environment in `build/venv` (numpy, matplotlib, pytest and gdstk) on first use and puts it first on `PATH`, so the post scripts and command benches that signoff starts as `python3` run in it too. `.ci/run` installs make and python3-venv when they are missing, then calls `make test`.
+The project needs the `signoff` command, which runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Besides it we use ngspice 45 with the sky130A PDK under `$PDK_ROOT`, Magic (its sky130 device generators and extraction), KLayout and Netgen, which signoff runs for the drawn cells, Icarus Verilog 13 (with ngspice's d_cosim shim for it), Yosys with read_slang, OpenROAD and the OpenROAD flow scripts in `$FLOW_HOME` (`/opt/orfs/flow` unless set), GNU make and Python 3.11 or later. The Makefile makes its own Python environment in `build/venv` (numpy, matplotlib, pytest and gdstk) on first use and puts it first on `PATH`, so the post scripts and command benches that signoff starts as `python3` run in it too. `.ci/run` installs make and python3-venv when they are missing, then calls `make test`.
 
 ## Commands
 
@@ -67,7 +83,7 @@ make sim     # divide bench at typical, prints lock, spacings and power, writes 
 make test    # unit tests, the drawn cores, then signoff run on each configuration in signoff/
 ```
 
-Both make the Python environment they need, so a fresh clone needs only the tools above (`doc/fresh_clone.md` records `make sim` in one). `make unit` runs the unit tests alone, `make layout` draws the ring and transconductor into `build/gds/` with their pictures in `doc/`, and `make sizing` rebuilds the gm/ID, ring delay, node noise and ring tuning tables in `sizing/tables/` from their decks. Four targets run by hand, outside CI, and their results are recorded in `doc/`. `make crossings` runs the crossing corners (`doc/crossings.md`). `make sweeps` runs the lock range against input amplitude on transistors and in the model, and the model's coverage at every crossing (`doc/lock_range_amplitude.md`). `make temperature-hold` takes the run of locking codes from the model at -40, 27 and 85 C at each process and supply end, walks its fast end on transistors at that temperature, and holds the start-up search's code on transistors at the other temperature end (`doc/temperature_hold.md`; `HOLD_JOBS=N` runs N model points and N held-code runs at once). `make datasheet RUN="..."` remakes the datasheet's plots from the last `signoff run signoff/restria.toml` in `build/signoff/restria/`, naming that run in every caption.
+Both make the Python environment they need, so a fresh clone needs only the tools above (`doc/fresh_clone.md` records `make sim` in one). `make unit` runs the unit tests alone, `make layout` draws the ring and transconductor into `build/gds/` with their pictures in `doc/`, `make logic` writes restria_search as standard cells in SPICE to `build/logic/` for the logic's power-down bench, and `make sizing` rebuilds the gm/ID, ring delay, node noise and ring tuning tables in `sizing/tables/` from their decks. Four targets run by hand, outside CI, and their results are recorded in `doc/`. `make crossings` runs the crossing corners (`doc/crossings.md`). `make sweeps` runs the lock range against input amplitude on transistors and in the model, and the model's coverage at every crossing (`doc/lock_range_amplitude.md`). `make temperature-hold` takes the run of locking codes from the model at -40, 27 and 85 C at each process and supply end, walks its fast end on transistors at that temperature, and holds the start-up search's code on transistors at the other temperature end (`doc/temperature_hold.md`; `HOLD_JOBS=N` runs N model points and N held-code runs at once). `make datasheet RUN="..."` remakes the datasheet's plots from the last `signoff run signoff/restria.toml` in `build/signoff/restria/`, naming that run in every caption.
 
 ## Files
 
@@ -78,6 +94,8 @@ Both make the Python environment they need, so a fresh clone needs only the tool
 | `benches/` | ngspice decks, the testbench defaults and the shared fixture |
 | `restria/` | measurement code, the lock and lock-range searches, the lock model, the mismatch estimate and the plots |
 | `sizing/` | gm/ID, delay, noise and ring tuning decks with their generated tables |
+| `rtl/` | restria_search in SystemVerilog, its d_cosim wrapper, and its Icarus bench and reset test in `rtl/tb/` |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and timing script for restria_search, run by `flow/run.sh` |
 | `signoff/` | the product's configuration, the drawn cores' own configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
 | `sweeps/` | the configurations of the amplitude sweep and the temperature-hold record, run outside CI |

@@ -132,3 +132,24 @@ The record now walks the fast end of each run on transistors at the search tempe
 The record on 3c94f6d with that walk (`doc/temperature_hold.md`, the model runs of the second attempt and 45 held-code runs, made with the steps of `make temperature-hold` by hand) holds 23 of 24 checks. The walk moved the search's code at 8 of the 18 points, always down by one, and in each case the transistors' fast end lay at or below the model's. The one miss is ff_1v62 searched at -40 C. There the transistors lock codes 5 to 8 (the model said 0 to 9), so the search takes code 7, which runs free at 4.924 GHz cold and 5.015 GHz hot, and at 85 C 4.725 GHz lies 5.8% below it, outside the band (code 6, 3.4% below at 85 C, holds). At ff the diffusion ladder over-corrects, so a held code speeds up by 2 to 3.5% as it warms, while the band is widest cold (code 8 still locks 7.5% below its free-running frequency at -40 C) and narrowest hot. The rule's one step in from the fast end then leaves too little room at the hot end.
 
 This is the third recorded attempt, and the row stays open in `signoff/pending` with its best figure, 23 of 24 checks. Two changes would reach it, and neither was tried: a ladder that mixes res_high_po and n-diffusion segments, so that ff does not over-correct while ss keeps most of the gain (ss drifts -1.3 to -3.0% and ff +2.3 to +3.5% now), or a wider band at ff and 85 C.
+
+## Enable, prescaler and the code search
+
+The enable pin en powers the blocks down from vdd. In the DAC a pfet header (16/0.25) opens the shared source of the pin copier, so the bias generator's 20 uA has no path once pbias and pgate are pulled up, and the pin falls towards vss. The transconductor's gate is held at vss through the 19 kohm feed. Each buffer has two pfet headers, one on the first stage (192/0.25) and one on the last (360/0.25), and a small pull-down that holds first low, so the feedback resistor carries no current and out stays low. No switch sits on a ring node or on the rail.
+
+We met these failures on the way, each in a `signoff sim` run on b63dd35 with the enable changes in place:
+
+- The DAC's pull-ups were first 0.25 um long. At tt and code 0 the start-up run stopped at 449 ns with "Timestep too small" on the DAC's enb node. The run passes with 0.15 um and with 0.5 um pull-ups, and we kept 0.5 um. That convergence looks fragile, so a change near the DAC's enable should rerun the start-up bench at every corner.
+- With only the first-stage header, each buffer's 12 um output pfet leaked 0.52 uA at ff and 85 C, and the power-down current was 8.5 uA there. The second header on the last stage takes it out. The feed itself (300 um lvt, gate at vdd) still leaks 3.9 uA into the ring's pull-downs at ff and 85 C, most of the 4.21 uA that the power-down bench reads there.
+- The kit's pfet_01v8 at L = 0.15 leaks about 52 nA/um at ff and 85 C, against 2.6 pA/um at L = 0.25, so no pfet that en adds is minimum length.
+- The headers add 3.8 ps to the buffer's 117 ps from ring node to output at tt, alike on the three outputs. Headers half as wide added 7.1 ps.
+
+The prescaler divides lo000 by eight with three TSPC stages. Each stage leaves its output floating while its clock is low, so when en stops the ring a stage could drift to mid-rail and the next would draw crowbar current. An idle node, charged by a weak pfet and emptied by every rising edge of lo000, resets the three stages about 60 ns after the clock stops. The first idle detector was emptied while quarter was high, so a clock stopped with quarter high left idle low and the stages floating (292 nA at tt). A second try gated the detector from the first stage's tail, and the divider then stalled against its own resets when it started from reset. The detector clocked by lo000 itself fixed both.
+
+The dummy inputs on lo120 and lo240 first copied the five clocked devices of the real input with their channels on the rails, and took 5 to 8% more charge than lo000, because the real input's stacked gates see inner nodes that follow the clock. Each dummy is now one pfet and one nfet, both 7% narrower than the real input's clocked width, which matches lo000 within 0.07 fF at the five points of the prescaler bench and cuts the prescaler from 44 to 38 transistors. The prescaler still adds about a third to every run of the whole divider (a 112 ns divide run at tt took 69 s without it and 92 s with it, two runs at a time), because ngspice's cost here grows with the transistor count. That is one reason why CI's CPU time stays over its budget.
+
+For the logic, the search bench found four cases on its list of misses, and they stay listed. At ff the held code speeds up as the die warms while its band narrows, so the rule's code picked at -40 C does not lock at 85 C at any of the three mismatch shifts, as the temperature-hold record already showed at ff_1v62. At ff and 85 C with +3 sigma, code 4's band starts 0.06% above 4.725 GHz and its mean beat of +0.7% (2.7 counts) reads within the two-count tolerance in some windows, so the search takes code 3 where the rule names code 2. Code 3 locks at both temperature ends.
+
+Two traps came from the tools. ngspice's adc_bridge with in_low below in_high sends X while an input crosses between them, and Icarus then counts 0 to X to 1 as extra clock edges, so the whole-circuit counts came out noisy (32 to 41 where 39 was expected). The bridges now have one threshold at vdd/2. ngspice also takes `>` in a `let` as output redirection, so the prescaler deck compares with `gt`.
+
+We first put the synthesised logic (about 4,000 transistors of standard cells) into the power-down bench itself. Under the bench's 20 ps steps and its 4.725 GHz input window, one corner ran for over ten minutes before we stopped it. The logic now has its own power-down bench with en low and refclk running, which reads 4.1 nA at tt and 35.7 nA at ff and 85 C (`signoff sim signoff/restria.toml logic_powerdown` on 355d0d9), so the clock gate at the pin holds. The analog bench's 4.21 uA and the logic's 0.036 uA together stay under the 5 uA budget at ff, and the logic's own row of 100 nA is our split of that budget.
