@@ -18,27 +18,35 @@ The ring's pull-downs are nfet_01v8_lvt 80/0.2 against 5.73 x 10.6 um loads, wid
 
 ## Results
 
-The figures below come from the clean-clone CI run of 4d0e25c (`.ci/run` with an empty HOME, on the circuits of 3c94f6d), which ended in `SIGNOFF PASS` for restria, restria_gm and restria_ring. The ring (restria_ring) and transconductor (restria_gm) are simulated from their extracted layouts and the other blocks from their schematics, which signoff reports as "met on the schematic" because not every block is drawn. Only a `SIGNOFF PASS` line from `signoff run` means signed off. `doc/datasheet.md` gives every row with its view and run, the power of each block and the outputs' edges.
+The figures below come from the clean-clone CI run of 9f696cb (`.ci/run` with an empty HOME), which ended in `SIGNOFF PASS` for restria, restria_gm and restria_ring. The ring (restria_ring) and transconductor (restria_gm) are simulated from their extracted layouts and the other blocks from their schematics, which signoff reports as "met on the schematic" because not every block is drawn. Only a `SIGNOFF PASS` line from `signoff run` means signed off. `doc/datasheet.md` gives every row with its view and run, the power of each block and the outputs' edges.
 
 | Figure | Limit | Result | Corner | View |
 |---|---|---|---|---|
-| Divide-by-3 lock at 4.725 GHz, nominal code 7 | locked | locked, ratio 3.0001, 27 cycles | tt | extracted core |
+| Divide-by-3 lock at 4.725 GHz, nominal code 7 | locked | locked, ratio 3.0000, 28 cycles | tt | extracted core |
 | Lock at 4.4 GHz with some code | every corner | tt code 5, ss code 7, ff code 0 | all three | extracted core |
 | Lock at 4.725 GHz with some code | every corner | tt code 7, ss code 9, ff code 3 | all three | extracted core |
 | Lock at 5.1 GHz with some code | every corner | tt code 9, ss code 11, ff code 6 | all three | extracted core |
 | Input lock range at code 7 | at least 8% | 12.50% (4.393 to 4.983 GHz) | tt | extracted core |
-| Phase spacing error sigma, 30 samples | at most 1.5 deg | 1.202 deg (1.102 deg on a second draw, `doc/mismatch_draws.md`) | tt | extracted core, schematic buffers |
-| Free-running 3 f0 spread at code 7, 30 samples (own row) | at most 1% | 0.88% | tt | extracted core |
-| Phase spacing error, no mismatch | at most 1 deg | 0.061 deg at worst | all three | extracted core |
-| Lock time, worst of four start phases | at most 100 cycles | 38 (tt), 64 (ss), 17 (ff) | all three | extracted core |
-| Start-up at codes 0 and 15 | starts | starts within 236 ns, pgate settled by 282 ns | all three | extracted core |
-| Total power, locked, code 7 | at most 14 mW | 10.91 mW | tt | extracted core |
-| Model lock range at code 7, and its agreement | within 20% | 12.97% against 12.50%, 3.7% apart | tt | model |
-| Model lock range at code 7 (own row) | at least 8% | 12.97%, 12.15%, 13.10% | tt, ss, ff | model |
+| Phase spacing error sigma, 30 samples | at most 1.5 deg | 0.993 deg (1.202 deg on 3c94f6d, before the enable switches and the prescaler, and 1.102 deg on a second draw there, `doc/mismatch_draws.md`) | tt | extracted core, schematic buffers |
+| Free-running 3 f0 spread at code 7, 30 samples (own row) | at most 1% | 0.75% | tt | extracted core |
+| Phase spacing error, no mismatch | at most 1 deg | 0.134 deg at worst (ss) | all three | extracted core |
+| Lock time, worst of four start phases | at most 100 cycles | 38 (tt), 63 (ss), 16 (ff) | all three | extracted core |
+| Start-up at codes 0 and 15, from en rising after the supplies | starts | starts within 123 ns, pgate settled by 168 ns | all three | extracted core |
+| Total power, locked, code 7 | at most 14 mW | 11.01 mW | tt | extracted core |
+| Model lock range at code 7, and its agreement | within 20% | 13.00% against 12.50%, 4.0% apart | tt | model |
+| Model lock range at code 7 (own row) | at least 8% | 13.00%, 12.14%, 13.16% | tt, ss, ff | model |
 | Ladder switch over its segment | at most 0.2 | 0.132 (worst at ss) | all three | schematic |
-| ibias pin voltage | at least 0.25 V | 0.76 V (worst at ss) | all three | schematic |
+| ibias pin voltage | at least 0.25 V | 0.74 V (worst at ss) | all three | schematic |
 | Ring node spacing, drawn ring alone | at most 1 deg | 0.059 deg at worst | all three | extracted ring |
 | Transconductor into a held rail, drawn | at least 1500 uA | 2276 uA at worst | all three | extracted transconductor |
+| Power-down current, en low, refclk running (own rows) | 1 uA at tt, 5 uA | 0.015 uA at tt, 4.35 uA at ff | all three | extracted core |
+| Search logic with en low (own row) | at most 100 nA | 35.7 nA at worst (ff) | all three | standard cells |
+| Logic bench failures, 43 cases (own row) | 0 | 0, with 4 listed misses | one run | Icarus |
+| Search time in the product (own row) | at most 50 us | 25.11 us at worst | one run | Icarus |
+| Reset test, unknown outputs (own row) | 0 | 0 of 620 checks | one run | Icarus |
+| Logic routed, setup and hold slack with 5% derate (own rows) | at least 0 | 0.251 / 0.206 ns slow, 2.783 / 0.134 ns fast, no DRC or antenna errors | one run | OpenROAD flow |
+| Prescaler divides lo000 by 8 at 1.575 and 1.7 GHz (own rows) | exactly 8 | 8 | all three | schematic |
+| Whole divider with the search logic through d_cosim (own rows) | locks, divides by 3, at most 1 deg | locked at codes 8, 10 and 4, divided by 3, spacing error 0.100, 0.115 and 0.142 deg | all three | extracted core, logic in Icarus |
 
 The corners are tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C. The seven crossing corners outside CI met every lock and start-up row on 3c94f6d (`doc/crossings.md`). On 961eaaa, before the n-diffusion ladder, the model was within 20% of the transistors' lock range at tt at -40, 27 and 85 C and at the slow and fast corners (`doc/model_temperature.md`); that table was not run again. The temperature-hold record for the start-up search, with each run's fast end found on transistors, holds the chosen code at 23 of 24 checks on 3c94f6d and misses at ff_1v62 searched at -40 C and held at 85 C (`doc/temperature_hold.md`), which stays open in `signoff/pending` after three recorded attempts.
 

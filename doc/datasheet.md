@@ -19,7 +19,9 @@ Restria divides a 4.725 GHz oscillator by three and gives the harmonic-rejection
 | restria_ring | three nfet_01v8_lvt 80/0.2 pull-downs (10 fingers of 8 um) against res_high_po 5.73 x 10.6 um loads, drawn |
 | restria_gm | nfet_01v8 24/0.15 common-source stage at about 1.6 mA with a res_high_po load, and a 0.6 pF cap_mim_m3_1 onto the rail, drawn |
 | restria_input | 50 ohm generic-poly termination, 1 pF MIM coupling, gate bias from a 1/30 replica |
-| restria_buffer | 0.40 pF MIM coupling, a self-biased 8/16 inverter, then 2.4/4.8 and 6/12 inverters into 50 fF |
+| restria_buffer | 0.40 pF MIM coupling, a self-biased 8/16 inverter, then 2.4/4.8 and 6/12 inverters into 50 fF, with pfet headers on the first and last stages for power-down |
+| restria_prescaler | three TSPC dividers by two from lo000 on vdd, an idle detector that resets them when the clock stops, and one pfet and one nfet as a dummy input on each of lo120 and lo240 |
+| restria_search | SystemVerilog on sky130_fd_sc_hd: window counter of pclk, the search and the code multiplexer |
 
 The ring core and the transconductor are drawn by `layout/draw.py` and every lock, lock-range and phase figure is simulated on their extracted netlists, with the other blocks as schematics. The pictures of the drawn cores are `restria_ring.png` and `restria_gm.png` in this folder.
 
@@ -31,9 +33,13 @@ The ring core and the transconductor are drawn by `layout/draw.py` and every loc
 | vddo | supply | 1.62 to 1.98 V, for the three buffers only |
 | vss | ground | 0 V, tapped to the substrate |
 | ibias | input | 20 uA drawn out of the pin, which stays at 0.25 V or more |
-| code0 to code3 | input | static CMOS on vdd, code0 is the LSB, code 0 is the lowest frequency |
+| en | input | static CMOS on vdd, low powers the divider down and resets the logic |
+| auto | input | static CMOS on vdd, high lets the search set the code |
+| code0 to code3 | input | static CMOS on vdd, code0 is the LSB, code 0 is the lowest frequency, used while auto is low |
+| refclk | input | CMOS clock on vdd, 16.368 MHz |
 | rfin | input | 300 mV peak at 4.725 GHz from 50 ohm, AC-coupled inside |
-| lo000, lo120, lo240 | output | rail to rail on vddo, each into 50 fF of mixer switch gate |
+| lo000, lo120, lo240 | output | rail to rail on vddo, each into 50 fF of mixer switch gate, low while en is low |
+| locked | output | CMOS on vdd, high while the last two windows counted within tolerance |
 
 ## Operating conditions
 
@@ -51,30 +57,30 @@ The CI corners are tt_1v80_27C, ss_1v62_m40C (slow, cold, low supply, passives h
 
 ## Performance
 
-Every row comes from the clean-clone CI run of 4d0e25c (`.ci/run` with an empty HOME, circuits of 3c94f6d), which ended in `SIGNOFF PASS` for restria, restria_gm and restria_ring. The view is "extracted core" where the ring and transconductor are simulated from their extracted layouts with the other blocks as schematics, "schematic" where only schematic blocks take part, and "model" for the lock model.
+Every row comes from the clean-clone CI run of 9f696cb (`.ci/run` with an empty HOME), which ended in `SIGNOFF PASS` for restria, restria_gm and restria_ring. The view is "extracted core" where the ring and transconductor are simulated from their extracted layouts with the other blocks as schematics, "schematic" where only schematic blocks take part, and "model" for the lock model.
 
 | Row | Limit | Result | Corner | View |
 |---|---|---|---|---|
-| divide_tt: divide by 3 at 4.725 GHz, code 7 | locked | locked, ratio 3.0001, lock in 27 cycles | tt | extracted core |
+| divide_tt: divide by 3 at 4.725 GHz, code 7 | locked | locked, ratio 3.0000, lock in 28 cycles | tt | extracted core |
 | lock_4400: lock at 4.4 GHz with some code | every corner | codes 5, 7 and 0 | tt, ss, ff | extracted core |
 | lock_4725: lock at 4.725 GHz with some code | every corner | codes 7, 9 and 3 | tt, ss, ff | extracted core |
 | lock_5100: lock at 5.1 GHz with some code | every corner | codes 9, 11 and 6 | tt, ss, ff | extracted core |
 | lock_range: input lock range at code 7 | at least 8% | 12.50% (4.393 to 4.983 GHz) | tt | extracted core |
-| spacing_sigma: spacing error sigma, 30 mismatch samples | at most 1.5 deg | 1.202 deg | tt | extracted core, schematic buffers |
-| free_spread: free-running 3 f0 at code 7, sigma over mean, 30 samples (own row) | at most 1% | 0.88% | tt | extracted core, schematic DAC |
-| phase_error: spacing error without mismatch | at most 1 deg | 0.039, 0.061 and 0.039 deg | tt, ss, ff | extracted core |
-| lock_time: worst of four start phases | at most 100 cycles | 38, 64 and 17 cycles | tt, ss, ff | extracted core |
-| startup: codes 0 and 15 from power-up | starts | starts by 236 ns, pgate settled by 282 ns | tt, ss, ff | extracted core |
-| power: total, locked at code 7 | at most 14 mW | 10.91 mW | tt | extracted core |
-| model_lock_range: model lock range at code 7 | none (printed) | 12.97% | tt | model |
-| model_agreement_pct (goal) | at most 20% | 3.7% (12.97% against 12.50%) | tt | model and extracted core |
+| spacing_sigma: spacing error sigma, 30 mismatch samples | at most 1.5 deg | 0.993 deg | tt | extracted core, schematic buffers |
+| free_spread: free-running 3 f0 at code 7, sigma over mean, 30 samples (own row) | at most 1% | 0.75% | tt | extracted core, schematic DAC |
+| phase_error: spacing error without mismatch | at most 1 deg | 0.103, 0.134 and 0.080 deg | tt, ss, ff | extracted core |
+| lock_time: worst of four start phases | at most 100 cycles | 38, 63 and 16 cycles | tt, ss, ff | extracted core |
+| startup: codes 0 and 15, from en rising after the supplies | starts | starts by 123 ns, pgate settled by 168 ns | tt, ss, ff | extracted core |
+| power: total, locked at code 7 | at most 14 mW | 11.01 mW | tt | extracted core |
+| model_lock_range: model lock range at code 7 | none (printed) | 13.00% | tt | model |
+| model_agreement_pct (goal) | at most 20% | 4.0% (13.00% against 12.50%) | tt | model and extracted core |
 | phase_noise: locked phase noise at 1 MHz less the input's (stretch) | -10.5 to -8.5 dB | -9.41, -9.47 and -9.32 dB | tt, ss, ff | model estimate |
 | coverage_low: lowest input of gap-free coverage (stretch) | at most 4.2 GHz | 3.53, 3.27 and 4.16 GHz | tt, ss, ff | model |
 | coverage_high: highest input of gap-free coverage (stretch) | at least 5.3 GHz | 6.66, 6.12 and 7.08 GHz | tt, ss, ff | model |
 | coverage_gapless: 4.4 to 5.1 GHz without gaps (stretch) | 1 | 1 at every corner | tt, ss, ff | model |
-| model_lock_range_corners: model lock range at code 7 | at least 8% | 12.97, 12.15 and 13.10% | tt, ss, ff | model |
+| model_lock_range_corners: model lock range at code 7 | at least 8% | 13.00, 12.14 and 13.16% | tt, ss, ff | model |
 | dac_switch: ladder switch over its segment | at most 0.2 | 0.053, 0.132 and 0.036 | tt, ss, ff | schematic |
-| ibias_compliance: lowest ibias pin voltage | at least 0.25 V | 1.11, 0.76 and 1.44 V | tt, ss, ff | schematic |
+| ibias_compliance: lowest ibias pin voltage | at least 0.25 V | 1.09, 0.74 and 1.43 V | tt, ss, ff | schematic |
 | ring_oscillates: drawn ring alone, free-running | runs | runs | tt, ss, ff | extracted ring |
 | ring_spacing: drawn ring alone, node spacing | at most 1 deg | 0.059 deg at worst | tt, ss, ff | extracted ring |
 | gm_injection: drawn transconductor into a held rail | at least 1500 uA | 2276 uA at worst | tt, ss, ff | extracted transconductor |
@@ -95,6 +101,38 @@ The model bench's locked run at code 7 reads the current of each block's vdd pin
 | Total | 10.91 | 9.13 |
 
 These come from the CI run of 4d0e25c. The total at tt agrees with the divide bench's 10.91 mW. At ff code 7 runs free at 5.22 GHz and does not lock 4.725 GHz, so its block figures are left out here.
+
+## Enable and power-down
+
+With en low the feed's gate and pbias are pulled to vdd, a pfet header opens the bias pin's copier so that the bias generator's 20 uA has no path, the transconductor's gate is held at vss, and two headers in each buffer cut its first and last stages while a pull-down holds its output low. refclk is gated by en at the logic's pin. Every switch that en adds sits off the ring's nodes and off the rail.
+
+| Row | Limit | Result | Corner | View |
+|---|---|---|---|---|
+| powerdown_current_tt (own row) | at most 1 uA | 0.015 uA | tt | extracted core |
+| powerdown_current (own row) | at most 5 uA | 0.015, 0.00015 and 4.35 uA | tt, ss, ff | extracted core |
+| powerdown_lo000_low, lo120, lo240 (own rows) | at most 0.1 V | under 0.4 uV | tt, ss, ff | extracted core |
+| logic_powerdown_current (own row) | at most 100 nA | 4.1, 3.2 and 35.7 nA | tt, ss, ff | standard cells |
+| startup: codes 0 and 15, from en rising after the supplies | starts | starts at every corner | tt, ss, ff | extracted core |
+
+The power-down bench holds en low with the supplies up, sinks ibias through a bench-side nfet mirror so that the pin is free to fall, and runs refclk at 16.368 MHz. It reads 4.41 uA at ff with the input on. At ff and 85 C the feed (300 um lvt with its gate at vdd) leaks most of the 4.35 uA into the ring's pull-downs. The logic's own bench holds restria_search, synthesised onto sky130_fd_sc_hd by Yosys (`make logic`), with en low and refclk running. Our split of the 5 uA budget gives the logic 100 nA. The figures come from the clean-clone CI run of 9f696cb.
+
+## Start-up code search
+
+restria_prescaler divides lo000 by eight (about 197 MHz), and restria_search counts that clock over 32 refclk cycles (1.96 us). At 4.725 GHz a window reads 385 counts, so one count is 0.26% and the tolerance of two counts is 0.52%. A bisection over the 16 codes finds a code within tolerance, a walk up and down finds the run of such codes, and the search holds the code one step in from the run's fast end, or the fast end of a run of two. locked then follows the count, and two windows out of tolerance drop it and start the search again from the held code. After each code change the logic waits 5 refclk cycles (305 ns) for pgate and the ring to settle, and after en rises 8 cycles (489 ns) for the ring to start. With auto low, code0 to code3 set the code and locked still follows the count.
+
+| Row | Limit | Result | View |
+|---|---|---|---|
+| search_failures (own row) | 0 | 0 of 43 cases, and 4 listed misses | logic bench |
+| search_time (own row) | at most 50 us | 25.11 us at worst | logic bench |
+| search_unknown_outputs (own row) | 0 | 0 over 620 checks | reset test |
+| flow_route_drc, flow_antenna_nets (own rows) | 0 | 0 and 0 | routed |
+| flow_setup_slow, flow_hold_slow (own rows) | at least 0 | 0.251 and 0.206 ns | routed, ss 1.60 V 100 C, 5% derate |
+| flow_setup_fast, flow_hold_fast (own rows) | at least 0 | 2.783 and 0.134 ns | routed, ff 1.95 V -40 C, 5% derate |
+| prescaler_ratio_1575, prescaler_ratio_1700 (own rows) | exactly 8 | 8 at every corner | schematic |
+| prescaler_cin_lo000, lo120, lo240 (own rows) | at most 5 fF | 3.08 to 3.55 fF | schematic |
+| prescaler_cin_match (own row) | at most 0.5 fF | 0.017, 0.062 and 0.072 fF | schematic |
+
+The logic bench runs the RTL in Icarus against a behavioural divider whose free-running frequency and band per code come from the lock model at each CI corner, shifted by 3 sigma of the mismatch spread and by the temperature-hold record's drift. A die drifting out of lock drops locked after 2.26 us and locks again after 19.3 us. Four cases fail and stay listed: at ff the code picked at -40 C does not lock at 85 C at any mismatch shift, and at ff and 85 C with +3 sigma a code 0.06% outside its band reads within tolerance in some windows. The logic routes onto 4,270 um2 of standard cells (556 instances with fill and taps) in a 9,833 um2 die, with pclk timed at 250 MHz and refclk at 20 MHz. The prescaler draws 28.4 uA at tt and its outputs rise in 40 to 51 ps into the flop. Every figure here comes from the clean-clone CI run of 9f696cb.
 
 ## Input and outputs
 

@@ -153,3 +153,5 @@ For the logic, the search bench found four cases on its list of misses, and they
 Two traps came from the tools. ngspice's adc_bridge with in_low below in_high sends X while an input crosses between them, and Icarus then counts 0 to X to 1 as extra clock edges, so the whole-circuit counts came out noisy (32 to 41 where 39 was expected). The bridges now have one threshold at vdd/2. ngspice also takes `>` in a `let` as output redirection, so the prescaler deck compares with `gt`.
 
 We first put the synthesised logic (about 4,000 transistors of standard cells) into the power-down bench itself. Under the bench's 20 ps steps and its 4.725 GHz input window, one corner ran for over ten minutes before we stopped it. The logic now has its own power-down bench with en low and refclk running, which reads 4.1 nA at tt and 35.7 nA at ff and 85 C (`signoff sim signoff/restria.toml logic_powerdown` on 355d0d9), so the clock gate at the pin holds. The analog bench's 4.21 uA and the logic's 0.036 uA together stay under the 5 uA budget at ff, and the logic's own row of 100 nA is our split of that budget.
+
+The first whole-circuit runs (the `whole` bench at the three CI corners on the tree of 355d0d9) stopped at 1.587 us at every corner with "Timestep too small" on the DAC's enb node. That time is refclk's 125th rising edge, and with a period of 12.6984 ns that edge lands on the ring noise's 10 ps grid, whose samples are breakpoints too. Two breakpoints a rounding error apart left the solver a step of 2.5e-24 s. The search had moved the code four times by then at ss and ff. refclk in that bench is now a smooth source (tanh of a sine, edges of about 0.2 ns) with no breakpoints at all.
