@@ -8,7 +8,7 @@ import numpy as np
 
 from restria.measure import OUTPUTS, lock, rising_edges, spacing, worst_spacing
 from restria.simulate import SimulationError, Testbench, report, run_command
-from restria.waveform import MeasurementError, read_record, read_stimulus
+from restria.waveform import MeasurementError, read_record
 
 ROOT = Path(__file__).resolve().parent.parent
 CODE_BITS = ("code0", "code1", "code2", "code3")
@@ -111,9 +111,9 @@ def logic_lines(vdd, vvp):
     """Sources for refclk and the mode pins, the bridges and the d_cosim instance."""
     return [
         "* reference clock and mode pins, search on and code pins at 0",
-        # A pulse source's edges land on the ring noise's 10 ps breakpoints every few hundred
-        # cycles, and two breakpoints a rounding error apart stopped the run with "timestep too
-        # small" at 1.587 us at every corner. This clock has smooth edges of about 0.2 ns and
+        # A pulse source's edges can land on the ring noise's 10 ps breakpoints, and two
+        # breakpoints a rounding error apart stopped the run with "timestep too small" at
+        # refclk's 125th edge (1.587 us) at every corner. This clock has smooth edges of about 0.2 ns and
         # no breakpoints.
         f"brefclk refclk 0 v = {vdd / 2:.4g}*(1 + tanh({REFCLK_SHARPNESS}*sin(2*pi*{REFCLK_HZ:.6g}*time)))",
         f"vauto auto 0 {vdd}",
@@ -139,8 +139,7 @@ class WholeBench(Testbench):
         vdd = float(os.environ["SIGNOFF_VDD"])
         fixture = fixture_without_codes((ROOT / "benches" / "fixture.spice").read_text())
         (self.folder / "fixture_logic.spice").write_text(fixture + "\n".join(logic_lines(vdd, vvp.name)) + "\n")
-        saved = "v(lo000) v(lo120) v(lo240) v(code0) v(code1) v(code2) v(code3) v(locked)"
-        names = ("lo000", "lo120", "lo240", "code0", "code1", "code2", "code3", "locked")
+        names = OUTPUTS + CODE_BITS + ("locked",)
         self._run("whole", [
             f"alterparam ten = {EN_RISE:.6g}",
             "alterparam ton = 0",
@@ -149,7 +148,7 @@ class WholeBench(Testbench):
             f"tran 2p {stop:.6g}",
             *(f"let {name} = v({name})" for name in names),
             f"wrdata whole.txt {' '.join(names)}",
-        ], fixture=self.folder / "fixture_logic.spice", saved=saved)
+        ], fixture=self.folder / "fixture_logic.spice", saved=" ".join(f"v({name})" for name in names))
         stimulus = self._stimulus("whole", fin=float(os.environ.get("SIGNOFF_FIN", 4.725e9)), vdd=vdd,
                                   vddo=self.vddo)
         record = read_record(self.folder / "whole.txt", ("time",) + names)
