@@ -6,7 +6,10 @@
 .param ten=0 generator=0
 
 * ring noise, from one 0.69 kohm ring load held for tnoise
-.param rload=0.69k tnoise=10p
+.param rload=0.69k tnoise=20p
+
+* largest time step of every transient, from the step study (doc/step_study.md)
+.param tmax=20p
 
 * the receiver's reference clock
 .param fref=16.368e6

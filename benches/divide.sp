@@ -11,7 +11,8 @@ set wr_vecnames
 save v(lo000) v(lo120) v(lo240) v(xdut.rail) v(xdut.n1) v(xdut.n2) v(xdut.n3) i(vsupply) i(vsupplyo)
 alterparam code = $nominal_code
 reset
-tran 2p $&tstop
+* largest step tmax and noise hold tnoise, 20 ps each (defaults.spice)
+tran 2p $&tstop 0 $&tmax
 
 * power over the last 40 output cycles
 let drawn = -supply*i(vsupply) - supply_out*i(vsupplyo)

@@ -42,3 +42,4 @@ xswitch240 0 lo240 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.
 inoise1 0 xdut.n1 dc 0 trrandom(2 {tnoise} 0 {inoise} 0)
 inoise2 0 xdut.n2 dc 0 trrandom(2 {tnoise} 0 {inoise} 0)
 inoise3 0 xdut.n3 dc 0 trrandom(2 {tnoise} 0 {inoise} 0)
+.csparam tmax={tmax}

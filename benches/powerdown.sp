@@ -6,7 +6,7 @@ restria power-down bench
 * en held low past the end of the run, supplies up from the start, and the pin left to a
 * real generator, so that nothing forces it below vss. The input comes on at ton, halfway.
 .param ten=1 generator=1
-* The ring is stopped, so its noise is left out: at the 10 ps default its current would
+* The ring is stopped, so its noise is left out: at the default hold its current would
 * swamp the nanoamperes of leakage being measured.
 .param rload=1e12 tnoise=1n
 .param window={4/fref} ton={100n + window + 10n}
@@ -23,7 +23,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vsupply) i(vsupplyo) v(lo000) v(lo120) v(lo240) v(ibias) v(refclk)
-tran 20p $&tstop
+* largest step tmax, 20 ps (defaults.spice); the ring noise is off here
+tran 2p $&tstop 0 $&tmax
 let ivdd = -i(vsupply)
 let ivddo = -i(vsupplyo)
 let lo000 = v(lo000)

@@ -4,7 +4,9 @@ restria prescaler bench
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8 vddo=1.8 fin=1.575e9
 .param ringlow=0.1 ringswing=0.7 rring=690 enabled=1 idlerun=0
-.csparam supply={vdd} frequency={fin}
+* largest time step, from the step study (doc/step_study.md)
+.param tmax=20p
+.csparam supply={vdd} frequency={fin} tmax={tmax}
 
 * supplies, one for each block so that each current is read alone
 vprescaler prescaler 0 {vdd}
@@ -55,7 +57,8 @@ let low = supply*0.1
 let high = supply*0.9
 
 * 1.575 GHz
-tran 2p 60n
+* largest step tmax, 20 ps
+tran 2p 60n 0 $&tmax
 
 * division, one figure for each output cycle after two cycles of start-up
 meas tran out3 when v(pclk)=$&half rise=3
@@ -116,7 +119,8 @@ print prescaler_current_ua
 * 1.7 GHz
 alterparam fin=1.7e9
 reset
-tran 2p 60n
+* largest step tmax, 20 ps
+tran 2p 60n 0 $&tmax
 meas tran out3 when v(pclk)=$&half rise=3
 meas tran out4 when v(pclk)=$&half rise=4
 meas tran out5 when v(pclk)=$&half rise=5

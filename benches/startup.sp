@@ -11,7 +11,8 @@ restria startup bench
 set wr_singlescale
 set wr_vecnames
 save v(lo000) v(lo120) v(lo240) v(xdut.pgate)
-tran 5p $&tstop
+* largest step tmax and noise hold tnoise, 20 ps each (defaults.spice)
+tran 2p $&tstop 0 $&tmax
 let lo000 = v(lo000)
 let lo120 = v(lo120)
 let lo240 = v(lo240)

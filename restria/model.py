@@ -486,7 +486,7 @@ class ModelBench(Testbench):
         lets, saved = _lets(names)
         control = ["alterparam amplitude = 0"]
         for code in codes:
-            control += [f"alterparam code = {code}", "reset", f"tran 2p {stop:.4g}", *lets,
+            control += [f"alterparam code = {code}", "reset", f"tran 2p {stop:.4g} 0 $&tmax", *lets,
                         f"wrdata model_free{code:02d}.txt {' '.join(names)}"]
         self._run("model_free", control, top=self.top, saved=saved)
         return {code: free_figures(read_record(self.folder / f"model_free{code:02d}.txt", ("time",) + names))
@@ -503,7 +503,7 @@ class ModelBench(Testbench):
         extra += [f"ikick{node[1]} 0 xdut.{node} pulse(0 {{kick_current}} {{kick_at}} 4p 4p 6p 1)" for node in NODES]
         # The pulse is 10 ps wide at its half height, so it carries charge / 10 ps times that.
         control = ["alterparam amplitude = 0", f"alterparam code = {code}", f"alterparam kick_at = {at:.9g}",
-                   f"alterparam kick_current = {charge / KICK_WIDTH:.9g}", "reset", f"tran 2p {stop:.7g}"]
+                   f"alterparam kick_current = {charge / KICK_WIDTH:.9g}", "reset", f"tran 2p {stop:.7g} 0 $&tmax"]
         return self.run(name, names, control, extra)
 
     def impulse_reference(self, code):
@@ -540,7 +540,7 @@ class ModelBench(Testbench):
         stop = INJECTION_ON + INJECTION_CYCLES * STAGES / fin
         names = NODES + ("rail", "iring", "idac", "ifeed", "iinput", "igm", "ivddo") + OUTPUTS + BUFFER_NODES
         control = [f"alterparam code = {code}", f"alterparam fin = {fin:.12g}",
-                   f"alterparam ton = {INJECTION_ON:.6g}", "reset", f"tran 2p {stop:.6g}"]
+                   f"alterparam ton = {INJECTION_ON:.6g}", "reset", f"tran 2p {stop:.6g} 0 $&tmax"]
         record = self.run("model_injection", names, control)
 
         time = record["time"]

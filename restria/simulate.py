@@ -112,7 +112,7 @@ class Testbench:
             control += [
                 f"alterparam code = {code}",
                 "reset",
-                f"tran 2p {stop:.4g}",
+                f"tran 2p {stop:.4g} 0 $&tmax",
                 *_write_record(f"free{code:02d}.txt"),
             ]
         self._run("free", control)
@@ -138,7 +138,7 @@ class Testbench:
             f"alterparam phase = {phase:.6g}",
             f"alterparam ton = {ton:.6g}",
             "reset",
-            f"tran 2p {stop:.6g}",
+            f"tran 2p {stop:.6g} 0 $&tmax",
             *_write_record(f"{name}.txt"),
         ])
         stimulus = self._stimulus(name, fin=fin, t_on=ton, vddo=self.vddo)

@@ -145,7 +145,7 @@ class WholeBench(Testbench):
             "alterparam ton = 0",
             "reset",
             f"stop when v(locked) > {vdd / 2:.4g}",
-            f"tran 2p {stop:.6g}",
+            f"tran 2p {stop:.6g} 0 $&tmax",
             *(f"let {name} = v({name})" for name in names),
             f"wrdata whole.txt {' '.join(names)}",
         ], fixture=self.folder / "fixture_logic.spice", saved=" ".join(f"v({name})" for name in names))
