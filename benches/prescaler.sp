@@ -4,8 +4,8 @@ restria prescaler bench
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8 vddo=1.8 fin=1.575e9
 .param ringlow=0.1 ringswing=0.7 rring=690 enabled=1 idlerun=0
-* largest time step, from the step study (doc/step_study.md)
-.param tmax=20p
+* largest time step, from the step study (doc/step_study.md): pclk's 26 ps fall moved 2.5 ps at 20 ps
+.param tmax=2p
 .csparam supply={vdd} frequency={fin} tmax={tmax}
 
 * supplies, one for each block so that each current is read alone
@@ -30,6 +30,10 @@ xbuffer240 vddo 0 node240 lo240 enable restria_buffer
 xswitch000 0 lo000 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xswitch120 0 lo120 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xswitch240 0 lo240 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* route to the mixer, 50 um of wire each outside the IP, moved here from restria_buffer
+croute000 lo000 0 5f
+croute120 lo120 0 5f
+croute240 lo240 0 5f
 
 * prescaler, its inputs through current sense sources
 vsense000 lo000 in000 0
@@ -57,7 +61,7 @@ let low = supply*0.1
 let high = supply*0.9
 
 * 1.575 GHz
-* largest step tmax, 20 ps
+* largest step tmax, 2 ps
 tran 2p 60n 0 $&tmax
 
 * division, one figure for each output cycle after two cycles of start-up
@@ -119,7 +123,7 @@ print prescaler_current_ua
 * 1.7 GHz
 alterparam fin=1.7e9
 reset
-* largest step tmax, 20 ps
+* largest step tmax, 2 ps
 tran 2p 60n 0 $&tmax
 meas tran out3 when v(pclk)=$&half rise=3
 meas tran out4 when v(pclk)=$&half rise=4

@@ -1,9 +1,11 @@
 """Draws Restria's drawn cells into build/gds/, one module a cell."""
+import buffer
 import common
+import feed
 import gm
 import ring
 
-CELLS = [ring, gm]
+CELLS = [ring, gm, feed, buffer]
 
 
 def main():

@@ -1,11 +1,11 @@
-# Generator of doc/restria_ring.png and doc/restria_gm.png: klayout -zz -r layout/plot.py (make layout)
+# Generator of the drawn cells' pictures in doc/ (doc/restria_ring.png and the rest): klayout -zz -r layout/plot.py (make layout)
 import os
 
 import pya
 
 layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
-for cell in ("restria_ring", "restria_gm"):
+for cell in ("restria_ring", "restria_gm", "restria_feed", "restria_buffer"):
     view = pya.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

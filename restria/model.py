@@ -59,6 +59,9 @@ REPEAT_TOLERANCE = 1e-15
 # Stop times are kept off the ring noise's 10 ps grid: a kicked run that ended on
 # one of its breakpoints once failed in ngspice with a vanishing time step.
 NOISE_STEP = 10e-12
+# The kicked runs read edge shifts of about 1 ps and keep a 10 ps largest step. At the
+# other runs' 20 ps the 2.5 fC linearity check moved 2.2% towards its 3% bound (step study).
+KICK_STEP = 10e-12
 
 NODES = ("n1", "n2", "n3")
 BUFFER_NODES = tuple(f"{stage}{output[2:]}" for output in OUTPUTS for stage in ("first", "second"))
@@ -503,7 +506,8 @@ class ModelBench(Testbench):
         extra += [f"ikick{node[1]} 0 xdut.{node} pulse(0 {{kick_current}} {{kick_at}} 4p 4p 6p 1)" for node in NODES]
         # The pulse is 10 ps wide at its half height, so it carries charge / 10 ps times that.
         control = ["alterparam amplitude = 0", f"alterparam code = {code}", f"alterparam kick_at = {at:.9g}",
-                   f"alterparam kick_current = {charge / KICK_WIDTH:.9g}", "reset", f"tran 2p {stop:.7g} 0 $&tmax"]
+                   f"alterparam kick_current = {charge / KICK_WIDTH:.9g}", "reset",
+                   f"tran 2p {stop:.7g} 0 {KICK_STEP:.3g}"]
         return self.run(name, names, control, extra)
 
     def impulse_reference(self, code):

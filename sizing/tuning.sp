@@ -20,6 +20,10 @@ xbuf240 vddo 0 n2 lo240 vddo restria_buffer
 xswitch000 0 lo000 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xswitch120 0 lo120 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xswitch240 0 lo240 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* route to the mixer, 50 um of wire each outside the IP, moved here from restria_buffer
+croute000 lo000 0 5f
+croute120 lo120 0 5f
+croute240 lo240 0 5f
 
 * kick, because the balanced ring is a valid DC solution
 ikick 0 n1 pwl(0 0 0.1n 50u 0.2n 0)

@@ -36,7 +36,4 @@ xn2 second first vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.7 as=0.7 pd=5
 xp2 second first vddo vddo sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.18 ps=10.18
 xn3 out second vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xp3 out second head3 vddo sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-
-* wire estimate, 50 um of output route to the mixer
-cwire out vss 5f
 .ends restria_buffer
