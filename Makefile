@@ -86,6 +86,7 @@ temperature-hold: venv layout
 
 sizing: venv layout
 	signoff extract signoff/restria_ring.toml restria_ring
+	signoff extract signoff/restria_buffer.toml restria_buffer
 	$(PYTHON) sizing/tables.py
 
 # restria_search as standard cells in SPICE, for the power-down bench

@@ -1,6 +1,6 @@
 * restria testbench defaults
 * A search bench includes this file ahead of the sign-off header, so that a value the header sets wins.
-.param fin=4.725e9 phase=0 amplitude=0.6 code=7 ton=30n tramp=0
+.param fin=4.725e9 phase=0 amplitude=0.6 code=9 ton=30n tramp=0
 
 * en rising time (0 follows the supplies) and the ibias generator (0 ideal, 1 a mirror)
 .param ten=0 generator=0

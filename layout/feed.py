@@ -5,8 +5,8 @@ from common import M2, RAIL_STRAP, VIA1, WIRE, Transistor, box, ground_strap, la
 
 # sizes
 SOURCE_DEVICE = "sky130_fd_pr__pfet_01v8_lvt"
-SOURCE_FINGER_W = 15.0
-SOURCE_FINGERS = 20
+SOURCE_FINGER_W = 30.0
+SOURCE_FINGERS = 10
 SOURCE_L = 0.5
 
 NAME = "restria_feed"

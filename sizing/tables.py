@@ -33,7 +33,7 @@ NOISE_FREQUENCY = 1.575e9
 NOISE_LOAD_LENGTH = 4.8
 
 # trrandom step and the load the transient benches size it from
-TNOISE = 10e-12
+TNOISE = 20e-12
 BENCH_LOAD = 0.69e3
 BENCH_KELVIN = 300.0
 BOLTZMANN = 1.380649e-23
@@ -51,8 +51,8 @@ TUNING_CURRENTS_MA = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.6, 1.8
                       2.4, 2.6, 2.8, 3.0)
 TUNING_SUPPLY = {"tt": 1.8, "ss": 1.62, "ff": 1.98}
 FEED_HEADROOM = 0.4
-# the drawn ring as extracted (make sizing extracts it first), and the buffer's schematic
-TUNING_CELLS = ("build/extracted/restria_ring.spice", "spice/restria_buffer.spice")
+# the drawn ring and buffer as extracted (make sizing extracts them first)
+TUNING_CELLS = ("build/extracted/restria_ring.spice", "build/extracted/restria_buffer.spice")
 
 # fet, resistor and capacitor files per corner
 CORNERS = {

@@ -31,3 +31,58 @@ These were written down before any run of the study. A bench whose figures move 
 | prescaler | current | 1% |
 | powerdown | current_ua | 1% or 1 nA, whichever is larger |
 | powerdown | outputs' highest level | 1 mV |
+
+## Runs
+
+Every run is `signoff sim signoff/restria.toml BENCH --corner tt_1v80_27C --samples 0` on 7cac342 (blocks as in the CI of 58e9f85, ring and transconductor extracted, the rest schematic), with `--at tmax=2p --at tnoise=10p` for the reference and `--at tmax=20p --at tnoise=20p` for the proposal (`--at tmax` alone for the prescaler and power-down decks, which set their own noise). Up to eight runs shared the machine's eight cores, so the times below are for comparing the two settings of one bench, not for budgeting.
+
+| Bench | Figure | 2 ps | 20 ps | Moved | Tolerance | Within |
+|---|---|---|---|---|---|---|
+| divide | locked, ratio, lock_cycles | 1, 3, 28 | 1, 3, 28 | none | equal, 2 cycles | yes |
+| divide | phase_error_deg | 0.0926 | 0.0884 | 0.004 | 0.02 | yes |
+| divide | phase_error_deg, both with the 20 ps noise hold | 0.1018 | 0.0884 | 0.013 | 0.02 | yes |
+| divide | ring nodes' signed spacing error, both with the 20 ps noise hold | -0.0543 | -0.0516 | 0.003 | 0.02 | yes |
+| divide | free-running 3 f0 (GHz) | 4.7035 | 4.7034 | 0.002% | 0.1% | yes |
+| divide | power_mw | 11.012 | 11.013 | 0.01% | 1% | yes |
+| lock | codes at 4.4, 4.725 and 5.1 GHz | 5, 7, 9 | 5, 7, 9 | none | equal | yes |
+| lock | phase_error_deg | 0.1025 | 0.1132 | 0.011 | 0.02 | yes |
+| lock | lock_cycles | 38 | 40 | 2 | 2 | yes |
+| lock | free-running 3 f0, worst of 16 codes | | | 0.025% (code 12) | 0.1% | yes |
+| lock | largest_step_pct | 3.8917 | 3.8951 | 0.003 points | 0.1 points | yes |
+| lockrange | low and high edge (GHz) | 4.3928, 4.9834 | 4.3928, 4.9834 | none | 0.25% | yes |
+| model | G3 at 5 fC (mrad/fC) | 3.8902 | 3.9426 | 1.35% | 3% | yes |
+| model | 2.5 fC linearity check (ratio) | 0.9992 | 0.9768 | 2.2% of its 3% bound | 3% | no, see below |
+| model | lock_range_pct | 12.998 | 13.126 | 1.0% | 3% | yes |
+| model | free-running 3 f0 at code 7 (GHz) | 4.7289 | 4.7283 | 0.013% | 0.1% | yes |
+| model | G3 at 5 fC, kicks at 10 ps | 3.8902 | 3.8908 | 0.02% | 3% | yes |
+| model | 2.5 fC linearity check, kicks at 10 ps | 0.9992 | 0.9986 | 0.06% | 3% | yes |
+| model | lock_range_pct, kicks at 10 ps | 12.998 | 12.954 | 0.34% | 3% | yes |
+| startup | started, codes 0 and 15 | 1, 1 | 1, 1 | none | equal | yes |
+| startup | start_ns, codes 0 and 15 | 72.49, 115.92 | 73.09, 116.21 | 0.6 ns | 2 ns | yes |
+| startup | pgate_settle_ns, codes 0 and 15 | 107.17, 160.92 | 107.21, 160.87 | 0.05 ns | 2 ns | yes |
+| prescaler | ratios, 1.575 and 1.7 GHz | 8, 8 | 8, 8 | none | equal | yes |
+| prescaler | input loads (fF) | 3.317 to 3.333 | 3.332 to 3.342 | 0.015 fF | 0.05 fF | yes |
+| prescaler | pclk rise (ps) | 40.25 to 40.28 | 40.77 to 41.51 | 1.2 ps | 2 ps | yes |
+| prescaler | pclk fall (ps) | 26.27 to 26.31 | 26.56 to 28.77 | 2.5 ps | 2 ps | no |
+| prescaler | current (uA) | 28.44 to 30.58 | 28.41 to 30.53 | 0.2% | 1% | yes |
+| powerdown | current_ua, input off and on (10 ps against 20 ps) | 0.01536, 0.02507 | 0.01536, 0.02510 | 0.1% | 1% or 1 nA | yes |
+| powerdown | outputs' highest level (uV, 10 ps against 20 ps) | 0.462 | 0.465 | 0.003 uV | 1 mV | yes |
+
+| Bench | Wall time at 2 ps | Wall time at 20 ps | Peak memory at 2 ps | Peak memory at 20 ps |
+|---|---|---|---|---|
+| divide | 1 min 52 s | 43 s | | |
+| lock | 24 min 2 s | 9 min 38 s | 2.44 GB | 0.86 GB |
+| lockrange | 19 min 57 s | 7 min 59 s | 0.63 GB | 0.25 GB |
+| model | 9 min 11 s | 3 min 47 s (3 min 11 s with kicks at 10 ps) | 1.12 GB | 0.40 GB |
+| startup (5 ps before) | 11 min 27 s | 3 min 50 s | 0.38 GB | |
+| prescaler | 2 min 21 s | 1 min 42 s | 0.49 GB | 0.37 GB |
+
+The divide bench's two runs with different noise holds show what the noise alone does: the ring nodes' own signed spacing error read +0.052 deg with the 10 ps hold and -0.054 deg with the 20 ps hold at the same 2 ps step, so that printed figure is set by the noise draw, and the step moves it by 0.003 deg.
+
+## Choices
+
+- divide, lock, lockrange and startup take the 20 ps largest step and the 20 ps noise hold. The lock range did not move at all, so the bench that R27 feared would need 2 ps does not.
+- The model takes 20 ps for its free-running, injection and noise runs, and its kicked runs keep a 10 ps largest step (`KICK_STEP` in `restria/model.py`). At 20 ps the 5 fC G3 moved only 1.35%, but the 2.5 fC linearity check fell from 0.9992 to 0.9768, two thirds of the way to the 3% bound at which the bench stops, and a corner that reads nearer the bound would fail CI on a step error. At 10 ps the check reads 0.9986.
+- The prescaler keeps 2 ps. pclk's fall time moved 2.5 ps, past the 2 ps allowed, and the 20 ps step saved only a quarter of its time.
+- The power-down bench has always run at 20 ps (its print step), and keeps it. Its 2 ps reference did not run: ngspice stopped at 649 ns with a vanishing time step on ibias, where the pin floats with the divider off. A run at 10 ps gave the same figures, so 10 ps stands as its reference. Both ran on the drawn buffers and feed (daeae63 with the buffer and feed cells added).
+- The model's reference was run on 7945d19 (the deck form before the step parameter), because the same deck given `tmax=2p` beside the 2 ps print step stopped on its own repeat check: a kicked run's edges before the kick were 21.6 fs off the reference run's (limit 1 fs). We have not found why an explicit largest step equal to the print step changes the time points before a breakpoint, and the 20 ps and 10 ps runs repeat to 0 fs.
