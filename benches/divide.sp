@@ -8,9 +8,10 @@ restria divide bench
 .control
 set wr_singlescale
 set wr_vecnames
-save v(lo000) v(lo120) v(lo240) v(xdut.rail) v(xdut.n1) v(xdut.n2) v(xdut.n3) i(vsupply) i(vsupplyo)
 alterparam code = $nominal_code
 reset
+* after reset, which forgets an earlier save
+save v(lo000) v(lo120) v(lo240) v(xdut.rail) v(xdut.n1) v(xdut.n2) v(xdut.n3) i(vsupply) i(vsupplyo)
 * largest step tmax and noise hold tnoise, 20 ps each (defaults.spice)
 tran 2p $&tstop 0 $&tmax
 

@@ -52,6 +52,20 @@ def _write_record(path):
             f"wrdata {path} {' '.join(OUTPUTS)} rail"]
 
 
+def _saving(control, saved):
+    """The control lines with the save list repeated after each reset.
+
+    reset rebuilds the circuit and forgets an earlier save, and every node of the divider
+    is then kept in memory.
+    """
+    lines = []
+    for line in control:
+        lines.append(line)
+        if line.strip().lower() == "reset":
+            lines.append(f"save {saved}")
+    return lines
+
+
 def deck_text(name, control, header, netlist, root=ROOT, top=None, extra=(),
               saved="v(lo000) v(lo120) v(lo240) v(xdut.rail)", fixture=None):
     """Text of one search deck around its control lines."""
@@ -69,7 +83,7 @@ def deck_text(name, control, header, netlist, root=ROOT, top=None, extra=(),
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {saved}",
-        *control,
+        *_saving(control, saved),
         ".endc",
         ".end",
         ""])

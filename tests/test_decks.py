@@ -129,3 +129,20 @@ def test_crossings_use_the_signoff_cells_settings_and_benches():
         assert bench == benches[bench["name"]]
     for corner in crossings["corner"]:
         assert corner["params"]["vddo"] == corner["vdd"]
+
+
+def test_save_list_follows_every_reset(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    control = ["alterparam code = 3", "reset", "tran 2p 10n", "alterparam code = 4", "reset", "tran 2p 10n"]
+    lines = deck_text("trial", control, tmp_path / "header.spice", netlist, saved="v(lo000)").splitlines()
+    resets = [index for index, line in enumerate(lines) if line == "reset"]
+    assert len(resets) == 2
+    assert all(lines[index + 1] == "save v(lo000)" for index in resets)
+    assert lines.index("tran 2p 10n") > resets[0] + 1
+
+
+def test_divide_deck_saves_after_its_reset():
+    lines = [line.strip() for line in (BENCHES / "divide.sp").read_text().splitlines()]
+    reset = lines.index("reset")
+    assert any(line.startswith("save ") for line in lines[reset:lines.index("tran 2p $&tstop 0 $&tmax")])

@@ -155,3 +155,25 @@ Two traps came from the tools. ngspice's adc_bridge with in_low below in_high se
 We first put the synthesised logic (about 4,000 transistors of standard cells) into the power-down bench itself. Under the bench's 20 ps steps and its 4.725 GHz input window, one corner ran for over ten minutes before we stopped it. The logic now has its own power-down bench with en low and refclk running, which reads 4.1 nA at tt and 35.7 nA at ff and 85 C (`signoff sim signoff/restria.toml logic_powerdown` on 355d0d9), so the clock gate at the pin holds. The analog bench's 4.21 uA and the logic's 0.036 uA together stay under the 5 uA budget at ff, and the logic's own row of 100 nA is our split of that budget.
 
 The first whole-circuit runs (the `whole` bench at the three CI corners on the tree of 355d0d9) stopped at 1.587 us at every corner with "Timestep too small" on the DAC's enb node. That time is refclk's 125th rising edge, and with a period of 12.6984 ns that edge lands on the ring noise's 10 ps grid, whose samples are breakpoints too. Two breakpoints a rounding error apart left the solver a step of 2.5e-24 s. The search had moved the code four times by then at ss and ff. refclk in that bench is now a smooth source (tanh of a sine, edges of about 0.2 ns) with no breakpoints at all.
+
+## The drawn buffers slowed the ring by 5.5%
+
+With restria_buffer drawn, code 7 no longer locked 4.725 GHz at tt or ss (divide bench, ratio 3.076 at tt and 3.353 at ss, on the first cut of the buffer). The free-running 3 f0 at code 7 fell from 4.703 to 4.446 GHz at tt. Each ring node now sees 52 fF through the buffer's coupling MIM, where the schematic gave 36 fF. About 8 fF of that is the MIM's bottom plate to the substrate (10 fF), which reaches the ring through the 0.4 pF coupling whichever plate faces the ring, about 4 fF is the Miller copy of 1.3 fF between bias and first, and about 4 fF is wiring on first. The tuning DAC is there for exactly this, so we moved the nominal code from 7 to 9, the code that the lock bench picks at tt on the drawn cells (4.796 GHz free-running, lock bench on the first cut). The lock codes became 7, 9 and 11 at tt, 9, 10 and 13 at ss and 3, 5 and 8 at ff for 4.4, 4.725 and 5.1 GHz, and code 15 still reaches 5.33 GHz at ss. The sizing tables were remade with the extracted buffer.
+
+## Header fingers doubled the cost of every divider run
+
+The first cut of the drawn buffer had its headers in 12 um fingers (16 and 30 of them) and the feed had 20 fingers of 15 um. Magic extracts each finger as its own transistor, so a buffer held 66 devices where the schematic has 12, and a divide run at tt took 84 s against 48 s with the same netlist's parallel fingers merged by hand (three runs side by side on one machine, build folders only). The headers are now 8 and 15 fingers of 24 um and the feed 10 fingers of 30 um. The headers and the feed carry DC only, so their gate resistance does not matter. A buffer now holds 43 devices, the divide run takes 66 s, and the buffer's own rows and fault moved by under 0.1 ps.
+
+## Drawing the buffer
+
+Magic takes length off a bent resistor at each bend, so the feedback resistor drawn as 4 legs of 24 um extracted as L = 92.2 and failed LVS. It is now 8 legs of 12.4 um (L = 95.95). The first floorplan added 33% to the buffer's delay at ss (304 ps against 227.5 ps on the schematic). The MIM over the headers put about 20 fF on bias, shielded channel tracks put about 14 fF on first, and gate and drain wires ran 0.26 um apart. With nothing under the MIM, a short channel, drain wires 0.9 um from the gate wires and contacts over half of each finger, the drawn buffer adds 19% (271.6 ps). The psdm spacing between neighbouring NMOS guard rings (0.38 um) and the met1 area of unused gate pads also failed DRC on the way.
+
+The buffer's own bench first took its operating point with the ring node at its low level. The first stage then saturated, and the self-bias recovered through the whole 90 kohm rather than its Miller-divided value (about 40 ns), which read as a 1.9 ns rise time at ss. The operating point is now taken with the node at its mean.
+
+## Drawing the feed
+
+The second via row on each of the feed's drain strips first sat 0.40 um below the first, which left 0.08 um notches between the via pads on the 0.23 um strips (met1 spacing, 20 errors in KLayout and 80 in Magic). The rows are now 0.32 um apart so that the pads touch. The drawn feed puts 122.6 to 134.5 fF on the rail (feed_alone bench), against 114 to 144 fF for the schematic's single device. Sharing the drains halves the junction, and the wiring between the interleaved strips gives most of it back.
+
+## The 2 ps references of the step study
+
+The power-down deck did not run with a 2 ps largest step: ngspice stopped at 649 ns with a vanishing time step on ibias, which floats while the divider is off. It has always run at 20 ps, and a 10 ps run gave the same figures. The model's kicked runs with `tmax=2p` given beside the 2 ps print step failed the bench's own repeat check (a kicked run's edges before its kick 21.6 fs off the unkicked run's, limit 1 fs), while the same deck with the print step alone repeats to 0 fs. We took the model's 2 ps reference from the deck before the change and did not find the cause. `doc/step_study.md` has both.
