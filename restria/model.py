@@ -577,7 +577,8 @@ class ModelBench(Testbench):
         control = ["alterparam amplitude = 0", f"alterparam code = {code}", "reset",
                    f"noise v(xdut.n1) iprobe lin 1 {f0:.6g} {f0:.6g}", "setplot noise1",
                    "let density = inoise_spectrum", "wrdata model_noise.txt density"]
-        self._run("model_noise", control, top=self.top, extra=extra, saved="v(xdut.n1)")
+        # A save list leaves .noise with nothing to write, so this run saves nothing.
+        self._run("model_noise", control, top=self.top, extra=extra, saved=None)
         density = read_record(self.folder / "model_noise.txt", ("frequency", "density"))["density"]
         return float(density[0]) ** 2
 

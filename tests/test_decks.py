@@ -146,3 +146,11 @@ def test_divide_deck_saves_after_its_reset():
     lines = [line.strip() for line in (BENCHES / "divide.sp").read_text().splitlines()]
     reset = lines.index("reset")
     assert any(line.startswith("save ") for line in lines[reset:lines.index("tran 2p $&tstop 0 $&tmax")])
+
+
+def test_no_save_list_for_noise(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    control = ["reset", "noise v(xdut.n1) iprobe lin 1 1e9 1e9"]
+    text = deck_text("noise", control, tmp_path / "header.spice", netlist, saved=None)
+    assert not any(line.startswith("save") for line in text.splitlines())
