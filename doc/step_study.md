@@ -86,3 +86,8 @@ The divide bench's two runs with different noise holds show what the noise alone
 - The prescaler keeps 2 ps. pclk's fall time moved 2.5 ps, past the 2 ps allowed, and the 20 ps step saved only a quarter of its time.
 - The power-down bench has always run at 20 ps (its print step), and keeps it. Its 2 ps reference did not run: ngspice stopped at 649 ns with a vanishing time step on ibias, where the pin floats with the divider off. A run at 10 ps gave the same figures, so 10 ps stands as its reference. Both ran on the drawn buffers and feed (daeae63 with the buffer and feed cells added).
 - The model's reference was run on 7945d19 (the deck form before the step parameter), because the same deck given `tmax=2p` beside the 2 ps print step stopped on its own repeat check: a kicked run's edges before the kick were 21.6 fs off the reference run's (limit 1 fs). We have not found why an explicit largest step equal to the print step changes the time points before a breakpoint, and the 20 ps and 10 ps runs repeat to 0 fs.
+
+## Fewer free-running cycles in the lock bench
+
+The lock bench reads each code's free-running 3 f0 over 30 cycles after 5 ns, which is about 40% of its simulated time. With 15 cycles (lock bench at tt on addab26, both runs side by side) every code read 0.4 to 0.5% faster, because the rail is still settling in the first 20 ns, and the code picked for 4.725 GHz moved from 9 to 8. That is outside the tolerance (the codes must be equal), so the bench keeps 30 cycles.
+
