@@ -59,9 +59,10 @@ REPEAT_TOLERANCE = 1e-15
 # Stop times are kept off the ring noise's 10 ps grid: a kicked run that ended on
 # one of its breakpoints once failed in ngspice with a vanishing time step.
 NOISE_STEP = 10e-12
-# The kicked runs read edge shifts of about 1 ps and keep a 10 ps largest step. At the
-# other runs' 20 ps the 2.5 fC linearity check moved 2.2% towards its 3% bound (step study).
-KICK_STEP = 10e-12
+# The kicked runs read edge shifts of about 1 ps and keep a 5 ps largest step. At 20 ps the
+# 2.5 fC linearity check moved 2.2% towards its 3% bound at tt, and at 10 ps 1.3 to 1.8% at
+# ss and ff (step study).
+KICK_STEP = 5e-12
 
 NODES = ("n1", "n2", "n3")
 BUFFER_NODES = tuple(f"{stage}{output[2:]}" for output in OUTPUTS for stage in ("first", "second"))

@@ -82,7 +82,7 @@ The divide bench's two runs with different noise holds show what the noise alone
 ## Choices
 
 - divide, lock, lockrange and startup take the 20 ps largest step and the 20 ps noise hold. The lock range did not move at all, so the bench that R27 feared would need 2 ps does not.
-- The model takes 20 ps for its free-running, injection and noise runs, and its kicked runs keep a 10 ps largest step (`KICK_STEP` in `restria/model.py`). At 20 ps the 5 fC G3 moved only 1.35%, but the 2.5 fC linearity check fell from 0.9992 to 0.9768, two thirds of the way to the 3% bound at which the bench stops, and a corner that reads nearer the bound would fail CI on a step error. At 10 ps the check reads 0.9986.
+- The model takes 20 ps for its free-running, injection and noise runs, and its kicked runs keep a 5 ps largest step (`KICK_STEP` in `restria/model.py`). At 20 ps the 5 fC G3 moved only 1.35%, but the 2.5 fC linearity check fell from 0.9992 to 0.9768, two thirds of the way to the 3% bound at which the bench stops, and a corner that reads nearer the bound would fail CI on a step error. At 10 ps the check read 0.9986 at tt. The model's own CI runs at ss and ff, on the drawn buffers and feed at the nominal code 9 (addab26 with the save fixes), then read 0.983 and 0.980 with 10 ps kicks and 0.996 and 0.998 with 5 ps kicks, while G3 moved 0.4% and 0.6% and the lock range 0.4% and 0.6%. So the kicks take 5 ps, which at tt cost about 10% more time than 10 ps.
 - The prescaler keeps 2 ps. pclk's fall time moved 2.5 ps, past the 2 ps allowed, and the 20 ps step saved only a quarter of its time.
 - The power-down bench has always run at 20 ps (its print step), and keeps it. Its 2 ps reference did not run: ngspice stopped at 649 ns with a vanishing time step on ibias, where the pin floats with the divider off. A run at 10 ps gave the same figures, so 10 ps stands as its reference. Both ran on the drawn buffers and feed (daeae63 with the buffer and feed cells added).
 - The model's reference was run on 7945d19 (the deck form before the step parameter), because the same deck given `tmax=2p` beside the 2 ps print step stopped on its own repeat check: a kicked run's edges before the kick were 21.6 fs off the reference run's (limit 1 fs). We have not found why an explicit largest step equal to the print step changes the time points before a breakpoint, and the 20 ps and 10 ps runs repeat to 0 fs.
