@@ -13,7 +13,7 @@ The model measures G3, the third harmonic of the three nodes' impulse sensitivit
 
 Every point is within 20%, and the largest gap is 7.6% at ff. The lock-range bench bisects each edge to 0.25% of 4.725 GHz, so its figure carries about 0.5% of its own. The table made on 961eaaa, with the poly ladder, schematic buffers and feed and the nominal code 7, had its largest gap at ff too (+9.4%).
 
-The ss and ff codes are the ones that the lock bench picks for 4.725 GHz there on the drawn cells (lock bench on addab26's layout, outside CI). At ss the 2.5 fC check reads 1.024, within its 3% bound but nearer it than at the other points. The CI's own model run at ss holds the nominal code 9 and reads 0.983 there (`signoff sim signoff/restria.toml model --corner ss_1v62_m40C` on the same tree).
+The ss and ff codes are the ones that the lock bench picks for 4.725 GHz there on the drawn cells (lock bench on addab26's layout, outside CI). These runs kicked the nodes with a 10 ps largest step. At ss the 2.5 fC check read 1.024, within its 3% bound but nearer it than at the other points, and the step study then found that 10 ps moves that check by up to 1.8% at ss and ff, so the kicks now take 5 ps (`step_study.md`). G3 moved by under 0.6% between the two steps, so the table's lock ranges stand.
 
 The slope-based figure is 1.3 to 3.2 times the kicked one, which is why the model uses the kicks. The linear ring's Q assumes sinusoidal stages, and this ring's nodes switch with corners. The ratio is nearest one at ff, where the ring's swing is smallest and its nodes are nearest to sinusoids.
 
