@@ -2,7 +2,7 @@
 
 Restria's CI corners pair each transistor corner with its own passives, temperature and supply: tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C. The specification's ranges allow other combinations, and some of them are harder. The body of the res_high_po loads rises by 514 ppm/K while their heads do not, so the ring is slowest at ss and 85 C and fastest at ff and -40 C, not at the CI extremes. The resistor spread widens from about 1.26 to 1.41 there, and the tuning's figure of merit M falls by about a tenth. The passives can also sit at the other end from the transistors, which moves the ring's gain and its rail.
 
-These points run once, by hand and outside CI, from `crossings/restria_crossings.toml`. It uses the same cells, `[spice]` settings and lock and start-up benches as `signoff/restria.toml`, with corners of its own, and it does not include the locked limits. Its verdict is never the product's sign-off. The crossings were run on 3c94f6d and not again after the enable switches and the prescaler came in (9f696cb), so they do not cover those changes.
+These points run once, by hand and outside CI, from `crossings/restria_crossings.toml`. It uses the same cells, `[spice]` settings and lock and start-up benches as `signoff/restria.toml`, with corners of its own, and it does not include the locked limits. Its verdict is never the product's sign-off. The crossings were last run on fb65fdd, with the enable switches, the prescaler and the drawn buffers and feed.
 
 ## Corners
 
@@ -49,21 +49,31 @@ A crossing that fails is mended, then kept as a row of `signoff/restria.toml` (a
 
 ## Results
 
-The crossings were last run on the circuits of 3c94f6d, with the n-diffusion ladder in the DAC, the nine-finger DAC diode, the 5.73 x 10.6 um ring loads and the smaller buffer output stages, the ring and transconductor drawn and extracted. That run was `signoff sim crossings/restria_crossings.toml lock startup -j 2`, the lock and start-up benches of `make crossings` without its model bench, which has only stretch rows and was left out to save about 100 core minutes. Every row was met at all seven points: each point locks all three targets, and both ends of the code range start within 240 ns, with pgate settled by 311 ns.
+The crossings were last run on fb65fdd, with the buffers and the feed drawn and extracted beside the ring and the transconductor, the 20 ps step of `step_study.md` and the nominal code 9. That run was `signoff sim crossings/restria_crossings.toml lock startup -j 4`, the lock and start-up benches of `make crossings` without its model bench, which has only stretch rows. Six of the seven points lock all three targets. The slowest point, ss_1v62_85C, no longer locks 5.1 GHz, and that miss is listed in `signoff/pending`. Both ends of the code range start at every point, within 132 ns of en rising, with pgate settled by 202 ns.
 
 | Corner | 3 f0 at codes 0 and 15 (GHz) | lock_4400 (code) | lock_4725 (code) | lock_5100 (code) | phase_error (deg) | lock_time (cycles) | feed V_SD at the ripple's peak, code 15 (V) | largest step (%) |
 |---|---|---|---|---|---|---|---|---|
-| ff_1v62_85C | 4.34 to 6.12 | 1 (1) | 1 (5) | 1 (8) | 0.033 | 21 | 0.39 | 3.0 |
-| ss_1v62_85C | 3.40 to 5.26 | 1 (7) | 1 (10) | 1 (13) | 0.043 | 56 | 0.20 | 3.8 |
-| ff_1v98_m40C | 4.19 to 6.68 | 1 (2) | 1 (4) | 1 (7) | 0.036 | 20 | 0.62 | 3.7 |
-| ss_rclow_1v62_m40C | 4.43 to 5.95 | 1 (1) | 1 (6) | 1 (10) | 0.123 | 18 | 0.35 | 2.9 |
-| ss_rclow_1v62_85C | 4.34 to 5.75 | 1 (3) | 1 (7) | 1 (10) | 0.027 | 24 | 0.37 | 2.6 |
-| ff_rchigh_1v98_m40C | 3.52 to 6.67 | 1 (5) | 1 (6) | 1 (8) | 0.044 | 45 | 0.31 | 5.0 |
-| ff_rchigh_1v98_85C | 3.70 to 6.31 | 1 (4) | 1 (6) | 1 (8) | 0.049 | 40 | 0.35 | 4.1 |
+| ff_1v62_85C | 4.13 to 5.82 | 1 (4) | 1 (7) | 1 (10) | 0.101 | 31 | 0.38 | 3.0 |
+| ss_1v62_85C | 3.24 to 5.00 | 1 (9) | 1 (12) | 0 | 0.127 | 60 | 0.20 | 3.8 |
+| ff_1v98_m40C | 3.94 to 6.31 | 1 (4) | 1 (6) | 1 (8) | 0.080 | 26 | 0.61 | 3.8 |
+| ss_rclow_1v62_m40C | 4.26 to 5.66 | 1 (5) | 1 (9) | 1 (11) | 0.149 | 24 | 0.35 | 2.9 |
+| ss_rclow_1v62_85C | 4.21 to 5.49 | 1 (5) | 1 (8) | 1 (12) | 0.149 | 23 | 0.37 | 2.6 |
+| ff_rchigh_1v98_m40C | 3.31 to 6.29 | 1 (6) | 1 (7) | 1 (9) | 0.095 | 54 | 0.30 | 5.0 |
+| ff_rchigh_1v98_85C | 3.49 to 5.98 | 1 (6) | 1 (8) | 1 (10) | 0.073 | 49 | 0.33 | 4.2 |
 
-The slowest point, ss_1v62_85C, reaches 5.26 GHz at code 15 (5.25 GHz on 961eaaa), and 5.1 GHz locks at code 13. The diffusion ladder's drop is larger when hot, so the hot points' top codes run a little faster and the cold points' a little slower than with the poly ladder: ss_rclow_1v62_m40C reaches 5.95 GHz at code 15 against 6.04 before. At both ss points with low passives code 0 still sits just below the bottom of the tuning curve, so code 1 runs slower than code 0 (`falling_codes` = 1 there, 0 elsewhere), as on 961eaaa. 4.4 GHz locks at codes 1 and 3 there, so no row is touched, but a search that assumes monotonic tuning must not start from code 0 at those points. The step near 5% at ff_rchigh_1v98_m40C is as before. pgate settles latest at ss_1v62_85C and code 15, 310 ns against at most 300 ns before; we take that to be the diffusion's junction capacitance along the ladder, which was not checked on its own.
+Every point runs about 5% slower than on 3c94f6d, because each drawn buffer puts 52 fF on its ring node where the schematic put 36 fF (`design_notes.md`). At ss_1v62_85C code 15 now runs free at 5.00 GHz, where it ran at 5.26 GHz, and 5.1 GHz needs the lock's top edge 2% above that. The feed keeps only 0.20 V at the ripple's peak there, so it leaves saturation on the input's swing and shunts the injection at the code that needs it most, and codes 13 to 15 all failed to lock 5.1 GHz. The fix is to give the ring back the speed that the buffers took (shorter loads) or the feed more headroom, and either moves the ring again, so it is left to the work that redraws the ladder. At both ss points with low passives code 0 still sits just below the bottom of the tuning curve (`falling_codes` 1 and 2), as before, and 4.4 GHz locks at code 5 there.
 
-The runs before this one, on 961eaaa and 937e0ee, met every row as well, with the figures of the table in the history of this file.
+| Corner | start at code 0 and 15 (ns after en) | pgate settled at code 0 and 15 (ns after en) |
+|---|---|---|
+| ff_1v62_85C | 82.6, 116.9 | 119.7, 169.1 |
+| ss_1v62_85C | 85.1, 132.0 | 128.9, 201.9 |
+| ff_1v98_m40C | 62.2, 96.9 | 85.2, 127.2 |
+| ss_rclow_1v62_m40C | 85.8, 119.4 | 105.6, 153.0 |
+| ss_rclow_1v62_85C | 96.5, 126.8 | 128.9, 181.2 |
+| ff_rchigh_1v98_m40C | 73.8, 103.3 | 85.2, 142.8 |
+| ff_rchigh_1v98_85C | 79.4, 111.4 | 101.4, 171.3 |
+
+The runs before this one, on 3c94f6d, 961eaaa and 937e0ee, met every row, with the figures of the table in the history of this file.
 
 ### Model coverage at the crossings
 
