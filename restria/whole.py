@@ -133,31 +133,53 @@ def logic_lines(vdd, vvp):
     ]
 
 
+RECORDED = OUTPUTS + CODE_BITS + ("locked",)
+SAVED = " ".join(f"v({name})" for name in RECORDED)
+
+
+def control_lines(vdd, stop, names=RECORDED):
+    """The control lines of the search run, from the en and input settings to the record."""
+    return [
+        f"alterparam ten = {EN_RISE:.6g}",
+        "alterparam ton = 0",
+        "reset",
+        f"stop when v(locked) > {vdd / 2:.4g}",
+        # Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit, which
+        # took 1.5 times the time steps of the transistor benches. xtrtol keeps their 7.
+        "set xtrtol=7",
+        f"tran 2p {stop:.6g} 0 $&tmax",
+        *(f"let {name} = v({name})" for name in names),
+        f"wrdata whole.txt {' '.join(names)}",
+    ]
+
+
 class WholeBench(Testbench):
     def search(self, stop=STOP):
         vvp = compile_logic(self.folder)
         vdd = float(os.environ["SIGNOFF_VDD"])
         fixture = fixture_without_codes((ROOT / "benches" / "fixture.spice").read_text())
         (self.folder / "fixture_logic.spice").write_text(fixture + "\n".join(logic_lines(vdd, vvp.name)) + "\n")
-        names = OUTPUTS + CODE_BITS + ("locked",)
-        self._run("whole", [
-            f"alterparam ten = {EN_RISE:.6g}",
-            "alterparam ton = 0",
-            "reset",
-            f"stop when v(locked) > {vdd / 2:.4g}",
-            f"tran 2p {stop:.6g} 0 $&tmax",
-            *(f"let {name} = v({name})" for name in names),
-            f"wrdata whole.txt {' '.join(names)}",
-        ], fixture=self.folder / "fixture_logic.spice", saved=" ".join(f"v({name})" for name in names))
+        self._run("whole", control_lines(vdd, stop), fixture=self.folder / "fixture_logic.spice", saved=SAVED)
         stimulus = self._stimulus("whole", fin=float(os.environ.get("SIGNOFF_FIN", 4.725e9)), vdd=vdd,
                                   vddo=self.vddo)
-        record = read_record(self.folder / "whole.txt", ("time",) + names)
+        record = read_record(self.folder / "whole.txt", ("time",) + RECORDED)
         return measure_search(record, stimulus)
+
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A number as SPICE reads it, with an optional scale suffix (300n, 1.5u)."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*\s*", text, re.I)
+    if not match:
+        raise SimulationError(f"{text!r} is not a number")
+    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1)
 
 
 def main():
     # --at stop=... shortens the run, to time the deck
-    report(WholeBench().search(float(os.environ.get("SIGNOFF_STOP", STOP))))
+    report(WholeBench().search(spice_number(os.environ.get("SIGNOFF_STOP", str(STOP)))))
 
 
 if __name__ == "__main__":

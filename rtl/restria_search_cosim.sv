@@ -20,14 +20,18 @@ module restria_search_cosim (
   // The whole-circuit run needs a window of about 200 ns (about 40 counts) to tell a locking
   // code from a neighbour outside its band. With refclk at 78.75 MHz, 16 cycles make 203 ns, over
   // which 4.725 GHz / 24 gives exactly 40 counts. One count is then 2.5% and the tolerance is one
-  // count, so a neighbour whose mean frequency differs by about 5% reads out of tolerance. A code
-  // step waits 102 ns and the first window after en 406 ns (the start-up window), which keeps
-  // the run near 2 us.
+  // count, so a neighbour whose mean frequency differs by about 5% reads out of tolerance.
   localparam int WINDOW = 16;
   localparam int TARGET = 40;
   localparam int TOLERANCE = 1;
+
+  // 102 ns after a code step. At ss_1v62_m40C the ring comes within 1% of its new frequency
+  // about 90 ns after a step to a code outside the band, so this wait stays.
   localparam int SETTLE = 8;
-  localparam int START = 32;
+
+  // 216 ns after en, for pgate to settle (168 ns at worst) and the ring to lock (40 ns more).
+  // The reset release adds one or two cycles on top.
+  localparam int START = 17;
 
   restria_search #(
     .WINDOW(WINDOW), .TARGET(TARGET), .TOLERANCE(TOLERANCE), .SETTLE(SETTLE), .START(START),

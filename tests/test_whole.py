@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from restria import whole
-from restria.simulate import SimulationError
+from restria.simulate import SimulationError, deck_text
 from restria.waveform import MeasurementError, Record, Stimulus
 
 from records import FIN, trapezoid
@@ -83,8 +83,51 @@ def test_fixture_loses_exactly_its_code_sources():
         whole.fixture_without_codes(text.replace("vcode3 code3 0 0\n", ""))
 
 
-def test_wrapper_target_matches_the_bench_refclk():
+def wrapper_parameter(name):
     text = (whole.ROOT / "rtl" / "restria_search_cosim.sv").read_text()
-    window = int(text.split("localparam int WINDOW = ")[1].split(";")[0])
-    target = int(text.split("localparam int TARGET = ")[1].split(";")[0])
-    assert target == round(4.725e9 / 24 * window / whole.REFCLK_HZ)
+    return int(text.split(f"localparam int {name} = ")[1].split(";")[0])
+
+
+def test_wrapper_target_matches_the_bench_refclk():
+    assert wrapper_parameter("TARGET") == round(4.725e9 / 24 * wrapper_parameter("WINDOW") / whole.REFCLK_HZ)
+
+
+def test_the_waits_cover_start_up_and_settling():
+    # pgate settles within 168 ns of en and the ring locks within 40 ns more (start-up and lock
+    # benches), and the ring is within 1% of a new code's frequency 90 ns after the step (whole
+    # run at ss_1v62_m40C)
+    period = 1 / whole.REFCLK_HZ
+    assert wrapper_parameter("START") * period > 168e-9 + 40e-9
+    assert wrapper_parameter("SETTLE") * period > 90e-9
+
+
+def whole_deck(tmp_path):
+    text = deck_text("whole", whole.control_lines(VDD, 4e-6), tmp_path / "header.spice", tmp_path / "cells.spice",
+                     saved=whole.SAVED)
+    return text.split(".control")[1].splitlines()
+
+
+def test_the_deck_keeps_only_the_eight_recorded_vectors(tmp_path):
+    # reset forgets an earlier save, and the run then kept all 650 nodes (2.7 GB a microsecond)
+    control = whole_deck(tmp_path)
+    reset, tran = control.index("reset"), next(index for index, line in enumerate(control) if line.startswith("tran "))
+    saves = [line for line in control[reset:tran] if line.startswith("save ")]
+    assert saves and all(line.split()[1:] == [f"v({name})" for name in whole.RECORDED] for line in saves)
+    assert len(whole.RECORDED) == 8
+
+
+def test_the_run_keeps_the_transistor_benches_trtol(tmp_path):
+    control = whole_deck(tmp_path)
+    assert "set xtrtol=7" in control[:next(index for index, line in enumerate(control) if line.startswith("tran "))]
+
+
+@pytest.mark.parametrize("text, value", [("300n", 300e-9), ("3e-7", 300e-9), ("1.5u", 1.5e-6), ("2US", 2e-6),
+                                         ("4e-06", 4e-6), ("20ps", 20e-12), ("10meg", 10e6), ("2m", 2e-3)])
+def test_a_stop_time_reads_as_spice_reads_it(text, value):
+    assert whole.spice_number(text) == pytest.approx(value)
+
+
+def test_a_stop_time_that_is_not_a_number_fails():
+    with pytest.raises(SimulationError, match="not a number"):
+        whole.spice_number("soon")
+
