@@ -26,7 +26,7 @@ module restria_search_cosim (
   localparam int TOLERANCE = 1;
 
   // 102 ns after a code step. At ss_1v62_m40C the ring comes within 1% of its new frequency
-  // about 90 ns after a step to a code outside the band, so this wait stays.
+  // 90 to 100 ns after a step to a code outside the band, so this wait is not shortened.
   localparam int SETTLE = 8;
 
   // 216 ns after en, for pgate to settle (168 ns at worst) and the ring to lock (40 ns more).

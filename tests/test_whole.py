@@ -94,11 +94,11 @@ def test_wrapper_target_matches_the_bench_refclk():
 
 def test_the_waits_cover_start_up_and_settling():
     # pgate settles within 168 ns of en and the ring locks within 40 ns more (start-up and lock
-    # benches), and the ring is within 1% of a new code's frequency 90 ns after the step (whole
+    # benches), and the ring is within 1% of a new code's frequency 100 ns after the step (whole
     # run at ss_1v62_m40C)
     period = 1 / whole.REFCLK_HZ
     assert wrapper_parameter("START") * period > 168e-9 + 40e-9
-    assert wrapper_parameter("SETTLE") * period > 90e-9
+    assert wrapper_parameter("SETTLE") * period > 100e-9
 
 
 def whole_deck(tmp_path):
