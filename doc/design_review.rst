@@ -189,3 +189,31 @@ Fourth review: holding the lock on every die
      - serious
      - refclk is ANDed with en at the logic's pin. A header opens the pin copier's source before pbias and pgate are pulled up, so the generator's 20 uA has no path. The buffers' headers and pull-down hold every output low with no crowbar current.
      - ``powerdown_current_tt`` (1 uA), ``powerdown_current`` (5 uA) and the outputs-low rows of the ``powerdown`` bench, with ibias sunk by a bench-side mirror and refclk running, and ``logic_powerdown_current`` for the synthesised logic with refclk running
+
+Fifth review: verification within budget and the drawn output path
+-------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R27
+     - A longer time step may not close the CPU budget if the model, the lock range and the model's fault must keep 2 ps.
+     - serious
+     - Every transient takes its largest step from ``tmax`` and its ring noise hold from ``tnoise`` (20 ps each). The study kept every bench within its stated tolerance at 20 ps except the model's kicked runs (5 ps) and the prescaler (2 ps). The lock range did not move at all. The lock bench's free-running read was tried at 15 cycles and moved the tt code, so it keeps 30. Save lists now survive each ``reset``, which had kept every node of the divider in memory. The budget is still missed, see ``ci_core_minutes`` in ``signoff/pending``.
+     - ``doc/step_study.md`` and ``doc/bench_times.md`` (clean-clone CI)
+   * - R29
+     - A layout fault must pass LVS and still fail a row, and the drawn buffers' wiring never met the slow and fast corners.
+     - serious
+     - restria_buffer and restria_feed are drawn, carry layout keys in ``signoff/restria.toml`` and so run every row extracted, and each has its own configuration with rows at every corner. The buffer's fault runs the output on met3 back along the bias line, which adds 3.3 fF to out and passes LVS. The dummy buffers at the row's ends and the macro's wires come with the macro.
+     - ``buffer_output_along_bias`` caught by ``buffer_rise`` (``signoff/restria_buffer.toml``); ``feed_current`` and ``feed_rail_capacitance`` (``signoff/restria_feed.toml``); the macro's configuration, not built yet
+   * - R32
+     - The whole-circuit ngspice grew to 6 to 7 GB by 2.5 us.
+     - serious
+     - The cause was ngspice's ``reset``, which forgets a ``save`` given before it, so every node of the divider was kept (about 650 vectors). The save list now follows the reset. XSPICE devices also lowered trtol from 7 to 1 for the whole circuit, and ``set xtrtol=7`` keeps the transistor benches' value.
+     - ``tests/test_whole.py`` and ``tests/test_decks.py`` (save after reset), and the peak memory of each run in ``doc/bench_times.md``

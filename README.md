@@ -14,41 +14,53 @@ Restria is a divide-by-three injection-locked ring divider for SKY130. It takes 
 
 A PMOS feed sets the rail current and so the free-running frequency. Its gate comes from a four-bit resistor ladder fed by the 20 uA bias current, so the code and not the supply sets the feed. The ladder is n-diffusion, whose drop grows with temperature as the feed's gain falls, so a held code's free-running frequency moves at most 3.5% from -40 to 85 C, against 7.4% with the poly ladder before (model runs of the temperature-hold records on 3c94f6d and 961eaaa, `doc/design_notes.md`). A long-channel copy of that current runs the ladder's diode, nine fingers at about 174 uA, so that the diode's mismatch moves the free-running frequency by under 1%. The input is terminated in 50 ohm, AC-coupled into a common-source transconductor, and coupled onto the rail through a 0.6 pF MIM capacitor. Each output buffer is AC-coupled, self-biased and tapered to drive 50 fF of mixer switch gate.
 
-The ring's pull-downs are nfet_01v8_lvt 80/0.2 against 5.73 x 10.6 um loads, wide so that the contact heads' mismatch stays small. A resistor-loaded ring's frequency is U-shaped in its rail current, so the ladder puts code 0 near the bottom of that curve and code 15 at the highest rail that the feed's headroom allows at ss and 85 C, the slowest point. The codes then reach 4.4, 4.725 and 5.1 GHz at every CI corner and at every crossing corner (`doc/crossings.md`). The ring core (restria_ring) and the transconductor (restria_gm) are drawn by `layout/draw.py`, and every lock, lock-range and phase figure is simulated on their extracted netlists.
+The ring's pull-downs are nfet_01v8_lvt 80/0.2 against 5.73 x 10.6 um loads, wide so that the contact heads' mismatch stays small. A resistor-loaded ring's frequency is U-shaped in its rail current, so the ladder puts code 0 near the bottom of that curve and code 15 at the highest rail that the feed's headroom allows at ss and 85 C, the slowest point. The codes reach 4.4, 4.725 and 5.1 GHz at every CI corner and at six of the seven crossing corners. The drawn buffers load each ring node with 16 fF more than their schematic did and slow the ring by 5.5%, so the slowest crossing (ss, 1.62 V, 85 C) no longer locks 5.1 GHz, which stays open in `signoff/pending` (`doc/crossings.md`). The ring core (restria_ring), the transconductor (restria_gm), the output buffer (restria_buffer) and the feed (restria_feed) are drawn by `layout/draw.py`, one module a cell, and every figure of the divider is simulated on their extracted netlists with the ladder, the input stage and the prescaler as schematics.
 
 ## Results
 
-The figures below come from the clean-clone CI run of 9f696cb (`.ci/run` with an empty HOME), which ended in `SIGNOFF PASS` for restria, restria_gm and restria_ring. The ring (restria_ring) and transconductor (restria_gm) are simulated from their extracted layouts and the other blocks from their schematics, which signoff reports as "met on the schematic" because not every block is drawn. Only a `SIGNOFF PASS` line from `signoff run` means signed off. `doc/datasheet.md` gives every row with its view and run, the power of each block and the outputs' edges.
+The figures below come from the clean-clone CI run of ef96c98 (`.ci/run` with an empty HOME), which ended in `SIGNOFF PASS` for restria, restria_buffer, restria_feed, restria_gm and restria_ring. The ring, transconductor, buffers and feed are simulated from their extracted layouts and the ladder, input stage and prescaler from their schematics, which signoff reports as "met on the schematic" because not every block is drawn. Only a `SIGNOFF PASS` line from `signoff run` means signed off. `doc/datasheet.md` gives every row with its view and run, the power of each block and the outputs' edges.
 
 | Figure | Limit | Result | Corner | View |
 |---|---|---|---|---|
-| Divide-by-3 lock at 4.725 GHz, nominal code 7 | locked | locked, ratio 3.0000, 28 cycles | tt | extracted core |
-| Lock at 4.4 GHz with some code | every corner | tt code 5, ss code 7, ff code 0 | all three | extracted core |
-| Lock at 4.725 GHz with some code | every corner | tt code 7, ss code 9, ff code 3 | all three | extracted core |
-| Lock at 5.1 GHz with some code | every corner | tt code 9, ss code 11, ff code 6 | all three | extracted core |
-| Input lock range at code 7 | at least 8% | 12.50% (4.393 to 4.983 GHz) | tt | extracted core |
-| Phase spacing error sigma, 30 samples | at most 1.5 deg | 0.993 deg (1.202 deg on 3c94f6d, before the enable switches and the prescaler, and 1.102 deg on a second draw there, `doc/mismatch_draws.md`) | tt | extracted core, schematic buffers |
-| Free-running 3 f0 spread at code 7, 30 samples (own row) | at most 1% | 0.75% | tt | extracted core |
-| Phase spacing error, no mismatch | at most 1 deg | 0.134 deg at worst (ss) | all three | extracted core |
-| Lock time, worst of four start phases | at most 100 cycles | 38 (tt), 63 (ss), 16 (ff) | all three | extracted core |
-| Start-up at codes 0 and 15, from en rising after the supplies | starts | starts within 123 ns, pgate settled by 168 ns | all three | extracted core |
-| Total power, locked, code 7 | at most 14 mW | 11.01 mW | tt | extracted core |
-| Model lock range at code 7, and its agreement | within 20% | 13.00% against 12.50%, 4.0% apart | tt | model |
-| Model lock range at code 7 (own row) | at least 8% | 13.00%, 12.14%, 13.16% | tt, ss, ff | model |
+| Divide-by-3 lock at 4.725 GHz, nominal code 9 | locked | locked, ratio 3.0001, 40 cycles | tt | extracted cells |
+| Lock at 4.4 GHz with some code | every corner | tt code 7, ss code 8, ff code 3 | all three | extracted cells |
+| Lock at 4.725 GHz with some code | every corner | tt code 9, ss code 10, ff code 5 | all three | extracted cells |
+| Lock at 5.1 GHz with some code | every corner | tt code 11, ss code 13, ff code 8 | all three | extracted cells |
+| Input lock range at code 9 | at least 8% | 11.52% (4.504 to 5.048 GHz) | tt | extracted cells |
+| Phase spacing error sigma, 30 samples | at most 1.5 deg | 0.838 deg on the CI draw, SEED7 on a second draw (`doc/mismatch_draws.md`) | tt | extracted cells, buffers drawn |
+| Free-running 3 f0 spread at code 9, 30 samples (own row) | at most 1% | 0.82% | tt | extracted cells |
+| Phase spacing error, no mismatch | at most 1 deg | 0.132 deg at worst (ss) | all three | extracted cells |
+| Lock time, worst of four start phases | at most 100 cycles | 50 (tt), 52 (ss), 22 (ff) | all three | extracted cells |
+| Start-up at codes 0 and 15, from en rising after the supplies | starts | starts within 126 ns, pgate settled by 170 ns | all three | extracted cells |
+| Total power, locked, code 9 | at most 14 mW | 11.66 mW | tt | extracted cells |
+| Model lock range at code 9, and its agreement | within 20% | 12.23% against 11.52%, 6.1% apart | tt | model |
+| Model lock range at code 9 (own row) | at least 8% | 12.23%, 11.12%, 12.07% | tt, ss, ff | model |
 | Ladder switch over its segment | at most 0.2 | 0.132 (worst at ss) | all three | schematic |
 | ibias pin voltage | at least 0.25 V | 0.74 V (worst at ss) | all three | schematic |
 | Ring node spacing, drawn ring alone | at most 1 deg | 0.059 deg at worst | all three | extracted ring |
 | Transconductor into a held rail, drawn | at least 1500 uA | 2276 uA at worst | all three | extracted transconductor |
-| Power-down current, en low, refclk running (own rows) | 1 uA at tt, 5 uA | 0.015 uA at tt, 4.35 uA at ff | all three | extracted core |
+| Buffer alone, delay, rise and fall into the switch (own rows) | 275, 114.5 and 59.5 ps | 271.6, 112.3 and 58.1 ps at worst (ss) | all three | extracted buffer |
+| Feed alone, current against the schematic and rail capacitance (own rows) | 0.975 to 1.025, 160 fF | 0.999 to 1.006, 132.6 fF at worst (ss) | all three | extracted feed |
+| Power-down current, en low, refclk running (own rows) | 1 uA at tt, 5 uA | 0.015 uA at tt, 4.34 uA at ff | all three | extracted cells |
 | Search logic with en low (own row) | at most 100 nA | 35.7 nA at worst (ff) | all three | standard cells |
-| Logic bench failures, 43 cases (own row) | 0 | 0, with 4 listed misses | one run | Icarus |
+| Logic bench failures, 43 cases | 0 | 0, with 4 listed misses | one run | Icarus |
 | Search time in the product (own row) | at most 50 us | 25.11 us at worst | one run | Icarus |
-| Reset test, unknown outputs (own row) | 0 | 0 of 620 checks | one run | Icarus |
-| Logic routed, setup and hold slack with 5% derate (own rows) | at least 0 | 0.251 / 0.206 ns slow, 2.783 / 0.134 ns fast, no DRC or antenna errors | one run | OpenROAD flow |
+| Reset test, unknown outputs | 0 | 0 of 620 checks | one run | Icarus |
+| Logic routed, setup and hold slack with 5% derate | at least 0 | 0.251 / 0.206 ns slow, 2.783 / 0.134 ns fast, no DRC or antenna errors | one run | OpenROAD flow |
 | Prescaler divides lo000 by 8 at 1.575 and 1.7 GHz (own rows) | exactly 8 | 8 | all three | schematic |
-| Whole divider with the search logic through d_cosim (own rows) | locks, divides by 3, at most 1 deg | locked at codes 8, 10 and 4, divided by 3, spacing error 0.100, 0.115 and 0.142 deg | all three | extracted core, logic in Icarus |
+| Whole divider with the search logic through d_cosim | locks, divides by 3, at most 1 deg | locked at codes 9, 12 and 7, divided by 3, spacing error 0.086, 0.107 and 0.058 deg | all three | extracted cells, logic in Icarus |
 
-The corners are tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C. The seven crossing corners outside CI met every lock and start-up row on 3c94f6d (`doc/crossings.md`). On 961eaaa, before the n-diffusion ladder, the model was within 20% of the transistors' lock range at tt at -40, 27 and 85 C and at the slow and fast corners (`doc/model_temperature.md`); that table was not run again. The temperature-hold record for the start-up search, with each run's fast end found on transistors, holds the chosen code at 23 of 24 checks on 3c94f6d and misses at ff_1v62 searched at -40 C and held at 85 C (`doc/temperature_hold.md`), which stays open in `signoff/pending` after three recorded attempts.
+The CI took 68 min 14 s and 308 core-minutes of CPU, over the 200 core-minutes and about 30 minutes that it aims at, which stays open in `signoff/pending` (`doc/bench_times.md`). The drawn buffers slowed the ring by 5.5%, so the nominal code moved from 7 to 9 (`doc/design_notes.md`).
+
+![The three outputs locked at 4.725 GHz at tt](doc/divide_tt.png)
+
+*The three outputs locked at 4.725 GHz, tt, code 9. Extracted cells, divide bench, clean-clone CI run of ef96c98.*
+
+![Signed spacing error of the 30 mismatch samples](doc/spacing_histogram.png)
+
+*Signed spacing error of the 30 mismatch samples of the CI draw at tt. Extracted cells with the drawn buffers, divide bench, clean-clone CI run of ef96c98.*
+
+The corners are tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C. On fb65fdd, with the drawn buffers and feed, six of the seven crossing corners outside CI met every lock and start-up row, and ss_1v62_85C missed 5.1 GHz (`doc/crossings.md`). On addab26 the model was within 7.6% of the transistors' lock range at tt at -40 and 85 C and at the slow and fast corners (`doc/model_temperature.md`). The temperature-hold record for the start-up search, with each run's fast end found on transistors, holds the chosen code at 23 of 24 checks on 3c94f6d and misses at ff_1v62 searched at -40 C and held at 85 C (`doc/temperature_hold.md`), which stays open in `signoff/pending` after three recorded attempts.
 
 ## Pins
 
@@ -66,7 +78,7 @@ The corners are tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C. The seven crossing co
 | lo000, lo120, lo240 | output | rail to rail on vddo, each into 50 fF, held low while en is low |
 | locked | output | CMOS on vdd, high while the last two windows counted within tolerance |
 
-The nominal code is 7. It is set once, in `signoff/restria.toml` (`set nominal_code`), and every bench reads it there.
+The nominal code is 9. It is set once, in `signoff/restria.toml` (`set nominal_code`), and every bench reads it there.
 
 ## Enable and the code search
 
@@ -91,14 +103,14 @@ make sim     # divide bench at typical, prints lock, spacings and power, writes 
 make test    # unit tests, the drawn cores, then signoff run on each configuration in signoff/
 ```
 
-Both make the Python environment they need, so a fresh clone needs only the tools above (`doc/fresh_clone.md` records `make sim` in one). `make unit` runs the unit tests alone, `make layout` draws the ring and transconductor into `build/gds/` with their pictures in `doc/`, `make logic` writes restria_search as standard cells in SPICE to `build/logic/` for the logic's power-down bench, and `make sizing` rebuilds the gm/ID, ring delay, node noise and ring tuning tables in `sizing/tables/` from their decks. Four targets run by hand, outside CI, and their results are recorded in `doc/`. `make crossings` runs the crossing corners (`doc/crossings.md`). `make sweeps` runs the lock range against input amplitude on transistors and in the model, and the model's coverage at every crossing (`doc/lock_range_amplitude.md`). `make temperature-hold` takes the run of locking codes from the model at -40, 27 and 85 C at each process and supply end, walks its fast end on transistors at that temperature, and holds the start-up search's code on transistors at the other temperature end (`doc/temperature_hold.md`; `HOLD_JOBS=N` runs N model points and N held-code runs at once). `make datasheet RUN="..."` remakes the datasheet's plots from the last `signoff run signoff/restria.toml` in `build/signoff/restria/`, naming that run in every caption.
+Both make the Python environment they need, so a fresh clone needs only the tools above (`doc/fresh_clone.md` records `make sim` in one). `make unit` runs the unit tests alone, `make layout` draws the ring, transconductor, buffer and feed into `build/gds/` with their pictures in `doc/`, `make logic` writes restria_search as standard cells in SPICE to `build/logic/` for the logic's power-down bench, and `make sizing` rebuilds the gm/ID, ring delay, node noise and ring tuning tables in `sizing/tables/` from their decks. Four targets run by hand, outside CI, and their results are recorded in `doc/`. `make crossings` runs the crossing corners (`doc/crossings.md`). `make sweeps` runs the lock range against input amplitude on transistors and in the model, and the model's coverage at every crossing (`doc/lock_range_amplitude.md`). `make temperature-hold` takes the run of locking codes from the model at -40, 27 and 85 C at each process and supply end, walks its fast end on transistors at that temperature, and holds the start-up search's code on transistors at the other temperature end (`doc/temperature_hold.md`; `HOLD_JOBS=N` runs N model points and N held-code runs at once). `make datasheet RUN="..."` remakes the datasheet's plots from the last `signoff run signoff/restria.toml` in `build/signoff/restria/`, naming that run in every caption.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit per block, and the top level `restria.spice` (instances only) |
-| `layout/` | the script that draws restria_ring and restria_gm, and the one that pictures them |
+| `layout/` | one module a drawn cell (ring, gm, buffer, feed), their shared helpers, the script that draws them all and the one that pictures them |
 | `benches/` | ngspice decks, the testbench defaults and the shared fixture |
 | `restria/` | measurement code, the lock and lock-range searches, the lock model, the mismatch estimate and the plots |
 | `sizing/` | gm/ID, delay, noise and ring tuning decks with their generated tables |
