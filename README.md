@@ -27,7 +27,7 @@ The figures below come from the clean-clone CI run of ef96c98 (`.ci/run` with an
 | Lock at 4.725 GHz with some code | every corner | tt code 9, ss code 10, ff code 5 | all three | extracted cells |
 | Lock at 5.1 GHz with some code | every corner | tt code 11, ss code 13, ff code 8 | all three | extracted cells |
 | Input lock range at code 9 | at least 8% | 11.52% (4.504 to 5.048 GHz) | tt | extracted cells |
-| Phase spacing error sigma, 30 samples | at most 1.5 deg | 0.838 deg on the CI draw, SEED7 on a second draw (`doc/mismatch_draws.md`) | tt | extracted cells, buffers drawn |
+| Phase spacing error sigma, 30 samples | at most 1.5 deg | 0.838 deg on the CI draw, 0.896 deg on a second draw with seed 7 (`doc/mismatch_draws.md`) | tt | extracted cells, buffers drawn |
 | Free-running 3 f0 spread at code 9, 30 samples (own row) | at most 1% | 0.82% | tt | extracted cells |
 | Phase spacing error, no mismatch | at most 1 deg | 0.132 deg at worst (ss) | all three | extracted cells |
 | Lock time, worst of four start phases | at most 100 cycles | 50 (tt), 52 (ss), 22 (ff) | all three | extracted cells |

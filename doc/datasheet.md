@@ -66,7 +66,7 @@ Every row comes from the clean-clone CI run of ef96c98 (`.ci/run` with an empty 
 | lock_4725: lock at 4.725 GHz with some code | every corner | codes 9, 10 and 5 | tt, ss, ff | extracted cells |
 | lock_5100: lock at 5.1 GHz with some code | every corner | codes 11, 13 and 8 | tt, ss, ff | extracted cells |
 | lock_range: input lock range at code 9 | at least 8% | 11.52% (4.504 to 5.048 GHz) | tt | extracted cells |
-| spacing_sigma: spacing error sigma, 30 mismatch samples | at most 1.5 deg | 0.838 deg | tt | extracted cells |
+| spacing_sigma: spacing error sigma, 30 mismatch samples | at most 1.5 deg | 0.838 deg (0.896 deg on a second draw with seed 7, outside CI) | tt | extracted cells |
 | free_spread: free-running 3 f0 at code 9, sigma over mean, 30 samples (own row) | at most 1% | 0.82% | tt | extracted cells, schematic DAC |
 | phase_error: spacing error without mismatch | at most 1 deg | 0.085, 0.132 and 0.095 deg | tt, ss, ff | extracted cells |
 | lock_time: worst of four start phases | at most 100 cycles | 50, 52 and 22 cycles | tt, ss, ff | extracted cells |
@@ -88,7 +88,7 @@ Every row comes from the clean-clone CI run of ef96c98 (`.ci/run` with an empty 
 | feed_current: drawn feed over the schematic's device, code 7's pgate (own row) | 0.975 to 1.025 | 1.003, 0.999 and 1.006 | tt, ss, ff | extracted feed |
 | feed_rail_capacitance: drawn feed on a held rail at 4.725 GHz (own row) | at most 160 fF | 120.7, 132.6 and 111.3 fF | tt, ss, ff | extracted feed |
 
-The free-running tuning runs from 3.52 to 5.76 GHz at tt, 3.23 to 5.34 GHz at ss and 4.14 to 6.15 GHz at ff over the 16 codes (lock bench), and the lock bench's largest step is 3.9%, 4.2% and 3.1%. The feed keeps 0.35 V at the ripple's peak at tt with code 15, and 0.16 V at ss, where no target needs code 15. At ff code 9 runs free above the band, so the model's locked run at ff is at a code that does not lock 4.725 GHz, and its spacing estimate is left out there. A second mismatch draw with another seed is in `mismatch_draws.md`. The crossings outside CI lock every target at six of seven points, and ss_1v62_85C misses 5.1 GHz (`crossings.md`).
+The free-running tuning runs from 3.52 to 5.76 GHz at tt, 3.23 to 5.34 GHz at ss and 4.14 to 6.15 GHz at ff over the 16 codes (lock bench), and the lock bench's largest step is 3.9%, 4.2% and 3.1%. The feed keeps 0.35 V at the ripple's peak at tt with code 15, and 0.16 V at ss, where no target needs code 15. At ff code 9 runs free above the band, so the model's locked run at ff is at a code that does not lock 4.725 GHz, and its spacing estimate is left out there. The crossings outside CI lock every target at six of seven points, and ss_1v62_85C misses 5.1 GHz (`crossings.md`).
 
 ## Power
 
