@@ -177,3 +177,9 @@ The second via row on each of the feed's drain strips first sat 0.40 um below th
 ## The 2 ps references of the step study
 
 The power-down deck did not run with a 2 ps largest step: ngspice stopped at 649 ns with a vanishing time step on ibias, which floats while the divider is off. It has always run at 20 ps, and a 10 ps run gave the same figures. The model's kicked runs with `tmax=2p` given beside the 2 ps print step failed the bench's own repeat check (a kicked run's edges before its kick 21.6 fs off the unkicked run's, limit 1 fs), while the same deck with the print step alone repeats to 0 fs. We took the model's 2 ps reference from the deck before the change and did not find the cause. `doc/step_study.md` has both.
+
+## The whole-circuit run kept every node
+
+Each whole-circuit ngspice grew to 6 to 7 GB by 2.5 us in the clean-clone CI of 58e9f85. The bench gave its `save` list before `alterparam` and `reset`, and `reset` rebuilds the circuit and forgets it, so all 651 node voltages were kept at every time point (about 2 GB a simulated microsecond in a 300 ns run on the same deck). The event-node history, the bridges and the d_cosim shim together took 16 MB over a microsecond. Every search bench and the divide deck had the same order. The save list now follows each reset, and the whole run's ngspice peaks at 0.24 GB (CI of ef96c98). A `.noise` run with a save list then wrote nothing, so the model's noise run keeps none.
+
+Any XSPICE device also makes ngspice lower trtol from 7 to 1 for the whole circuit, which took 1.5 times the time points of the transistor benches. `set xtrtol=7` keeps their value. Side by side at tt the two settings took the same code path, code step times within 0.01 ns and the same lock time, with phase errors of 0.095 and 0.075 deg, and 41% less CPU (runs under `build/` of the memory work, not kept). A `--at stop=300n` once crashed the bench, because it read the stop time with `float()`, and it now reads SPICE suffixes.
