@@ -91,3 +91,15 @@ The divide bench's two runs with different noise holds show what the noise alone
 
 The lock bench reads each code's free-running 3 f0 over 30 cycles after 5 ns, which is about 40% of its simulated time. With 15 cycles (lock bench at tt on addab26, both runs side by side) every code read 0.4 to 0.5% faster, because the rail is still settling in the first 20 ns, and the code picked for 4.725 GHz moved from 9 to 8. That is outside the tolerance (the codes must be equal), so the bench keeps 30 cycles.
 
+
+## The whole-circuit bench
+
+Both runs at tt on ef96c98 (`signoff sim signoff/restria.toml whole --corner tt_1v80_27C`, the 20 ps run being the CI's own), against the one at `--at tmax=2p` with the same 20 ps noise hold:
+
+| Figure | 2 ps | 20 ps | Moved | Tolerance | Within |
+|---|---|---|---|---|---|
+| code held, locked, divided | 9, 1, 1 | 9, 1, 1 | none | equal | yes |
+| code held from, locked rising (ns) | 1551.3, 2198.9 | 1551.3, 2198.9 | none | | yes |
+| phase_error_deg | 0.026 | 0.086 | 0.060 | 0.02 | no |
+
+With the 10 ps noise hold at 2 ps the run took the same codes, held from 1564 ns and read 0.267 deg. The phase error is read over the last 20 cycles, which end where locked rises, so it is read at the end of the lock transient. The whole bench is outside its tolerance on that figure and, by the rule above, should keep a 2 ps step (about 40 min a corner on this machine against 28). That change and the CI it needs did not fit in this work, so the bench still runs at 20 ps, and `whole_step` in `signoff/pending` holds it open. The row's limit is 1 deg, and both steps read under 0.3 deg.
