@@ -123,6 +123,9 @@ print prescaler_current_ua
 * 1.7 GHz
 alterparam fin=1.7e9
 reset
+* again after reset, which forgets an earlier save
+save v(pclk) v(lo000) v(lo120) v(lo240) v(flopq) i(vsense000) i(vsense120) i(vsense240)
++ i(vprescaler) i(vidle) v(xidle.half) v(xidle.quarter) v(xidle.eighth)
 * largest step tmax, 2 ps
 tran 2p 60n 0 $&tmax
 meas tran out3 when v(pclk)=$&half rise=3
@@ -152,6 +155,9 @@ print prescaler_current_ua
 alterparam enabled=0
 alterparam idlerun=1
 reset
+* again after reset, which forgets an earlier save
+save v(pclk) v(lo000) v(lo120) v(lo240) v(flopq) i(vsense000) i(vsense120) i(vsense240)
++ i(vprescaler) i(vidle) v(xidle.half) v(xidle.quarter) v(xidle.eighth)
 tran 10p 400n
 meas tran entry_half find v(xidle.half) at=11n
 meas tran entry_quarter find v(xidle.quarter) at=11n
