@@ -54,11 +54,11 @@ sweeps: venv layout
 	signoff sim $(CROSSINGS) model --out build/signoff/restria_crossings_model
 	$(PYTHON) -m restria.sweeps --run "$(SWEEP_RUN)"
 
-# temperature-hold record: the search's code at each temperature, with the fast end of the
+# temperature-hold record: the search's code at each temperature, with both ends of the
 # model's run walked on transistors, then held on transistors at the other ends; run by hand.
 # The model goes one point at a time by default, because each of its runs uses two ngspice
 # sessions. HOLD_JOBS=N runs N points, and N held-code runs, at once on a larger machine.
-# The fast-end walk goes in rounds, at most HOLD_ROUNDS of them; a point still undecided
+# The run-end walks go in rounds, at most HOLD_ROUNDS of them; a point still undecided
 # after that stands in the record as an error. Each held-code run has its own folder, and
 # one that misses a row exits non-zero, so the others go on and the record step judges
 # every run from its own log. Each run reads /dev/null, so that nothing it starts can eat

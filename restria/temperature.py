@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "sweeps" / "temperature_hold.toml"
 OUT = ROOT / "build" / "signoff" / "temperature_hold"
 DOC = ROOT / "doc"
+CASES = ROOT / "tests" / "cases" / "search"
 
 # The model prints each code's range_pct as a share of 4.725 GHz, which is also the target.
 TARGET_GHZ = 4.725
@@ -88,9 +89,9 @@ def describe(run):
 def choose_code(bands, target=TARGET_GHZ, found=None):
     """The code that the start-up search holds, from the lock band (GHz) of each code.
 
-    Within the run of neighbouring codes that lock the target, it is the code one step in
-    from the fast end, the fast end itself in a run of two, or the only code. found names
-    the code that the search landed on, which picks the run where several lock.
+    Within the run of neighbouring codes that lock the target, it is the middle code,
+    rounded towards the slow end. found names the code that the search landed on, which
+    picks the run where several lock.
     """
     runs = locking_runs(bands, target)
     if not runs:
@@ -115,7 +116,7 @@ def choose_code(bands, target=TARGET_GHZ, found=None):
         slow_to_fast = run[::-1]
     else:
         raise ChoiceError(f"the tuning is not monotonic over {describe(run)}, so the run has no fast end")
-    return slow_to_fast[-1] if len(run) <= 2 else slow_to_fast[-2]
+    return slow_to_fast[(len(run) - 1) // 2]
 
 
 # Plan of the record
@@ -126,10 +127,11 @@ class Choice:
     temp: float
     code: int | None
     note: str = ""
-    # set when the fast end was found on transistors
+    # set when the run's ends were found on transistors
     model_code: int | None = None
     fast: int | None = None
     probed: tuple = ()
+    slow: int | None = None
 
 
 def choices(bands, corners):
@@ -144,12 +146,52 @@ def choices(bands, corners):
     return made
 
 
-# The fast end on transistors
-# The model's bands read wide at codes away from the nominal one, so its fast end can be a
-# code that the transistors do not lock, and the search, which counts the real output,
-# would take another code. The fast end is therefore walked on transistors at the search
-# temperature, from the model's fast end: down while a code misses, up while the next
-# code holds. The run's slow end stays the model's.
+# Both ends on transistors
+# The model's bands read wide at codes away from the nominal one, so its ends can be codes
+# that the transistors do not lock, and the search, which counts the real output, would
+# take another code. Both ends are therefore walked on transistors at the search
+# temperature. The fast end starts from the model's fast end: down while a code misses, up
+# while the next code holds. The slow end starts from the model's slow end, or from
+# SLOW_SPAN codes below the model's fast end where the model's run is longer, and goes down
+# while the next code holds and up while a code misses. Both walks go in the same rounds.
+
+SLOW_SPAN = 3
+
+
+def slow_start(run, fast=None):
+    """The first code of the slow-end walk, kept at or below a fast end already found."""
+    start = max(min(run), max(run) - SLOW_SPAN)
+    return start if fast is None else min(start, fast)
+
+
+def slow_end(start, probed, fast=None):
+    """(slow end, None) once the transistors decide it, or (None, code to hold next).
+
+    start is the walk's first code and probed maps each code held on transistors at this
+    temperature to whether it holds. The walk up stops at the fast end once that is known.
+    (None, None) means no code from start up to the fast end holds.
+    """
+    code = start
+    if code not in probed:
+        return None, code
+    if probed[code]:
+        while code > 0:
+            if code - 1 not in probed:
+                return None, code - 1
+            if not probed[code - 1]:
+                break
+            code -= 1
+        return code, None
+    while fast is None or code < fast:
+        if code >= 15:
+            return None, None
+        code += 1
+        if code not in probed:
+            return None, code
+        if probed[code]:
+            return code, None
+    return None, None
+
 
 def fast_end(run, probed, top=15):
     """(fast end, None) once the transistors decide it, or (None, code to hold next).
@@ -179,25 +221,33 @@ def fast_end(run, probed, top=15):
 
 
 def transistor_choice(corner, temp, table, probed, target=TARGET_GHZ):
-    """The search's code at one point, with the fast end held on transistors."""
+    """The search's code at one point, with both ends of its run held on transistors.
+
+    Returns the choice and the codes still to hold at this temperature.
+    """
     try:
         model_code = choose_code(table, target)
     except ChoiceError as error:
-        return Choice(corner, temp, None, str(error)), None
+        return Choice(corner, temp, None, str(error)), []
     run = next(run for run in locking_runs(table, target) if model_code in run)
     centres = [sum(table[code]) / 2 for code in run]
     if any(low >= high for low, high in zip(centres, centres[1:])):
-        return Choice(corner, temp, None, f"the model's tuning falls over {describe(run)}, so the fast end "
-                      f"is not walked on transistors", model_code), None
+        return Choice(corner, temp, None, f"the model's tuning falls over {describe(run)}, so the ends "
+                      f"are not walked on transistors", model_code), []
     tried = tuple(sorted(probed.items()))
-    fast, needed = fast_end(run, probed)
-    if needed is not None:
-        return Choice(corner, temp, None, f"code {needed} is not yet held at {temp:g} C", model_code, None, tried), needed
-    if fast is None:
+    fast, fast_needed = fast_end(run, probed)
+    if fast is None and fast_needed is None:
         return Choice(corner, temp, None, f"no code of the model's {describe(run)} holds on transistors",
-                      model_code, None, tried), None
-    length = fast - min(run) + 1
-    return Choice(corner, temp, fast - 1 if length > 2 else fast, "", model_code, fast, tried), None
+                      model_code, None, tried), []
+    slow, slow_needed = slow_end(slow_start(run, fast), probed, fast)
+    needed = sorted({code for code in (fast_needed, slow_needed) if code is not None})
+    if needed:
+        waiting = " and ".join(f"code {code}" for code in needed)
+        return Choice(corner, temp, None, f"{waiting} not yet held at {temp:g} C", model_code, fast, tried), needed
+    if slow is None:
+        return Choice(corner, temp, None, f"the slow-end walk found no holding code below the fast end {fast}",
+                      model_code, fast, tried), []
+    return Choice(corner, temp, (slow + fast) // 2, "", model_code, fast, tried, slow), []
 
 
 def transistor_choices(bands, corners, results):
@@ -207,10 +257,9 @@ def transistor_choices(bands, corners, results):
         for temp in TEMPERATURES:
             probed = {code: result == "holds" for (where, at, code), (_, result, _) in results.items()
                       if where == corner and at == temp and not result.startswith("no result")}
-            choice, code = transistor_choice(corner, temp, bands[corner, temp], probed)
+            choice, codes = transistor_choice(corner, temp, bands[corner, temp], probed)
             made.append(choice)
-            if code is not None:
-                needed.append((temp, code, corner))
+            needed += [(temp, code, corner) for code in codes]
     return made, needed
 
 
@@ -451,23 +500,22 @@ def markdown(bands, made, rows, corners, commit, model_command, out, config, gen
         f"Generated by {generator}. Do not edit by hand.",
         "",
         "The start-up search picks the tuning code at whatever temperature the die is at, and it must still lock "
-        "4.725 GHz when the die later sits at the other end of -40 to 85 C. Within the run of neighbouring codes "
-        "that lock 4.725 GHz it takes the code one step in from the fast end (the highest code, because the "
-        "frequency rises with the code), or the fast end itself when the run has two codes. Warming lowers a "
-        "code's top lock edge more than its bottom edge, so a code chosen cold can lose the lock when hot, and one "
-        "chosen hot can lose it when cold.",
+        "4.725 GHz when the die later sits at the other end of -40 to 85 C. It finds the run of neighbouring "
+        "codes that lock 4.725 GHz and takes its middle code, rounded towards the slow end (the lower code, "
+        "because the frequency rises with the code). At ss a held code slows as the die warms and at ff it "
+        "speeds up, so the code needs room on both sides of the run.",
         "",
-        "We pick the code with that rule from the model's lock bands at -40, 27 and 85 C, at each process corner "
-        "and at both supply ends (vddo equal to vdd). Each chosen code is then held in the lock bench on "
-        "transistors at the other temperature end, or at both ends for a code chosen at 27 C. A code holds when "
-        "it locks from all four start phases within the lock-time and phase-error limits of the specification. "
-        "The model's own answer at the held temperature stands beside the transistors'.",
+        "We find each run on transistors at each process corner and both supply ends (vddo equal to vdd) at "
+        "-40, 27 and 85 C, and hold the chosen code in the lock bench at the other temperature end, or at both "
+        "ends for a code chosen at 27 C. A code holds when it locks from all four start phases within the "
+        "lock-time and phase-error limits of the specification. The model's own answer at the held temperature "
+        "stands beside the transistors'.",
         "",
-        "The model's bands read wide at codes away from the nominal one, and the search counts the real "
-        "output, so the fast end of each run is found on transistors at the search temperature. From the "
-        "model's fast end the lock bench holds the code at that temperature, walks down while a code misses "
-        "and up while the next code holds. The run's slow end is the model's, and it only decides whether "
-        "the run has two codes. The search's code is then the one the rule gives with that fast end.",
+        "The model's bands read wide at codes away from the nominal one, so it only proposes where each walk "
+        "starts. The fast-end walk starts at the model's fast end and goes down while a code misses and up while "
+        "the next code holds. The slow-end walk starts at the model's slow end, or "
+        f"{SLOW_SPAN} codes below the model's fast end where the model's run is longer, and goes down while the "
+        "next code holds and up while a code misses.",
         "",
         "## Runs",
         "",
@@ -487,16 +535,17 @@ def markdown(bands, made, rows, corners, commit, model_command, out, config, gen
 
     lines += [
         "",
-        "## Fast end on transistors",
+        "## Run ends on transistors",
         "",
-        "| Corner | Searched at | Model's run | Model's code | Held at the search temperature | Fast end | "
-        "Search's code |",
-        "|---|---|---|---|---|---|---|",
+        "| Corner | Searched at | Model's run | Model's code | Held at the search temperature | Slow end | "
+        "Fast end | Search's code |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for choice in made:
         tried = ", ".join(f"{code} {'holds' if holds else 'misses'}" for code, holds in choice.probed) or "none"
         lines.append(f"| {choice.corner} | {choice.temp:g} C | {codes_text(bands[choice.corner, choice.temp])} | "
                      f"{'' if choice.model_code is None else choice.model_code} | {tried} | "
+                     f"{'' if choice.slow is None else choice.slow} | "
                      f"{'' if choice.fast is None else choice.fast} | "
                      f"{'none' if choice.code is None else choice.code} |")
 
@@ -530,23 +579,74 @@ def markdown(bands, made, rows, corners, commit, model_command, out, config, gen
     return "\n".join(lines) + "\n"
 
 
+# Case tables of the logic bench
+# The bench's behavioural divider locks a code when its free-running 3 f0 lies within a
+# band below and above 4.725 GHz. Each point's band edges lie halfway between the offsets
+# of the run's ends and of their first missing neighbours on transistors, so the bench's
+# run at that point is the transistors' run. Past code 0 or 15 the edge is half a step out.
+
+CASE_HEADER = "code,three_f0_ghz,below_pct,above_pct"
+
+
+def case_edges(table, slow, fast, target=TARGET_GHZ):
+    """(below, above) in percent of the target, from the model's 3 f0 and the run's ends."""
+    offsets = {code: 100 * ((low + high) / 2 - target) / target for code, (low, high) in table.items()}
+    codes = sorted(offsets)
+    if any(offsets[low] >= offsets[high] for low, high in zip(codes, codes[1:])):
+        raise ChoiceError("the model's free-running 3 f0 does not rise with the code, so no band fits the run")
+    if fast < codes[-1]:
+        above = (offsets[fast] + offsets[fast + 1]) / 2
+    else:
+        above = offsets[fast] + (offsets[fast] - offsets[fast - 1]) / 2
+    if slow > codes[0]:
+        below = -(offsets[slow] + offsets[slow - 1]) / 2
+    else:
+        below = -offsets[slow] + (offsets[slow + 1] - offsets[slow]) / 2
+    if above < 0 or below < 0:
+        raise ChoiceError(f"codes {slow} to {fast} do not straddle {target:g} GHz in the model's 3 f0")
+    return below, above
+
+
+def write_cases(bands, made, commit, out):
+    """One case table for each point of the record, named corner_temperature.csv."""
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for choice in made:
+        if choice.slow is None or choice.fast is None:
+            raise ChoiceError(f"{choice.corner} at {choice.temp:g} C has no run on transistors: {choice.note}")
+        table = bands[choice.corner, choice.temp]
+        below, above = case_edges(table, choice.slow, choice.fast)
+        lines = [f"# generated by python3 -m restria.temperature cases from the temperature-hold record on "
+                 f"commit {commit}: run {choice.slow} to {choice.fast} on transistors, free-running 3 f0 "
+                 f"from the model's block runs", CASE_HEADER]
+        lines += [f"{code},{sum(table[code]) / 2:.6g},{below:.4g},{above:.4g}" for code in sorted(table)]
+        path = out / f"{choice.corner}_{temp_label(choice.temp)}.csv"
+        path.write_text("\n".join(lines) + "\n")
+        written.append(path)
+    return written
+
+
 # Command line
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m restria.temperature",
                                      description="Plan and write the temperature-hold record.")
-    parser.add_argument("step", choices=("probes", "checks", "record"),
-                        help="probes: print the next round of fast-end runs at the search temperatures; "
+    parser.add_argument("step", choices=("probes", "checks", "record", "cases"),
+                        help="probes: print the next round of run-end walks at the search temperatures; "
                              "checks: print the runs of the chosen codes at the other ends; "
-                             "record: write the doc and CSV")
+                             "record: write the doc and CSV; cases: write the logic bench's case tables")
     parser.add_argument("--config", type=Path, default=CONFIG)
     parser.add_argument("--out", type=Path, default=OUT, help="folder of the model and held-code runs")
     parser.add_argument("--commit", help="commit the runs were made on (record)")
     parser.add_argument("--model-command", help="the signoff command of the model runs (record)")
     parser.add_argument("--doc", type=Path, default=DOC)
+    parser.add_argument("--cases", type=Path, default=CASES, help="folder of the logic bench's case tables (cases)")
     args = parser.parse_args(argv)
     if args.step == "record" and not (args.commit and args.model_command):
         parser.error("record needs --commit and --model-command")
+    if args.step == "cases" and not args.commit:
+        parser.error("cases needs --commit")
 
     corners = config_corners(args.config)
     limits = config_limits(args.config)
@@ -564,6 +664,14 @@ def main(argv=None):
     if args.step == "checks":
         for temp, code, corner in held_checks(made, results):
             print(point_command(args.out, temp, code, corner, args.config))
+        return 0
+    if args.step == "cases":
+        try:
+            for path in write_cases(bands, made, args.commit, args.cases):
+                print(f"wrote {relative(path)}")
+        except ChoiceError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
         return 0
 
     rows = transistor_record(bands, made, results, args.out)

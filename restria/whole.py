@@ -94,7 +94,7 @@ def fixture_without_codes(text):
 REFCLK_HZ = 78.75e6
 EN_RISE = 5e-9
 REFCLK_SHARPNESS = 20
-STOP = 4e-6
+STOP = 5.5e-6
 
 
 def compile_logic(folder, sources=LOGIC):

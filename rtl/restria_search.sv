@@ -1,8 +1,8 @@
 // Start-up search for the divider's tuning code. Each measurement counts pclk over a window
 // of WINDOW refclk cycles and compares the count with TARGET, and a bisection over the 16 codes
-// finds one within tolerance, after which a walk up and down finds the fast end of the run of such
-// codes and the code one step in from it is held. While the code is held, locked follows the count,
-// and two windows out of tolerance start the search again from the held code.
+// finds one within tolerance. A walk up and then down finds both ends of the run of such codes,
+// and the middle of the run, rounded towards the slow end, is held. While the code is held,
+// locked follows the count, and two windows out of tolerance start the search again from it.
 module restria_search #(
   parameter int WINDOW = 32,
   parameter int TARGET = 385,
@@ -100,7 +100,7 @@ module restria_search #(
   logic [TIMER_BITS-1:0] timer;
   logic echo_seen;
   logic [3:0] probe, lowest, highest, fast;
-  logic [1:0] run;
+  logic [4:0] run;
   logic last_within, last_out;
 
   logic too_low, too_high, in_tolerance;
@@ -134,9 +134,10 @@ module restria_search #(
 
   // Walk bookkeeping
   // fast is the highest code found within tolerance and run the number of codes within
-  // tolerance from it downwards (three meaning three or more), after this window.
+  // tolerance from it downwards, after this window.
   logic [3:0] end_fast;
-  logic [1:0] end_run;
+  logic [4:0] end_run;
+  logic [3:0] middle;
 
   always_comb begin
     end_fast = fast;
@@ -144,18 +145,21 @@ module restria_search #(
     case (mode)
       BISECT: begin
         end_fast = probe;
-        end_run  = 2'd1;
+        end_run  = 5'd1;
       end
       UP:
         if (in_tolerance) begin
           end_fast = probe;
-          end_run  = (run == 2'd3) ? 2'd3 : run + 1'b1;
+          end_run  = run + 1'b1;
         end
       DOWN:
-        if (in_tolerance) end_run = (run == 2'd3) ? 2'd3 : run + 1'b1;
+        if (in_tolerance) end_run = run + 1'b1;
       default: ;
     endcase
   end
+
+  // The run's middle lies run / 2 below its fast end, rounded towards the slow end.
+  assign middle = end_fast - end_run[4:1];
 
   always_ff @(posedge clock or negedge ready)
     if (!ready) begin
@@ -170,7 +174,7 @@ module restria_search #(
       lowest      <= 4'd0;
       highest     <= 4'd15;
       fast        <= 4'd0;
-      run         <= 2'd0;
+      run         <= 5'd0;
       last_within <= 1'b0;
       last_out    <= 1'b0;
       locked      <= 1'b0;
@@ -244,17 +248,16 @@ module restria_search #(
                   run   <= end_run;
                   probe <= probe + 1'b1;
                   mode  <= UP;
-                end else if (end_run == 2'd3 || (mode == DOWN && !in_tolerance)
-                             || end_fast < {2'b00, end_run}) begin
-                  // The rule: one step in from the fast end for a run of three or more
-                  probe       <= (end_run == 2'd3) ? end_fast - 1'b1 : end_fast;
+                end else if ((mode == DOWN && !in_tolerance) || {1'b0, end_fast} < end_run) begin
+                  // Both ends found, or the run reaches code 0
+                  probe       <= middle;
                   mode        <= HOLD;
                   last_within <= 1'b0;
                   last_out    <= 1'b0;
                 end else begin
                   fast  <= end_fast;
                   run   <= end_run;
-                  probe <= end_fast - {2'b00, end_run};
+                  probe <= end_fast - end_run[3:0];
                   mode  <= DOWN;
                 end
               end

@@ -25,10 +25,10 @@ def test_run_of_one_is_its_only_code():
     assert choose_code(bands) == 5
 
 
-def test_run_of_two_takes_the_fast_end():
+def test_run_of_two_takes_the_slow_end():
     bands = bands_of({4: 4.45, 5: 4.65, 6: 4.85, 7: 5.05}, 0.3)
     assert locking_runs(bands) == [[5, 6]]
-    assert choose_code(bands) == 6
+    assert choose_code(bands) == 5
 
 
 def test_run_of_three_takes_the_middle():
@@ -37,16 +37,22 @@ def test_run_of_three_takes_the_middle():
     assert choose_code(bands) == 6
 
 
-def test_run_of_five_takes_one_in_from_the_fast_end():
+def test_run_of_five_takes_the_middle():
     bands = bands_of({code: 4.725 + 0.1 * (code - 6) for code in range(2, 11)}, 0.45)
     assert locking_runs(bands) == [[4, 5, 6, 7, 8]]
-    assert choose_code(bands) == 7
+    assert choose_code(bands) == 6
+
+
+def test_run_of_four_rounds_towards_the_slow_end():
+    bands = bands_of({code: 4.725 + 0.1 * (code - 6.5) for code in range(2, 11)}, 0.45)
+    assert locking_runs(bands) == [[5, 6, 7, 8]]
+    assert choose_code(bands) == 6
 
 
 def test_locking_run_among_codes_that_do_not_lock():
     bands = bands_of({code: 4.0 + 0.12 * code for code in range(16)}, 0.5)
     assert locking_runs(bands) == [[4, 5, 6, 7, 8]]
-    assert choose_code(bands) == 7
+    assert choose_code(bands) == 6
 
 
 def test_separate_runs_need_the_code_the_search_found():
@@ -56,7 +62,7 @@ def test_separate_runs_need_the_code_the_search_found():
     with pytest.raises(ChoiceError, match="separate runs"):
         choose_code(bands)
     assert choose_code(bands, found=6) == 6
-    assert choose_code(bands, found=0) == 0
+    assert choose_code(bands, found=0) == 1
     with pytest.raises(ChoiceError, match="code 3 does not lock"):
         choose_code(bands, found=3)
 
@@ -69,22 +75,22 @@ def test_no_locking_code_fails_plainly():
 
 def test_band_edges_hold_the_target():
     bands = {3: (4.40, 4.725), 4: (4.725, 5.0)}
-    assert choose_code(bands) == 4
+    assert choose_code(bands) == 3
 
 
 def test_codes_given_in_either_order():
     bands = bands_of({code: 4.725 + 0.1 * (code - 6) for code in range(2, 11)}, 0.45)
     backwards = dict(reversed(list(bands.items())))
     assert list(backwards) != list(bands)
-    assert choose_code(backwards) == choose_code(bands) == 7
+    assert choose_code(backwards) == choose_code(bands) == 6
 
 
 def test_falling_tuning_counts_the_fast_end_by_frequency():
     bands = bands_of({code: 4.725 - 0.1 * (code - 6) for code in range(2, 11)}, 0.45)
     assert locking_runs(bands) == [[4, 5, 6, 7, 8]]
-    assert choose_code(bands) == 5
+    assert choose_code(bands) == 6
     two = bands_of({5: 4.80, 6: 4.65}, 0.3)
-    assert choose_code(two) == 5
+    assert choose_code(two) == 6
 
 
 def test_tuning_that_turns_inside_the_run_has_no_fast_end():
@@ -106,7 +112,7 @@ def test_bands_from_a_model_run():
     half = 11.198 / 100 * 4.725 / 2
     assert bands[7] == pytest.approx((4.70652 - half, 4.70652 + half))
     assert locking_runs(bands) == [[6, 7, 8, 9]]
-    assert choose_code(bands) == 8
+    assert choose_code(bands) == 7
 
 
 def test_bands_need_both_figures_of_every_code():
@@ -201,7 +207,7 @@ def write_point(command, bands, missing=()):
     code = int(re.search(r"--at code=(\d+)", command).group(1))
     out = Path(re.search(r"--out (\S+)", command).group(1))
     low, high = truth(bands[temp])[code]
-    locked = int(low <= 4.725 <= high and (corner, temp) not in missing)
+    locked = int(low <= 4.725 <= high and (corner, temp) not in missing and (corner, temp, code) not in missing)
     signoff_run(out / "spec" / "lock" / f"{corner}_code_{code:.1f}_temp_{temp:.1f}", temp,
                 held_lines(code, locked=locked), code)
 
@@ -227,7 +233,7 @@ def write_record_runs(out, config, missing=(), rounds=10):
             break
         probes += commands
         for command in commands:
-            write_point(command, bands)
+            write_point(command, bands, missing)
     held = printed_by(["checks", "--out", str(out)])
     for command in held:
         write_point(command, bands, missing)
@@ -239,7 +245,7 @@ def record_argv(tmp_path):
             "--commit", "1a2b3c4", "--model-command", "signoff sim hold model"]
 
 
-def test_probes_walk_the_fast_end_on_transistors(tmp_path):
+def test_probes_walk_both_ends_on_transistors(tmp_path):
     corners, probes, held = write_record_runs(tmp_path / "out", temperature.CONFIG)
     assert probes and held
     assert all("," not in command.split("--corner ")[1].split()[0] for command in probes + held)
@@ -250,21 +256,23 @@ def test_probes_walk_the_fast_end_on_transistors(tmp_path):
     assert needed == []
     for choice in made:
         real = truth(bands[choice.temp])
-        fast = max(code for code, (low, high) in real.items() if low <= 4.725 <= high)
-        assert choice.fast == fast
-        assert choice.code <= choice.model_code
+        locking = [code for code, (low, high) in real.items() if low <= 4.725 <= high]
+        assert (choice.slow, choice.fast) == (min(locking), max(locking))
+        assert choice.code == (min(locking) + max(locking)) // 2
     assert printed_by(["probes", "--out", str(tmp_path / "out")]) == []
     assert printed_by(["checks", "--out", str(tmp_path / "out")]) == []
 
 
 def test_record_lists_every_check_and_its_misses(tmp_path):
     corners = temperature.config_corners()
-    write_record_runs(tmp_path / "out", temperature.CONFIG, missing={(corners[0], 85.0)})
+    # code 4 is the slow end at 85 C and the code chosen at -40 and 27 C, so its miss
+    # moves the 85 C run to 5 and 6 and leaves the two checks of code 4 at 85 C missing
+    write_record_runs(tmp_path / "out", temperature.CONFIG, missing={(corners[0], 85.0, 4)})
     assert temperature.main(record_argv(tmp_path)) == 0
     doc = (tmp_path / "doc" / "temperature_hold.md").read_text()
     table = (tmp_path / "doc" / "temperature_hold.csv").read_text().splitlines()
     assert "Generated by" in doc and "1a2b3c4" in doc and "`signoff sim hold model`" in doc
-    assert "## Fast end on transistors" in doc
+    assert "## Run ends on transistors" in doc
     assert table[0].startswith("# generated by python3 -m restria.temperature record")
     assert table[1] == ",".join(temperature.CSV_HEADER)
 
@@ -288,7 +296,7 @@ def test_record_fails_on_a_missing_held_run(tmp_path, capsys):
     assert "error:" in capsys.readouterr().err
 
 
-def test_record_fails_while_a_fast_end_is_undecided(tmp_path, capsys):
+def test_record_fails_while_a_run_end_is_undecided(tmp_path, capsys):
     write_record_runs(tmp_path / "out", temperature.CONFIG, rounds=1)
     assert temperature.main(record_argv(tmp_path)) == 1
     assert "not yet held" in capsys.readouterr().err
@@ -360,10 +368,39 @@ def test_transistor_choice_keeps_the_rule():
     bands = bands_of({code: 4.725 + 0.1 * (code - 6) for code in range(2, 11)}, 0.45)
     # the model's run is 4 to 8; the transistors lock only up to 7
     choice, needed = temperature.transistor_choice("tt_1v62", 27.0, bands, {8: False, 7: True})
-    assert needed is None and choice.model_code == 7 and choice.fast == 7 and choice.code == 6
-    # a run of two on transistors takes its fast end
-    choice, _ = temperature.transistor_choice("tt_1v62", 27.0, bands, {8: False, 7: False, 6: False, 5: True})
-    assert choice.fast == 5 and choice.code == 5
+    assert needed == [5] and choice.code is None and choice.fast == 7
+    choice, needed = temperature.transistor_choice("tt_1v62", 27.0, bands, {8: False, 7: True, 5: True, 4: False})
+    assert needed == [] and choice.model_code == 6 and (choice.slow, choice.fast) == (5, 7) and choice.code == 6
+    # a run of two on transistors takes its slow end
+    choice, _ = temperature.transistor_choice("tt_1v62", 27.0, bands,
+                                              {8: False, 7: False, 6: False, 5: True, 4: True, 3: False})
+    assert (choice.slow, choice.fast) == (4, 5) and choice.code == 4
+
+
+def test_both_walks_start_in_the_first_round():
+    bands = bands_of({code: 4.725 + 0.1 * (code - 6) for code in range(2, 11)}, 0.45)
+    choice, needed = temperature.transistor_choice("tt_1v62", 27.0, bands, {})
+    assert needed == [5, 8] and choice.code is None
+
+
+@pytest.mark.parametrize("start, probed, fast, answer", [
+    (5, {}, None, (None, 5)),
+    (5, {5: True}, None, (None, 4)),
+    (5, {5: True, 4: False}, None, (5, None)),
+    (5, {5: True, 4: True, 3: False}, 8, (4, None)),
+    (5, {5: False}, None, (None, 6)),
+    (5, {5: False, 6: True}, 8, (6, None)),
+    (5, {5: False, 6: False, 7: False}, 7, (None, None)),
+    (0, {0: True}, 3, (0, None)),
+])
+def test_slow_end_walk(start, probed, fast, answer):
+    assert temperature.slow_end(start, probed, fast) == answer
+
+
+def test_slow_walk_starts_near_the_fast_end():
+    assert temperature.slow_start([0, 1, 2, 3, 4, 5, 6, 7, 8, 9]) == 6
+    assert temperature.slow_start([5, 6, 7]) == 5
+    assert temperature.slow_start([0, 1, 2, 3, 4, 5, 6, 7, 8, 9], fast=5) == 5
 
 
 def test_judge_holds_the_rows_limits():
@@ -423,3 +460,46 @@ def test_lock_bench_holds_a_given_code(monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["code_4725"] == "6" and printed["locked_4725"] == "1" and printed["lock_cycles"] == "40"
     assert "code00_three_f0_ghz" not in printed
+
+
+# case tables of the logic bench
+
+def test_case_tables_keep_the_transistors_run(tmp_path):
+    corners, _, _ = write_record_runs(tmp_path / "out", temperature.CONFIG)
+    cases = tmp_path / "cases"
+    assert temperature.main(["cases", "--out", str(tmp_path / "out"), "--cases", str(cases),
+                             "--commit", "1a2b3c4"]) == 0
+    tables = sorted(path.name for path in cases.iterdir())
+    assert tables == sorted(f"{corner}_{temperature.temp_label(temp)}.csv" for corner in corners
+                            for temp in temperature.TEMPERATURES)
+    bands = drifting(0.0)
+    for corner in corners:
+        for temp in temperature.TEMPERATURES:
+            lines = (cases / f"{corner}_{temperature.temp_label(temp)}.csv").read_text().splitlines()
+            assert lines[0].startswith("# generated by python3 -m restria.temperature cases") and "1a2b3c4" in lines[0]
+            assert lines[1] == temperature.CASE_HEADER
+            rows = [[float(field) for field in line.split(",")] for line in lines[2:]]
+            locking = [int(code) for code, three_f0, below, above in rows
+                       if -below <= 100 * (three_f0 - 4.725) / 4.725 <= above]
+            real = truth(bands[temp])
+            assert locking == [code for code, (low, high) in real.items() if low <= 4.725 <= high]
+
+
+def test_case_edges_past_the_last_code():
+    table = bands_of({code: 4.5 + 0.1 * code for code in range(4)}, 0.3)
+    below, above = temperature.case_edges(table, 2, 3)
+    assert above == pytest.approx(100 * (4.8 - 4.725) / 4.725 + 100 * 0.05 / 4.725)
+    assert below == pytest.approx(100 * (4.725 - 4.65) / 4.725)
+
+
+def test_case_edges_refuse_a_falling_table():
+    table = bands_of({0: 4.8, 1: 4.7, 2: 4.6}, 0.3)
+    with pytest.raises(ChoiceError, match="does not rise"):
+        temperature.case_edges(table, 0, 1)
+
+
+def test_cases_refuse_a_point_without_a_run(tmp_path, capsys):
+    write_record_runs(tmp_path / "out", temperature.CONFIG, rounds=1)
+    assert temperature.main(["cases", "--out", str(tmp_path / "out"), "--cases", str(tmp_path / "cases"),
+                             "--commit", "1a2b3c4"]) == 1
+    assert "has no run on transistors" in capsys.readouterr().err

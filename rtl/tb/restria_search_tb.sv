@@ -18,74 +18,53 @@ module restria_search_tb;
   localparam int SEARCH_CYCLES = 1640;
   parameter int CYCLE_LIMIT = 150000;
 
-  // Temperature drift
-  // Each code's free-running 3 f0 moves linearly with temperature, at the rate that the
-  // temperature-hold record (Chosen codes at the other end) shows from -40 to 85 C: tt_1v62
-  // code 8 from 4.849 to 4.797 GHz and tt_1v98 code 7 from 4.867 to 4.831 GHz (their mean is
-  // taken for tt_1v80), ss_1v62 code 10 from 4.936 to 4.789 GHz, and ff_1v98 code 5 from 4.827
-  // to 4.937 GHz. Every band's width scales as the transistor lock range of tt code 7 in The
-  // lock model against the transistors: 14.84% at -40 C, 12.50% at 27 C and 10.55% at 85 C.
-  function automatic real drift_per_kelvin(input int corner);
-    case (corner)
-      0:       return ((4.797 / 4.849 - 1.0) + (4.831 / 4.867 - 1.0)) / 2.0 / 125.0;
-      1:       return (4.789 / 4.936 - 1.0) / 125.0;
-      2:       return (4.937 / 4.827 - 1.0) / 125.0;
-      default: return 0.0;
-    endcase
-  endfunction
-
-  function automatic real band_width(input real temp);
-    if (temp < 27.0) return 12.50 + (14.84 - 12.50) * (27.0 - temp) / 67.0;
-    return 12.50 - (12.50 - 10.55) * (temp - 27.0) / 58.0;
-  endfunction
-
   // Listed misses
   // A case named here fails for the reason given, and it is counted apart from the failures.
   function automatic string listed_reason(input string name);
-    if (name == "ff_1v98_85C_search_m40C_minus3sigma" || name == "ff_1v98_85C_search_m40C_nominal"
-        || name == "ff_1v98_85C_search_m40C_plus3sigma")
-      return {"at ff the free-running frequency rises with temperature while the bands narrow, so at ",
-              "85 C 4.725 GHz lies below the band of the code chosen at -40 C; the model runs of the ",
-              "temperature-hold record show the same at ff_1v98 (codes 0 to 7 lock at -40 C and 2 to 5 ",
-              "at 85 C), and there only the fast end found on transistors keeps the code"};
-    if (name == "ff_1v98_85C_search_85C_plus3sigma")
-      return {"code 4's band starts 0.06% above 4.725 GHz, and its mean beat of +0.7% (2.7 counts) ",
-              "reads within the two-count tolerance on some windows, so the search takes 4 as the fast end"};
     return "";
   endfunction
 
-  // Corners and their model tables
+  // Points of the temperature-hold record
+  // Each table holds one process and supply point at one temperature, from the record's run
+  // ends on transistors, so a die searched at one end is checked on the table of the other.
   function automatic string corner_name(input int corner);
     case (corner)
-      0:       return "tt_1v80_27C";
-      1:       return "ss_1v62_m40C";
-      2:       return "ff_1v98_85C";
+      0:       return "tt_1v62";
+      1:       return "tt_1v98";
+      2:       return "ss_1v62";
+      3:       return "ss_1v98";
+      4:       return "ff_1v62";
+      5:       return "ff_1v98";
       default: return "synthetic";
     endcase
   endfunction
 
-  function automatic real corner_temp(input int corner);
-    case (corner)
-      0:       return 27.0;
-      1:       return -40.0;
-      2:       return 85.0;
-      default: return 27.0;
+  function automatic string temp_label(input int at);
+    case (at)
+      0:       return "m40C";
+      1:       return "27C";
+      default: return "85C";
     endcase
   endfunction
 
-  // The fourth table is made up for the edge cases of the search
-  real three_f0 [0:63];
-  real range_pct [0:63];
+  // Table 18 is made up for the edge cases of the search
+  localparam int CORNERS = 6;
+  localparam int TABLES = CORNERS * 3;
+  real three_f0 [0:(TABLES + 1) * 16 - 1];
+  real below_pct [0:(TABLES + 1) * 16 - 1];
+  real above_pct [0:(TABLES + 1) * 16 - 1];
 
   task automatic read_tables(output bit good);
     string folder, path, line;
     integer fd, fields, code_read, rows, status;
-    real frequency, range_read;
+    real frequency, below_read, above_read;
     bit seen [0:15];
+    int base;
     good = 1'b1;
     if (!$value$plusargs("cases=%s", folder)) folder = "tests/cases/search";
-    for (int corner = 0; corner < 3; corner++) begin
-      path = {folder, "/", corner_name(corner), ".csv"};
+    for (int table = 0; table < TABLES; table++) begin
+      path = {folder, "/", corner_name(table / 3), "_", temp_label(table % 3), ".csv"};
+      base = table * 16;
       fd = $fopen(path, "r");
       if (fd == 0) begin
         $display("# cannot open %s", path);
@@ -98,14 +77,15 @@ module restria_search_tb;
         status = $fgets(line, fd);
         if (status == 0) break;
         if (line.len() < 2 || line[0] == "#" || line.substr(0, 4) == "code,") continue;
-        fields = $sscanf(line, "%d,%f,%f", code_read, frequency, range_read);
-        if (fields != 3 || code_read < 0 || code_read > 15 || seen[code_read] || frequency <= 0.0) begin
+        fields = $sscanf(line, "%d,%f,%f,%f", code_read, frequency, below_read, above_read);
+        if (fields != 4 || code_read < 0 || code_read > 15 || seen[code_read] || frequency <= 0.0) begin
           $display("# %s: bad row %s", path, line);
           good = 1'b0;
         end else begin
           seen[code_read] = 1'b1;
-          three_f0[corner * 16 + code_read] = frequency;
-          range_pct[corner * 16 + code_read] = range_read;
+          three_f0[base + code_read] = frequency;
+          below_pct[base + code_read] = below_read;
+          above_pct[base + code_read] = above_read;
           rows++;
         end
       end
@@ -119,66 +99,70 @@ module restria_search_tb;
 
   // Die
   int die_corner;
-  real die_temp;
+  int die_at;
   real die_shift;
 
   function automatic real magnitude(input real value);
     return (value < 0.0) ? -value : value;
   endfunction
 
-  function automatic real free_ghz(input int code_at, input real temp);
-    return three_f0[die_corner * 16 + code_at]
-           * (1.0 + drift_per_kelvin(die_corner) * (temp - corner_temp(die_corner)))
-           * (1.0 + die_shift * SPREAD);
+  function automatic int entry(input int code_at, input int at);
+    return (die_corner * 3 + at) * 16 + code_at;
   endfunction
 
-  function automatic real half_ghz(input int code_at, input real temp);
-    return range_pct[die_corner * 16 + code_at] / 200.0 * FIN_GHZ
-           * band_width(temp) / band_width(corner_temp(die_corner));
+  function automatic real free_ghz(input int code_at, input int at);
+    return three_f0[entry(code_at, at)] * (1.0 + die_shift * SPREAD);
   endfunction
 
-  function automatic bit locks(input int code_at, input real temp);
-    return magnitude(free_ghz(code_at, temp) - FIN_GHZ) <= half_ghz(code_at, temp);
+  // The band is the record's, below and above 4.725 GHz as a share of it
+  function automatic real edge_ghz(input int code_at, input int at, input bit upper);
+    return (upper ? above_pct[entry(code_at, at)] : below_pct[entry(code_at, at)]) / 100.0 * FIN_GHZ;
   endfunction
 
-  // Adler's mean beat outside the band
-  function automatic real output_ghz(input int code_at, input real temp);
-    real offset, half;
-    offset = (free_ghz(code_at, temp) - FIN_GHZ) / 3.0;
-    half = half_ghz(code_at, temp) / 3.0;
-    if (magnitude(offset) <= half) return FIN_GHZ / 3.0;
-    return FIN_GHZ / 3.0 + ((offset > 0.0) ? 1.0 : -1.0) * $sqrt(offset * offset - half * half);
+  function automatic bit locks(input int code_at, input int at);
+    real offset;
+    offset = free_ghz(code_at, at) - FIN_GHZ;
+    return offset <= edge_ghz(code_at, at, 1'b1) && -offset <= edge_ghz(code_at, at, 1'b0);
   endfunction
 
-  // The rule: one step in from the fast end of the locking run, or the fast end for a run of two
-  function automatic int rule_code(input real temp);
-    int fast, run;
+  // Adler's mean beat outside the band, from the nearer edge
+  function automatic real output_ghz(input int code_at, input int at);
+    real offset, edge;
+    if (locks(code_at, at)) return FIN_GHZ / 3.0;
+    offset = (free_ghz(code_at, at) - FIN_GHZ) / 3.0;
+    edge = edge_ghz(code_at, at, offset > 0.0) / 3.0;
+    return FIN_GHZ / 3.0 + ((offset > 0.0) ? 1.0 : -1.0) * $sqrt(offset * offset - edge * edge);
+  endfunction
+
+  // The rule: the middle of the locking run that holds the fast end, rounded towards the slow end
+  function automatic int rule_code(input int at);
+    int fast, slow;
     fast = -1;
     for (int k = 15; k >= 0; k--)
-      if (fast < 0 && locks(k, temp)) fast = k;
+      if (fast < 0 && locks(k, at)) fast = k;
     if (fast < 0) return -1;
-    run = 1;
-    while (run < 3 && fast - run >= 0 && locks(fast - run, temp)) run++;
-    return (run >= 3) ? fast - 1 : fast;
+    slow = fast;
+    while (slow > 0 && locks(slow - 1, at)) slow--;
+    return (slow + fast) / 2;
   endfunction
 
   // The same rule on the codes whose mean output reads within the count's tolerance, which
   // takes in a code just outside its band
-  function automatic bit reads_within(input int code_at, input real temp);
+  function automatic bit reads_within(input int code_at, input int at);
     real count;
-    count = output_ghz(code_at, temp) * 1000.0 / 8.0 * WINDOW / REFCLK_MHZ;
+    count = output_ghz(code_at, at) * 1000.0 / 8.0 * WINDOW / REFCLK_MHZ;
     return magnitude(count - TARGET) <= TOLERANCE;
   endfunction
 
-  function automatic int count_rule_code(input real temp);
-    int fast, run;
+  function automatic int count_rule_code(input int at);
+    int fast, slow;
     fast = -1;
     for (int k = 15; k >= 0; k--)
-      if (fast < 0 && reads_within(k, temp)) fast = k;
+      if (fast < 0 && reads_within(k, at)) fast = k;
     if (fast < 0) return -1;
-    run = 1;
-    while (run < 3 && fast - run >= 0 && reads_within(fast - run, temp)) run++;
-    return (run >= 3) ? fast - 1 : fast;
+    slow = fast;
+    while (slow > 0 && reads_within(slow - 1, at)) slow--;
+    return (slow + fast) / 2;
   endfunction
 
   // Device
@@ -219,7 +203,7 @@ module restria_search_tb;
     wait (ring_on === 1'b1);
     #($dist_uniform(seed, 0, 5000) / 1000.0);
     while (ring_on === 1'b1)
-      #(4.0 / output_ghz(applied_code, die_temp) + $dist_uniform(seed, -1000, 1000) * JITTER_PS / 1.0e6)
+      #(4.0 / output_ghz(applied_code, die_at) + $dist_uniform(seed, -1000, 1000) * JITTER_PS / 1.0e6)
         pclk = ~pclk;
   end
 
@@ -264,10 +248,10 @@ module restria_search_tb;
   endtask
 
   // Steps
-  task automatic power_up(input int corner, input real temp, input real shift);
+  task automatic power_up(input int corner, input int at, input real shift);
     en = 1'b0;
     die_corner = corner;
-    die_temp = temp;
+    die_at = at;
     die_shift = shift;
     repeat (16) @(posedge refclk);
     en = 1'b1;
@@ -299,37 +283,33 @@ module restria_search_tb;
     return no;
   endfunction
 
-  function automatic string temp_label(input real temp);
-    if (temp < 0.0) return $sformatf("m%0dC", $rtoi(-temp));
-    return $sformatf("%0dC", $rtoi(temp));
-  endfunction
-
   // Cases
-  task automatic search_case(input int corner, input real temp, input real shift);
+  // A die is searched on one point's table and then moved to the other temperature ends.
+  task automatic search_case(input int corner, input int at, input real shift);
     string name, detail;
     bit reached, steady, holds, good;
     real waited;
     int expected;
-    real ends [0:1];
+    int ends [0:1];
     int end_count;
 
-    name = $sformatf("%s_search_%s_%s", corner_name(corner), temp_label(temp),
+    name = $sformatf("%s_search_%s_%s", corner_name(corner), temp_label(at),
                      choose(shift < 0.0, "minus3sigma", choose(shift > 0.0, "plus3sigma", "nominal")));
-    power_up(corner, temp, shift);
-    expected = rule_code(temp);
+    power_up(corner, at, shift);
+    expected = rule_code(at);
     wait_for_locked(1'b1, SEARCH_CYCLES, en_rise, reached, waited);
     if (waited > search_worst) search_worst = waited;
     good = reached && waited <= SEARCH_LIMIT_US && expected >= 0 && code == expected;
     if (reached) detail = $sformatf("code %0d locked in %.2f us, the rule's code %0d (%0d by the count)",
-                                    code, waited, expected, count_rule_code(temp));
+                                    code, waited, expected, count_rule_code(at));
     else detail = $sformatf("no lock in %.2f us, the rule's code %0d", waited, expected);
 
-    if (temp < 0.0) begin ends[0] = 85.0; end_count = 1; end
-    else if (temp > 30.0) begin ends[0] = -40.0; end_count = 1; end
-    else begin ends[0] = -40.0; ends[1] = 85.0; end_count = 2; end
+    if (at == 0) begin ends[0] = 2; end_count = 1; end
+    else if (at == 2) begin ends[0] = 0; end_count = 1; end
+    else begin ends[0] = 0; ends[1] = 2; end_count = 2; end
     for (int i = 0; i < end_count && reached; i++) begin
       holds = locks(code, ends[i]);
-      die_temp = ends[i];
+      die_at = ends[i];
       watch_hold(3 * HOLD_CYCLES, steady);
       good = good && holds && steady;
       detail = {detail, $sformatf(", at %s %s", temp_label(ends[i]),
@@ -338,58 +318,65 @@ module restria_search_tb;
     close_case(name, good, detail);
   endtask
 
-  // The die is searched at one temperature end and then moved to the other, where the table
-  // must put the held code out of its band for the case to stand.
-  task automatic drift_case(input int corner, input real searched, input real moved);
-    string name, detail;
+  // Codes low to high lock with 0.1% steps and a 5% half-band, and the others sit 4% a code
+  // outside with no band. A run that is empty must leave locked low and hold the nearest code.
+  task automatic synthetic_table(input int low, input int high);
+    int base;
+    base = TABLES * 16;
+    for (int k = 0; k < 16; k++) begin
+      if (k < low) three_f0[base + k] = FIN_GHZ * (1.0 + 0.04 * (k - low));
+      else if (k > high) three_f0[base + k] = FIN_GHZ * (1.0 + 0.04 * (k - high));
+      else three_f0[base + k] = FIN_GHZ * (1.0 + 0.001 * (k - (low + high) / 2.0));
+      below_pct[base + k] = (k >= low && k <= high) ? 5.0 : 0.0;
+      above_pct[base + k] = below_pct[base + k];
+    end
+  endtask
+
+  // A die that drifts out of lock after the search: the synthetic run is locked, and then
+  // every code speeds up by nine sigma of the spread, which takes the held code out of its
+  // band and brings two codes below the run into theirs.
+  task automatic drift_case();
+    string detail;
     bit reached, dropped, good;
     real waited, drop_us, recovery_us;
     int held;
     realtime stamp;
 
-    name = $sformatf("%s_drift_%s_to_%s", corner_name(corner), temp_label(searched), temp_label(moved));
-    power_up(corner, searched, 0.0);
+    synthetic_table(5, 8);
+    power_up(CORNERS, 1, 0.0);
     wait_for_locked(1'b1, SEARCH_CYCLES, en_rise, reached, waited);
     held = code;
-    if (!reached || locks(held, moved)) begin
-      detail = choose(reached, $sformatf("code %0d still locks at %s", held, temp_label(moved)),
-                      "no first lock");
-      close_case(name, 1'b0, detail);
+    die_shift = 9.0;
+    if (!reached || locks(held, 1)) begin
+      detail = choose(reached, $sformatf("code %0d still locks after the shift", held), "no first lock");
+      close_case("synthetic_drift_out_of_lock", 1'b0, detail);
     end else begin
       stamp = $realtime;
-      die_temp = moved;
       wait_for_locked(1'b0, 3 * HOLD_CYCLES, stamp, dropped, drop_us);
       wait_for_locked(1'b1, SEARCH_CYCLES, stamp, reached, recovery_us);
       if (drop_us > drop_worst) drop_worst = drop_us;
       if (recovery_us > recovery_worst) recovery_worst = recovery_us;
       good = dropped && drop_us <= 2 * HOLD_CYCLES / REFCLK_MHZ && reached
-             && recovery_us <= SEARCH_LIMIT_US && locks(code, moved);
-      detail = $sformatf("code %0d moved to %s: locked fell after %.2f us, code %0d locked after %.2f us (%s, the rule's code %0d)",
-                         held, temp_label(moved), drop_us, code, recovery_us,
-                         choose(locks(code, moved), "in its band", "out of its band"), rule_code(moved));
-      close_case(name, good, detail);
+             && recovery_us <= SEARCH_LIMIT_US && locks(code, 1) && code == rule_code(1);
+      detail = $sformatf("code %0d out of its band: locked fell after %.2f us, code %0d locked after %.2f us (%s, the rule's code %0d)",
+                         held, drop_us, code, recovery_us,
+                         choose(locks(code, 1), "in its band", "out of its band"), rule_code(1));
+      close_case("synthetic_drift_out_of_lock", good, detail);
     end
   endtask
 
-  // Codes low to high lock with 0.1% steps and a 5% half-band, and the others sit 4% a code
-  // outside with no band. A run that is empty must leave locked low and hold the nearest code.
   task automatic synthetic_case(input int low, input int high);
     string name, detail;
     bit reached, good;
     real waited;
     int expected, nearest;
 
-    for (int k = 0; k < 16; k++) begin
-      if (k < low) three_f0[48 + k] = FIN_GHZ * (1.0 + 0.04 * (k - low));
-      else if (k > high) three_f0[48 + k] = FIN_GHZ * (1.0 + 0.04 * (k - high));
-      else three_f0[48 + k] = FIN_GHZ * (1.0 + 0.001 * (k - (low + high) / 2.0));
-      range_pct[48 + k] = (k >= low && k <= high) ? 10.0 : 0.0;
-    end
+    synthetic_table(low, high);
     if (low > 15) name = "synthetic_all_slow";
     else if (high < 0) name = "synthetic_all_fast";
     else name = $sformatf("synthetic_run_%0d_to_%0d", low, high);
-    power_up(3, 27.0, 0.0);
-    expected = rule_code(27.0);
+    power_up(CORNERS, 1, 0.0);
+    expected = rule_code(1);
     wait_for_locked(1'b1, SEARCH_CYCLES, en_rise, reached, waited);
     if (expected >= 0) begin
       if (waited > search_worst) search_worst = waited;
@@ -414,7 +401,7 @@ module restria_search_tb;
 
     auto = 1'b0;
     code_pins = 4'd0;
-    power_up(0, 27.0, 0.0);
+    power_up(0, 1, 0.0);
     repeat (4) @(posedge refclk);
     pins_good = 1'b1;
     for (int k = 0; k < 16; k++) begin
@@ -424,7 +411,7 @@ module restria_search_tb;
     end
 
     // locked follows the count on the pins' code
-    expected = rule_code(27.0);
+    expected = rule_code(1);
     code_pins = expected;
     wait_for_locked(1'b1, 4 * HOLD_CYCLES, $realtime, followed, waited);
     code_pins = 4'd0;
@@ -453,8 +440,8 @@ module restria_search_tb;
     real waited;
     int expected;
 
-    power_up(0, 27.0, 0.0);
-    expected = rule_code(27.0);
+    power_up(0, 1, 0.0);
+    expected = rule_code(1);
     repeat (100) @(posedge refclk);
     quiet = (locked === 1'b0);
     en = 1'b0;
@@ -488,11 +475,11 @@ module restria_search_tb;
       $finish(0);
     end
 
-    for (int corner = 0; corner < 3; corner++)
-      for (int temp = 0; temp < 3; temp++)
+    for (int corner = 0; corner < CORNERS; corner++)
+      for (int at = 0; at < 3; at++)
         for (int shift = -1; shift <= 1; shift++)
-          search_case(corner, (temp == 0) ? -40.0 : ((temp == 1) ? 27.0 : 85.0), 3.0 * shift);
-    drift_case(2, -40.0, 85.0);
+          search_case(corner, at, 3.0 * shift);
+    drift_case();
     synthetic_case(0, 15);
     synthetic_case(0, 0);
     synthetic_case(0, 1);
