@@ -3,9 +3,10 @@ import buffer
 import common
 import feed
 import gm
+import input
 import ring
 
-CELLS = [ring, gm, feed, buffer]
+CELLS = [ring, gm, feed, buffer, input]
 
 
 def main():
