@@ -19,6 +19,7 @@ vport rfin 0 dc 0 ac 1 portnum 1 z0 50
 
 xinput vdd 0 rfin pbias gate vdd restria_input
 xgm vdd 0 gate rail restria_gm
+croute gate 0 5f
 
 .control
 ac lin 1 $&fin $&fin

@@ -1,4 +1,4 @@
-* restria: top level, instances only
+* restria: top level, instances and the routes between them
 .subckt restria vdd vddo vss ibias en code0 code1 code2 code3 rfin lo000 lo120 lo240 pclk
 xdac vdd vss ibias code0 code1 code2 code3 pgate pbias en restria_dac
 xfeed vdd pgate rail restria_feed
@@ -13,4 +13,6 @@ xbuf240 vddo vss n2 lo240 en restria_buffer
 
 * lo000 over eight for the code search, with matched dummy inputs on lo120 and lo240
 xprescaler vdd vss lo000 lo120 lo240 pclk restria_prescaler
+* routes between the drawn cells, about 50 um each, until the macro draws them
+croutegate gate vss 5f
 .ends restria
