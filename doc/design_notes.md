@@ -183,3 +183,7 @@ The power-down deck did not run with a 2 ps largest step: ngspice stopped at 649
 Each whole-circuit ngspice grew to 6 to 7 GB by 2.5 us in the clean-clone CI of 58e9f85. The bench gave its `save` list before `alterparam` and `reset`, and `reset` rebuilds the circuit and forgets it, so all 651 node voltages were kept at every time point (about 2 GB a simulated microsecond in a 300 ns run on the same deck). The event-node history, the bridges and the d_cosim shim together took 16 MB over a microsecond. Every search bench and the divide deck had the same order. The save list now follows each reset, and the whole run's ngspice peaks at 0.24 GB (CI of ef96c98). A `.noise` run with a save list then wrote nothing, so the model's noise run keeps none.
 
 Any XSPICE device also makes ngspice lower trtol from 7 to 1 for the whole circuit, which took 1.5 times the time points of the transistor benches. `set xtrtol=7` keeps their value. Side by side at tt the two settings took the same code path, code step times within 0.01 ns and the same lock time, with phase errors of 0.095 and 0.075 deg, and 41% less CPU (runs under `build/` of the memory work, not kept). A `--at stop=300n` once crashed the bench, because it read the stop time with `float()`, and it now reads SPICE suffixes.
+
+## Drawing the input stage
+
+The termination's met3 landing first sat 1.02 um from the MIM's bottom plate, and other met3 must keep 1.34 um from it (DRC capm.2b_a and capm.11). The gap is now 1.5 um, and that gap is the whole rfin route. Contacts added to the 19 kohm resistor's heads, as on the buffer's resistor, doubled those that this generator had already placed (ct.1_b, ct.2, mcon.2), so only the heads' met1 is widened for the via now. The schematic's 5 fF wire estimate on gate was an ideal capacitor, which LVS refuses. It moved to the top level (`spice/restria.spice`) and the input bench as a route estimate. The extracted stage returns 26.8, 25.5 and 22.9 dB at tt, ss cold and ff hot against 31.1, 28.5 and 24.0 dB for the schematic, mostly from the MIM's 44 fF of edge capacitance between gate and rfin (`signoff run signoff/restria_input.toml` on the helper's branch at 47e8bff).
