@@ -119,6 +119,25 @@ def choose_code(bands, target=TARGET_GHZ, found=None):
     return slow_to_fast[(len(run) - 1) // 2]
 
 
+def landing(bands, target=TARGET_GHZ, top=15):
+    """The code that the search's bisection lands on, or None: it starts at the middle code
+    and moves up from a code that runs slow and down from one that runs fast."""
+    low, high, code = 0, top, (top + 1) // 2
+    while True:
+        band_low, band_high = bands[code]
+        if band_low <= target <= band_high:
+            return code
+        if sum(bands[code]) / 2 < target:
+            if code == high:
+                return None
+            low = code + 1
+        else:
+            if code == low:
+                return None
+            high = code - 1
+        code = (low + high + 1) // 2
+
+
 # Plan of the record
 
 @dataclass(frozen=True)
@@ -225,10 +244,14 @@ def transistor_choice(corner, temp, table, probed, target=TARGET_GHZ):
 
     Returns the choice and the codes still to hold at this temperature.
     """
+    # Where the model's bands give separate runs, the bisection picks the one the search takes.
     try:
-        model_code = choose_code(table, target)
-    except ChoiceError as error:
-        return Choice(corner, temp, None, str(error)), []
+        model_code = choose_code(table, target, landing(table, target))
+    except ChoiceError:
+        try:
+            model_code = choose_code(table, target)
+        except ChoiceError as error:
+            return Choice(corner, temp, None, str(error)), []
     run = next(run for run in locking_runs(table, target) if model_code in run)
     centres = [sum(table[code]) / 2 for code in run]
     if any(low >= high for low, high in zip(centres, centres[1:])):

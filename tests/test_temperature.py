@@ -503,3 +503,20 @@ def test_cases_refuse_a_point_without_a_run(tmp_path, capsys):
     assert temperature.main(["cases", "--out", str(tmp_path / "out"), "--cases", str(tmp_path / "cases"),
                              "--commit", "1a2b3c4"]) == 1
     assert "has no run on transistors" in capsys.readouterr().err
+
+
+def test_separate_runs_take_the_bisections_landing():
+    centres = {code: 4.4 + 0.08 * code for code in range(16)}
+    bands = bands_of(centres, 0.4)
+    bands[0] = (3.9, 4.9)
+    assert locking_runs(bands) == [[0], [2, 3, 4, 5, 6]]
+    assert temperature.landing(bands) == 4
+    choice, needed = temperature.transistor_choice("ff_1v62", -40.0, bands, {})
+    assert choice.model_code == 4 and needed == [3, 6]
+
+
+def test_landing_follows_the_bisection():
+    bands = bands_of({code: 4.0 + 0.1 * code for code in range(16)}, 0.04)
+    assert temperature.landing(bands) is None
+    bands = bands_of({code: 4.6 + 0.1 * code for code in range(16)}, 0.12)
+    assert temperature.landing(bands) == 1
