@@ -1,11 +1,12 @@
 """Draws Restria's drawn cells into build/gds/, one module a cell."""
 import buffer
 import common
+import dac
 import feed
 import gm
 import ring
 
-CELLS = [ring, gm, feed, buffer]
+CELLS = [ring, gm, feed, buffer, dac]
 
 
 def main():
