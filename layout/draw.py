@@ -1,12 +1,13 @@
 """Draws Restria's drawn cells into build/gds/, one module a cell."""
 import buffer
 import common
+import dac
 import feed
 import gm
 import input
 import ring
 
-CELLS = [ring, gm, feed, buffer, input]
+CELLS = [ring, gm, feed, buffer, input, dac]
 
 
 def main():
