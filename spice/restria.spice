@@ -15,4 +15,5 @@ xbuf240 vddo vss n2 lo240 en restria_buffer
 xprescaler vdd vss lo000 lo120 lo240 pclk restria_prescaler
 * routes between the drawn cells, about 50 um each, until the macro draws them
 croutegate gate vss 5f
+croutepgate pgate vss 5f
 .ends restria

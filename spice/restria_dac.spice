@@ -90,6 +90,4 @@ xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 * series resistor to the ladder's sink, keeps the sink's capacitance off pgate
 xriso pgate tail vss sky130_fd_pr__res_high_po w=2.85 l=2.35
 
-* wire estimate, 50 um of pgate to the feed
-cwire pgate vss 5f
 .ends restria_dac
