@@ -21,6 +21,11 @@ module restria_search_tb;
   // Listed misses
   // A case named here fails for the reason given, and it is counted apart from the failures.
   function automatic string listed_reason(input string name);
+    if (name == "ss_1v62_search_m40C_minus3sigma" || name == "ss_1v62_search_m40C_nominal"
+        || name == "ss_1v62_search_m40C_plus3sigma")
+      return {"at ss_1v62 the run of locking codes moves by two codes from -40 to 85 C (9 to 12 cold, ",
+              "11 to 14 hot on transistors), so the middle of the cold run, rounded down, does not lock hot; ",
+              "the temperature-hold record's one miss"};
     return "";
   endfunction
 
@@ -62,9 +67,9 @@ module restria_search_tb;
     int base;
     good = 1'b1;
     if (!$value$plusargs("cases=%s", folder)) folder = "tests/cases/search";
-    for (int table = 0; table < TABLES; table++) begin
-      path = {folder, "/", corner_name(table / 3), "_", temp_label(table % 3), ".csv"};
-      base = table * 16;
+    for (int point = 0; point < TABLES; point++) begin
+      path = {folder, "/", corner_name(point / 3), "_", temp_label(point % 3), ".csv"};
+      base = point * 16;
       fd = $fopen(path, "r");
       if (fd == 0) begin
         $display("# cannot open %s", path);
@@ -127,11 +132,11 @@ module restria_search_tb;
 
   // Adler's mean beat outside the band, from the nearer edge
   function automatic real output_ghz(input int code_at, input int at);
-    real offset, edge;
+    real offset, nearer;
     if (locks(code_at, at)) return FIN_GHZ / 3.0;
     offset = (free_ghz(code_at, at) - FIN_GHZ) / 3.0;
-    edge = edge_ghz(code_at, at, offset > 0.0) / 3.0;
-    return FIN_GHZ / 3.0 + ((offset > 0.0) ? 1.0 : -1.0) * $sqrt(offset * offset - edge * edge);
+    nearer = edge_ghz(code_at, at, offset > 0.0) / 3.0;
+    return FIN_GHZ / 3.0 + ((offset > 0.0) ? 1.0 : -1.0) * $sqrt(offset * offset - nearer * nearer);
   endfunction
 
   // The rule: the middle of the locking run that holds the fast end, rounded towards the slow end

@@ -60,7 +60,7 @@ The CI took 68 min 14 s and 308 core-minutes of CPU, over the 200 core-minutes a
 
 *Signed spacing error of the 30 mismatch samples of the CI draw at tt. Extracted cells with the drawn buffers, divide bench, clean-clone CI run of ef96c98.*
 
-The corners are tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C. On fb65fdd, with the drawn buffers and feed, six of the seven crossing corners outside CI met every lock and start-up row, and ss_1v62_85C missed 5.1 GHz (`doc/crossings.md`). On addab26 the model was within 7.6% of the transistors' lock range at tt at -40 and 85 C and at the slow and fast corners (`doc/model_temperature.md`). The temperature-hold record for the start-up search, with each run's fast end found on transistors, holds the chosen code at 23 of 24 checks on 3c94f6d and misses at ff_1v62 searched at -40 C and held at 85 C (`doc/temperature_hold.md`), which stays open in `signoff/pending` after three recorded attempts.
+The corners are tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C. On fb65fdd, with the drawn buffers and feed, six of the seven crossing corners outside CI met every lock and start-up row, and ss_1v62_85C missed 5.1 GHz (`doc/crossings.md`). On addab26 the model was within 7.6% of the transistors' lock range at tt at -40 and 85 C and at the slow and fast corners (`doc/model_temperature.md`). The temperature-hold record for the start-up search, with both ends of each run found on transistors and the run's middle held, holds the chosen code at 23 of 24 checks on 15fa2b1 and misses at ss_1v62 searched at -40 C and held at 85 C (`doc/temperature_hold.md`), which stays open in `signoff/pending` after a fourth recorded attempt.
 
 ## Pins
 
@@ -82,7 +82,7 @@ The nominal code is 9. It is set once, in `signoff/restria.toml` (`set nominal_c
 
 ## Enable and the code search
 
-With en low every block is off: the feed's gate and pbias are pulled to vdd, a header opens the bias pin's copier so that the bias generator's current has no path, the transconductor's gate is held at vss, the buffers' headers cut their supply and their outputs stay low, and refclk is gated at the logic's pin. When en rises, the ring starts, and with auto high the start-up search (`rtl/restria_search.sv`, on sky130_fd_sc_hd at vdd) sets the code. restria_prescaler divides lo000 by eight, and the logic counts that clock over 32 refclk cycles (1.96 us), where 4.725 GHz reads 385 counts and one count is 0.26%. A bisection over the 16 codes finds a code within two counts, a walk up and down finds the run of codes within tolerance, and the search holds the code one step in from the run's fast end (the fast end itself for a run of two). Then locked follows the count, and two windows out of tolerance drop it and start the search again from the held code. With auto low the code pins set the code, as before, and locked still follows the count.
+With en low every block is off: the feed's gate and pbias are pulled to vdd, a header opens the bias pin's copier so that the bias generator's current has no path, the transconductor's gate is held at vss, the buffers' headers cut their supply and their outputs stay low, and refclk is gated at the logic's pin. When en rises, the ring starts, and with auto high the start-up search (`rtl/restria_search.sv`, on sky130_fd_sc_hd at vdd) sets the code. restria_prescaler divides lo000 by eight, and the logic counts that clock over 32 refclk cycles (1.96 us), where 4.725 GHz reads 385 counts and one count is 0.26%. A bisection over the 16 codes finds a code within two counts, a walk up and then down finds both ends of the run of codes within tolerance, and the search holds the run's middle code, rounded towards the slow end. Then locked follows the count, and two windows out of tolerance drop it and start the search again from the held code. With auto low the code pins set the code, as before, and locked still follows the count.
 
 | Mode | en | auto | Code | locked |
 |---|---|---|---|---|
@@ -103,7 +103,7 @@ make sim     # divide bench at typical, prints lock, spacings and power, writes 
 make test    # unit tests, the drawn cores, then signoff run on each configuration in signoff/
 ```
 
-Both make the Python environment they need, so a fresh clone needs only the tools above (`doc/fresh_clone.md` records `make sim` in one). `make unit` runs the unit tests alone, `make layout` draws the ring, transconductor, buffer and feed into `build/gds/` with their pictures in `doc/`, `make logic` writes restria_search as standard cells in SPICE to `build/logic/` for the logic's power-down bench, and `make sizing` rebuilds the gm/ID, ring delay, node noise and ring tuning tables in `sizing/tables/` from their decks. Four targets run by hand, outside CI, and their results are recorded in `doc/`. `make crossings` runs the crossing corners (`doc/crossings.md`). `make sweeps` runs the lock range against input amplitude on transistors and in the model, and the model's coverage at every crossing (`doc/lock_range_amplitude.md`). `make temperature-hold` takes the run of locking codes from the model at -40, 27 and 85 C at each process and supply end, walks its fast end on transistors at that temperature, and holds the start-up search's code on transistors at the other temperature end (`doc/temperature_hold.md`; `HOLD_JOBS=N` runs N model points and N held-code runs at once). `make datasheet RUN="..."` remakes the datasheet's plots from the last `signoff run signoff/restria.toml` in `build/signoff/restria/`, naming that run in every caption.
+Both make the Python environment they need, so a fresh clone needs only the tools above (`doc/fresh_clone.md` records `make sim` in one). `make unit` runs the unit tests alone, `make layout` draws the ring, transconductor, buffer, feed, input stage and ladder into `build/gds/` with their pictures in `doc/`, `make logic` writes restria_search as standard cells in SPICE to `build/logic/` for the logic's power-down bench, and `make sizing` rebuilds the gm/ID, ring delay, node noise and ring tuning tables in `sizing/tables/` from their decks. Four targets run by hand, outside CI, and their results are recorded in `doc/`. `make crossings` runs the crossing corners (`doc/crossings.md`). `make sweeps` runs the lock range against input amplitude on transistors and in the model, and the model's coverage at every crossing (`doc/lock_range_amplitude.md`). `make temperature-hold` takes the run of locking codes from the model at -40, 27 and 85 C at each process and supply end, walks both ends of each run on transistors at that temperature, and holds the start-up search's code on transistors at the other temperature end (`doc/temperature_hold.md`; `HOLD_JOBS=N` runs N model points and N held-code runs at once). `make datasheet RUN="..."` remakes the datasheet's plots from the last `signoff run signoff/restria.toml` in `build/signoff/restria/`, naming that run in every caption.
 
 ## Files
 

@@ -121,7 +121,7 @@ The power-down bench holds en low with the supplies up, sinks ibias through a be
 
 ## Start-up code search
 
-restria_prescaler divides lo000 by eight (about 197 MHz), and restria_search counts that clock over 32 refclk cycles (1.96 us). At 4.725 GHz a window reads 385 counts, so one count is 0.26% and the tolerance of two counts is 0.52%. A bisection over the 16 codes finds a code within tolerance, a walk up and down finds the run of such codes, and the search holds the code one step in from the run's fast end, or the fast end of a run of two. locked then follows the count, and two windows out of tolerance drop it and start the search again from the held code. After each code change the logic waits 5 refclk cycles (305 ns) for pgate and the ring to settle, and after en rises 8 cycles (489 ns) for the ring to start. With auto low, code0 to code3 set the code and locked still follows the count.
+restria_prescaler divides lo000 by eight (about 197 MHz), and restria_search counts that clock over 32 refclk cycles (1.96 us). At 4.725 GHz a window reads 385 counts, so one count is 0.26% and the tolerance of two counts is 0.52%. A bisection over the 16 codes finds a code within tolerance, a walk up and then down finds both ends of the run of such codes, and the search holds the run's middle code, rounded towards the slow end. A held code slows as the die warms at ss and speeds up at ff, so the middle keeps room on both sides. locked then follows the count, and two windows out of tolerance drop it and start the search again from the held code. After each code change the logic waits 5 refclk cycles (305 ns) for pgate and the ring to settle, and after en rises 8 cycles (489 ns) for the ring to start. With auto low, code0 to code3 set the code and locked still follows the count.
 
 | Row | Limit | Result | View |
 |---|---|---|---|

@@ -133,6 +133,14 @@ The record on 3c94f6d with that walk (`doc/temperature_hold.md`, the model runs 
 
 This is the third recorded attempt, and the row stays open in `signoff/pending` with its best figure, 23 of 24 checks. Two changes would reach it, and neither was tried: a ladder that mixes res_high_po and n-diffusion segments, so that ff does not over-correct while ss keeps most of the gain (ss drifts -1.3 to -3.0% and ff +2.3 to +3.5% now), or a wider band at ff and 85 C.
 
+### Fourth attempt: the middle of the run, both ends found on transistors
+
+The search now walks up and then down from the code it first finds, so it knows both ends of the run, and holds the middle code, rounded towards the slow end (`rtl/restria_search.sv`). The record walks both ends on transistors at each point, from the model's ends, and its case tables feed the logic bench (`restria/temperature.py`). The circuit is that of 15fa2b1, with the drawn ring, transconductor, feed, buffers and input stage. The ladder and prescaler were still schematics in it.
+
+The record (`doc/temperature_hold.md`, 89 held-code runs, made with the steps of `make temperature-hold` by hand) holds 23 of 24 checks again. The transistors' runs are four or five codes long at every point, one or two codes longer than the model's. The one miss is ss_1v62 searched at -40 C. Its run is 9 to 12 cold and 11 to 14 hot, so only 11 and 12 lock at both ends. The middle of 9 to 12, rounded down, is 10, which does not lock at 85 C. Rounding up would take 11 there, but the run 11 to 14 found hot would then give 13, which does not lock at -40 C. No rule that reads the run at one temperature can land in a two-code overlap of a four-code run that moves by two codes, so the rule cannot close this. The ladder or the code steps must change: a held code at ss_1v62 drifts about two steps over the range, and the step there would have to be finer, or the drift smaller, for the middle to hold.
+
+The model at ff_1v62 and 85 C stopped at code 15 with a time step too small on the feed's probe at the 20 ps largest step. That point was run again with `--at tmax=10p` (its folder is named in the record). Only the walks' starting codes come from the model.
+
 ## Enable, prescaler and the code search
 
 The enable pin en powers the blocks down from vdd. In the DAC a pfet header (16/0.25) opens the shared source of the pin copier, so the bias generator's 20 uA has no path once pbias and pgate are pulled up, and the pin falls towards vss. The transconductor's gate is held at vss through the 19 kohm feed. Each buffer has two pfet headers, one on the first stage (192/0.25) and one on the last (360/0.25), and a small pull-down that holds first low, so the feedback resistor carries no current and out stays low. No switch sits on a ring node or on the rail.
@@ -187,3 +195,11 @@ Any XSPICE device also makes ngspice lower trtol from 7 to 1 for the whole circu
 ## Drawing the input stage
 
 The termination's met3 landing first sat 1.02 um from the MIM's bottom plate, and other met3 must keep 1.34 um from it (DRC capm.2b_a and capm.11). The gap is now 1.5 um, and that gap is the whole rfin route. Contacts added to the 19 kohm resistor's heads, as on the buffer's resistor, doubled those that this generator had already placed (ct.1_b, ct.2, mcon.2), so only the heads' met1 is widened for the via now. The schematic's 5 fF wire estimate on gate was an ideal capacitor, which LVS refuses. It moved to the top level (`spice/restria.spice`) and the input bench as a route estimate. The extracted stage returns 26.8, 25.5 and 22.9 dB at tt, ss cold and ff hot against 31.1, 28.5 and 24.0 dB for the schematic, mostly from the MIM's 44 fF of edge capacitance between gate and rfin (`signoff run signoff/restria_input.toml` on the helper's branch at 47e8bff).
+
+## Drawing the ladder
+
+The ladder is one row of seventeen n-diffusion segments, fifteen and a dummy at each end, with the copier pairs interdigitated (ABBA BAAB), the diode's nine fingers between two dummies and each switch pair beside its segments, bit 0 next to pgate. It is 403.7 x 34.0 um, one long row that would fold into two. Guard rings of the same kind 0.5 um apart left their tap implants closer than 0.38 um (nsdm.1, psdm.1), and they are now 0.8 um apart. The header's gate and drain columns first landed 0.54 um apart, which the draw script's own column check caught. The schematic's 5 fF pgate estimate was an ideal capacitor that LVS refuses, and it moved to the top level. pgate settles within half a code step in 52 to 84 ns over the CI corners on the extracted cell (`dac_alone`, limit 240 ns from the search's 305 ns wait less the ring's 65 ns lock). pgate's whole extracted wiring is 136 fF against about 2.6 pF of feed gate, so no slip of the ladder's geometry that passes LVS can fail that row, and the ladder has no layout fault. The input stage carries the step's layout fault.
+
+## The first drawn prescaler does not divide at ss cold
+
+A first cut of restria_prescaler (branch draw-prescaler at 7d71450, not merged) passes DRC and LVS and divides by eight at tt and ff, but at ss_1v62_m40C it divides by 24 at 1.575 GHz and gives no figure at 1.7 GHz. It was drawn from the kit's device generator with a guard ring a device and every net in a met2 and met3 channel. That put 11.5 fF of wiring on half, 7.8 fF of it coupled to switching nets, against about 4 fF of gates. The same coupling added into the schematic stops it at ss, while the ground capacitance alone does not. Its input also loads lo000 with 8.6 fF against the 5 fF row, and the dummies differ from in by 1.05 fF against 0.5 fF, because in couples to the first stage's switching nodes. The next cut must be compact in the way of a standard cell, with poly shared between the P and N gates, stacks on shared diffusion, routes in li and met1 and no ring a device. The prescaler therefore still runs as its schematic, and it stays listed in `signoff/pending`.
