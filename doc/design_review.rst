@@ -217,3 +217,26 @@ Fifth review: verification within budget and the drawn output path
      - serious
      - The cause was ngspice's ``reset``, which forgets a ``save`` given before it, so every node of the divider was kept (about 650 vectors). The save list now follows the reset. XSPICE devices also lowered trtol from 7 to 1 for the whole circuit, and ``set xtrtol=7`` keeps the transistor benches' value.
      - ``tests/test_whole.py`` and ``tests/test_decks.py`` (save after reset), and the peak memory of each run in ``doc/bench_times.md``
+
+Sixth review: the held code over temperature, and the ladder and input stage drawn
+-----------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R28
+     - A rule that takes the middle of the run would be checked against the model's slow end, and the RTL's run counter stopped at three codes.
+     - serious
+     - The search walks up and then down to both ends of its run and holds the middle, rounded towards the slow end. Its run counter now counts to 16, and the longest case of the logic bench (a run of all 16 codes) locks within 45.2 us. The record walks both ends on transistors, and the logic bench's case tables come from it. The record holds 23 of 24 checks, and the miss stays open, see ``temperature_hold`` in ``signoff/pending``.
+     - ``doc/temperature_hold.md`` (15fa2b1); logic bench on its tables, which did not finish in a run by hand (``search_listed_misses``)
+   * - R29
+     - A layout fault must pass LVS and still fail a row.
+     - serious
+     - The input stage is drawn with its termination and coupling MIM at rfin, and its fault lands rfin on a 60 um plate over a vss plane, which passes LVS and takes the return loss below 10 dB at every corner. The ladder is drawn, and no slip of its geometry can move its settling row. The prescaler's first cut does not divide at ss cold and is not merged.
+     - ``input_rfin_over_plane`` caught by ``input_return_loss`` (``signoff/restria_input.toml``); ``dac_settle`` (``signoff/restria_dac.toml``)
