@@ -112,6 +112,7 @@ module restria_search_tb;
   endfunction
 
   function automatic int entry(input int code_at, input int at);
+    if (die_corner == CORNERS) return TABLES * 16 + code_at;
     return (die_corner * 3 + at) * 16 + code_at;
   endfunction
 
@@ -337,9 +338,8 @@ module restria_search_tb;
     end
   endtask
 
-  // A die that drifts out of lock after the search: the synthetic run is locked, and then
-  // every code speeds up by nine sigma of the spread, which takes the held code out of its
-  // band and brings two codes below the run into theirs.
+  // A die that drifts out of lock after the search: the synthetic run of codes 5 to 8 is
+  // locked, and then the run moves to codes 9 to 12, which takes the held code out of its band.
   task automatic drift_case();
     string detail;
     bit reached, dropped, good;
@@ -351,7 +351,7 @@ module restria_search_tb;
     power_up(CORNERS, 1, 0.0);
     wait_for_locked(1'b1, SEARCH_CYCLES, en_rise, reached, waited);
     held = code;
-    die_shift = 9.0;
+    synthetic_table(9, 12);
     if (!reached || locks(held, 1)) begin
       detail = choose(reached, $sformatf("code %0d still locks after the shift", held), "no first lock");
       close_case("synthetic_drift_out_of_lock", 1'b0, detail);
