@@ -234,7 +234,7 @@ Sixth review: the held code over temperature, and the ladder and input stage dra
      - A rule that takes the middle of the run would be checked against the model's slow end, and the RTL's run counter stopped at three codes.
      - serious
      - The search walks up and then down to both ends of its run and holds the middle, rounded towards the slow end. Its run counter now counts to 16, and the longest case of the logic bench (a run of all 16 codes) locks within 45.2 us. The record walks both ends on transistors, and the logic bench's case tables come from it. The record holds 23 of 24 checks, and the miss stays open, see ``temperature_hold`` in ``signoff/pending``.
-     - ``doc/temperature_hold.md`` (15fa2b1); logic bench on its tables, which did not finish in a run by hand (``search_listed_misses``)
+     - ``doc/temperature_hold.md`` (15fa2b1); logic bench on its tables, 70 cases with three listed misses (``search_listed_misses``)
    * - R29
      - A layout fault must pass LVS and still fail a row.
      - serious
