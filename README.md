@@ -44,7 +44,7 @@ The figures below come from the clean-clone CI run of ef96c98 (`.ci/run` with an
 | Power-down current, en low, refclk running (own rows) | 1 uA at tt, 5 uA | 0.015 uA at tt, 4.34 uA at ff | all three | extracted cells |
 | Search logic with en low (own row) | at most 100 nA | 35.7 nA at worst (ff) | all three | standard cells |
 | Logic bench failures, 43 cases | 0 | 0, with 4 listed misses | one run | Icarus |
-| Search time in the product (own row) | at most 50 us | 25.11 us at worst | one run | Icarus |
+| Search time in the product (own row) | at most 50 us | 45.15 us at worst (a run of all 16 codes) | logic bench by hand on 44d8c5c | Icarus |
 | Reset test, unknown outputs | 0 | 0 of 620 checks | one run | Icarus |
 | Logic routed, setup and hold slack with 5% derate | at least 0 | 0.251 / 0.206 ns slow, 2.783 / 0.134 ns fast, no DRC or antenna errors | one run | OpenROAD flow |
 | Prescaler divides lo000 by 8 at 1.575 and 1.7 GHz (own rows) | exactly 8 | 8 | all three | schematic |

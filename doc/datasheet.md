@@ -126,7 +126,7 @@ restria_prescaler divides lo000 by eight (about 197 MHz), and restria_search cou
 | Row | Limit | Result | View |
 |---|---|---|---|
 | search_failures (own row) | 0 | 0 of 43 cases, and 4 listed misses | logic bench |
-| search_time (own row) | at most 50 us | 25.11 us at worst | logic bench |
+| search_time (own row) | at most 50 us | 45.15 us at worst (a run of all 16 codes) | logic bench by hand on 44d8c5c |
 | search_unknown_outputs (own row) | 0 | 0 over 620 checks | reset test |
 | flow_route_drc, flow_antenna_nets (own rows) | 0 | 0 and 0 | routed |
 | flow_setup_slow, flow_hold_slow (own rows) | at least 0 | 0.251 and 0.206 ns | routed, ss 1.60 V 100 C, 5% derate |
