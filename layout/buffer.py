@@ -110,6 +110,16 @@ def wire_single(cell, device, x, y):
     return gate_y
 
 
+def grounded_single(cell, device, x, y, strap_top):
+    """A one-finger NMOS placed and wired with its source down to the vss strap; returns its gate
+    via and drain jog points."""
+    place(cell, device, x, y)
+    gate_y = wire_single(cell, device, x, y)
+    source_x = x + (device.source[0] + device.source[2]) / 2
+    box(cell, M2, source_x - 0.13, strap_top - 0.1, source_x + 0.13, y)
+    return (x + (device.gate[0] + device.gate[2]) / 2, gate_y - 0.16), (x + SINGLE_JOG, y)
+
+
 def flipped(cell, y, draw):
     """Runs draw(scratch) about y = 0 and copies its shapes into cell upside down about y."""
     scratch = gdstk.Cell("flipped")
@@ -186,13 +196,7 @@ def draw(devices):
         gates[device] = (x + gate_x, gate_y - 0.16)
         drains[device] = (x + DRAIN_JOG, drain_y)
     for device, x in ((off, off_x), (eni, enable_x)):
-        y = nmos_y(device)
-        place(cell, device, x, y)
-        gate_y = wire_single(cell, device, x, y)
-        source_x = x + (device.source[0] + device.source[2]) / 2
-        box(cell, M2, source_x - 0.13, strap[1] - 0.1, source_x + 0.13, y)
-        gates[device] = (x + (device.gate[0] + device.gate[2]) / 2, gate_y - 0.16)
-        drains[device] = (x + SINGLE_JOG, y)
+        gates[device], drains[device] = grounded_single(cell, device, x, nmos_y(device), strap[1])
 
     # PMOS row, upside down, guard rings' outer edges on y = PMOS_EDGE, under a vddo strap
     # that reaches left to the gap between the headers. p1's and p3's sources stay off it and

@@ -1,7 +1,7 @@
 """restria_input: the 50 ohm termination and coupling MIM at rfin, and the transconductor's gate bias."""
 import gdstk
 
-from buffer import Single, flipped, horizontal, place, vertical, wire_single
+from buffer import Single, flipped, grounded_single, horizontal, place, vertical, wire_single
 from common import (LI, M1, M2, M3, M4, MCON, VIA1, VIA2, bounds, box, ground_strap, label, resistor_device,
                     snap, via, via_row)
 
@@ -91,13 +91,7 @@ def draw(devices):
     strap = ground_strap(cell, replica, replica_x + replica.x0, enable_x + eni.x1, nmos_y(replica))
     gates, drains = {}, {}
     for device, x in ((replica, replica_x), (off, off_x), (eni, enable_x)):
-        y = nmos_y(device)
-        place(cell, device, x, y)
-        gate_y = wire_single(cell, device, x, y)
-        source_x = x + (device.source[0] + device.source[2]) / 2
-        box(cell, M2, source_x - 0.13, strap[1] - 0.1, source_x + 0.13, y)
-        gates[device] = (x + (device.gate[0] + device.gate[2]) / 2, gate_y - 0.16)
-        drains[device] = (x + 0.75, y)
+        gates[device], drains[device] = grounded_single(cell, device, x, nmos_y(device), strap[1])
 
     # PMOS row, upside down, guard rings' outer edges on PMOS_EDGE under the vdd strap
     def pmos_y(device):

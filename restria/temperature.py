@@ -183,7 +183,7 @@ def slow_start(run, fast=None):
     return start if fast is None else min(start, fast)
 
 
-def slow_end(start, probed, fast=None):
+def slow_end(start, probed, fast=None, top=15):
     """(slow end, None) once the transistors decide it, or (None, code to hold next).
 
     start is the walk's first code and probed maps each code held on transistors at this
@@ -202,7 +202,7 @@ def slow_end(start, probed, fast=None):
             code -= 1
         return code, None
     while fast is None or code < fast:
-        if code >= 15:
+        if code >= top:
             return None, None
         code += 1
         if code not in probed:
@@ -247,11 +247,8 @@ def transistor_choice(corner, temp, table, probed, target=TARGET_GHZ):
     # Where the model's bands give separate runs, the bisection picks the one the search takes.
     try:
         model_code = choose_code(table, target, landing(table, target))
-    except ChoiceError:
-        try:
-            model_code = choose_code(table, target)
-        except ChoiceError as error:
-            return Choice(corner, temp, None, str(error)), []
+    except ChoiceError as error:
+        return Choice(corner, temp, None, str(error)), []
     run = next(run for run in locking_runs(table, target) if model_code in run)
     centres = [sum(table[code]) / 2 for code in run]
     if any(low >= high for low, high in zip(centres, centres[1:])):

@@ -140,34 +140,27 @@ module restria_search_tb;
     return FIN_GHZ / 3.0 + ((offset > 0.0) ? 1.0 : -1.0) * $sqrt(offset * offset - nearer * nearer);
   endfunction
 
-  // The rule: the middle of the locking run that holds the fast end, rounded towards the slow end
-  function automatic int rule_code(input int at);
-    int fast, slow;
-    fast = -1;
-    for (int k = 15; k >= 0; k--)
-      if (fast < 0 && locks(k, at)) fast = k;
-    if (fast < 0) return -1;
-    slow = fast;
-    while (slow > 0 && locks(slow - 1, at)) slow--;
-    return (slow + fast) / 2;
-  endfunction
-
-  // The same rule on the codes whose mean output reads within the count's tolerance, which
-  // takes in a code just outside its band
+  // Whether a code counts as locking, by its band or, with by_count, by whether its mean
+  // output reads within the count's tolerance, which takes in a code just outside its band
   function automatic bit reads_within(input int code_at, input int at);
     real count;
     count = output_ghz(code_at, at) * 1000.0 / 8.0 * WINDOW / REFCLK_MHZ;
     return magnitude(count - TARGET) <= TOLERANCE;
   endfunction
 
-  function automatic int count_rule_code(input int at);
+  function automatic bit counts(input int code_at, input int at, input bit by_count);
+    return by_count ? reads_within(code_at, at) : locks(code_at, at);
+  endfunction
+
+  // The rule: the middle of the locking run that holds the fast end, rounded towards the slow end
+  function automatic int rule_code(input int at, input bit by_count = 1'b0);
     int fast, slow;
     fast = -1;
     for (int k = 15; k >= 0; k--)
-      if (fast < 0 && reads_within(k, at)) fast = k;
+      if (fast < 0 && counts(k, at, by_count)) fast = k;
     if (fast < 0) return -1;
     slow = fast;
-    while (slow > 0 && reads_within(slow - 1, at)) slow--;
+    while (slow > 0 && counts(slow - 1, at, by_count)) slow--;
     return (slow + fast) / 2;
   endfunction
 
@@ -307,7 +300,7 @@ module restria_search_tb;
     if (waited > search_worst) search_worst = waited;
     good = reached && waited <= SEARCH_LIMIT_US && expected >= 0 && code == expected;
     if (reached) detail = $sformatf("code %0d locked in %.2f us, the rule's code %0d (%0d by the count)",
-                                    code, waited, expected, count_rule_code(at));
+                                    code, waited, expected, rule_code(at, 1'b1));
     else detail = $sformatf("no lock in %.2f us, the rule's code %0d", waited, expected);
 
     if (at == 0) begin ends[0] = 2; end_count = 1; end
