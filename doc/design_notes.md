@@ -203,3 +203,7 @@ The ladder is one row of seventeen n-diffusion segments, fifteen and a dummy at 
 ## The first drawn prescaler does not divide at ss cold
 
 A first cut of restria_prescaler (branch draw-prescaler at 7d71450, not merged) passes DRC and LVS and divides by eight at tt and ff, but at ss_1v62_m40C it divides by 24 at 1.575 GHz and gives no figure at 1.7 GHz. It was drawn from the kit's device generator with a guard ring a device and every net in a met2 and met3 channel. That put 11.5 fF of wiring on half, 7.8 fF of it coupled to switching nets, against about 4 fF of gates. The same coupling added into the schematic stops it at ss, while the ground capacitance alone does not. Its input also loads lo000 with 8.6 fF against the 5 fF row, and the dummies differ from in by 1.05 fF against 0.5 fF, because in couples to the first stage's switching nodes. The next cut must be compact in the way of a standard cell, with poly shared between the P and N gates, stacks on shared diffusion, routes in li and met1 and no ring a device. The prescaler therefore still runs as its schematic, and it stays listed in `signoff/pending`.
+
+## The logic bench read past its tables
+
+The first run of the logic bench on the record's 18 tables slowed to a crawl after 34 cases and grew to 1.4 GB. The synthetic cases indexed the table array with the synthetic corner times three plus a temperature, which lies past the array's end, so the behavioural divider read zeros there. The synthetic table now has its own index. The drift case also first shifted every code by nine sigma, which left no code with a band, because the synthetic codes outside the run have none. It now moves the synthetic run from codes 5 to 8 to codes 9 to 12 (logic bench on 44d8c5c: 70 cases, no failure, three listed misses).
