@@ -3,7 +3,7 @@ import gdstk
 
 from buffer import Single, wire_single
 from common import (LI, M1, M2, M3, M4, MCON, VIA1, VIA2, WIRE, Resistor, Transistor, bounds, box, ground_strap,
-                    label, pad, resistor_device, via, via_row, wire_transistor)
+                    label, pad, resistor_device, snap, via, via_row, wire_transistor)
 
 # sizes
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -12,20 +12,22 @@ PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 SEGMENT_W = 2.85
 SEGMENT_L = 13.75
 SEGMENTS = 15
-SWITCH_FINGER_W = 10.0
-# fingers of 10 um for the 60, 90, 150 and 280 um switches of bits 3 to 0
-SWITCH_FINGERS = {3: 6, 2: 9, 1: 15, 0: 28}
+# (finger width, fingers) of the 60, 90, 150 and 280 um switches of bits 3 to 0
+# The switches are static while a code is held, so long fingers cost nothing, whereas every
+# extracted finger slows each bench of the divider. None is longer than 75 um.
+SWITCHES = {3: (60.0, 1), 2: (45.0, 2), 1: (75.0, 2), 0: (70.0, 4)}
 SWITCH_N_L = 0.15
 SWITCH_P_L = 0.35
-COPY_FINGER_W = 8.0
+# two fingers each for xpin and xcopy, placed ABBA
+COPY_W = 32.0
 COPY_L = 4.0
-# 16 fingers of 7.71 um make xsink's 123.4 um within 0.1%
-SINK_FINGER_W = 7.71
-SINK_UNITS = 8
+MIRROR_W = 16.0
+# two fingers of 61.7 um make xsink's 123.4 um, one each side of xref and xtail
+SINK_FINGER_W = 61.7
 DIODE_W = 4.4
 DIODE_L = 0.5
 DIODE_FINGERS = 9
-HEAD_FINGER_W = 8.0
+HEAD_W = 16.0
 HEAD_L = 0.25
 PULL_UP_W = 0.84
 PULL_UP_L = 0.5
@@ -38,16 +40,16 @@ ISO_L = 2.35
 NAME = "restria_dac"
 DEVICES = [
     ("dac_segments", "sky130_fd_pr__res_generic_nd", {"w": SEGMENT_W, "l": SEGMENT_L, "nx": SEGMENTS + 2}),
-    *[(f"dac_switch_n{bit}", NFET, {"w": SWITCH_FINGER_W, "l": SWITCH_N_L, "nf": fingers})
-      for bit, fingers in SWITCH_FINGERS.items()],
-    *[(f"dac_switch_p{bit}", PFET_LVT, {"w": SWITCH_FINGER_W, "l": SWITCH_P_L, "nf": fingers})
-      for bit, fingers in SWITCH_FINGERS.items()],
-    ("dac_copy", PFET_LVT, {"w": COPY_FINGER_W, "l": COPY_L, "nf": 2}),
-    ("dac_mirror", NFET, {"w": COPY_FINGER_W, "l": COPY_L, "nf": 2}),
-    ("dac_sink", NFET, {"w": SINK_FINGER_W, "l": COPY_L, "nf": 2}),
+    *[(f"dac_switch_n{bit}", NFET, {"w": width, "l": SWITCH_N_L, "nf": fingers})
+      for bit, (width, fingers) in SWITCHES.items()],
+    *[(f"dac_switch_p{bit}", PFET_LVT, {"w": width, "l": SWITCH_P_L, "nf": fingers})
+      for bit, (width, fingers) in SWITCHES.items()],
+    ("dac_copy", PFET_LVT, {"w": COPY_W, "l": COPY_L, "nf": 1}),
+    ("dac_mirror", NFET, {"w": MIRROR_W, "l": COPY_L, "nf": 1}),
+    ("dac_sink", NFET, {"w": SINK_FINGER_W, "l": COPY_L, "nf": 1}),
     ("dac_diode", PFET_LVT, {"w": DIODE_W, "l": DIODE_L, "nf": DIODE_FINGERS}),
     ("dac_diode_dummy", PFET_LVT, {"w": DIODE_W, "l": DIODE_L, "nf": 1}),
-    ("dac_head", PFET, {"w": HEAD_FINGER_W, "l": HEAD_L, "nf": 2}),
+    ("dac_head", PFET, {"w": HEAD_W, "l": HEAD_L, "nf": 1}),
     ("dac_pull_up", PFET, {"w": PULL_UP_W, "l": PULL_UP_L}),
     ("dac_small_n", NFET, {"w": SMALL_N_W, "l": SMALL_L}),
     ("dac_small_p", PFET, {"w": SMALL_P_W, "l": SMALL_L}),
@@ -113,21 +115,18 @@ def source_plate(cell, fet, x, strap, source_top, x0=None):
 
 
 def transistor(row, fet, kind, gate, drain, source, body, dummy=False):
-    """One multi-finger device: gate over its first strip, drain over its last drain strip and
-    source over a source strip clear of both, each a met3 column."""
+    """One multi-finger device with a met3 column each for its gate, drain and, unless it is the
+    body, its source."""
     cell = row.cell
     x = row.advance(kind, fet.ring_x0)
     y = -fet.ring_bottom[1]
     cell.add(gdstk.Reference(fet.cell, (x, y)))
-    strips = [(b[0] + b[2]) / 2 for b in fet.strips]
     previous = max((column[0] for column in row.columns), default=-1e9)
-    drain_x = fet.drains()[-1]
-    # The gate's via can sit anywhere along the gate bar, which starts 0.365 left of the first strip.
-    bar_x0 = fet.strips[0][0] - 0.365 + 0.13
-    gate_x = next(s for s in [bar_x0] + strips if x + s - previous >= COLUMN)
-    if abs(drain_x - gate_x) < COLUMN:
-        raise SystemExit(f"draw: no room for {gate}'s column beside {drain}'s at x = {x:.2f}")
+    with_source = not dummy and source != body
+    gate_x, drain_x, source_x = pick_columns(fet, previous - x, with_source)
     drain_y, gate_y, source_top = wire_transistor(cell, fet, x, y, gate_x, drain_x)
+    if drain_x > fet.drains()[-1]:
+        box(cell, M2, x + fet.drains()[-1], drain_y - 0.2, x + drain_x, drain_y + 0.2)
     strap = ground_strap(cell, fet, x + fet.ring_x0, x + fet.ring_x1, y)
     row.stubs.append((x + (fet.ring_x0 + fet.ring_x1) / 2, (strap[0] + strap[1]) / 2, body))
 
@@ -139,19 +138,44 @@ def transistor(row, fet, kind, gate, drain, source, body, dummy=False):
     else:
         row.columns.append((x + gate_x, gate_y, gate))
         row.columns.append((x + drain_x, drain_y, drain))
-        if source == body:
-            source_plate(cell, fet, x, strap, source_top)
-        else:
+        if with_source:
             source_y = source_top - 0.2
-            box(cell, M2, x + fet.sources()[0] - 0.2, source_y - 0.2, x + fet.sources()[-1] + 0.2, source_y + 0.2)
-            clear = [s for s in fet.sources() if abs(s - gate_x) >= COLUMN and abs(s - drain_x) >= COLUMN]
-            middle = (fet.ring_x0 + fet.ring_x1) / 2
-            source_x = min(clear, key=lambda s: abs(s - middle))
+            sources = fet.sources() + [source_x]
+            box(cell, M2, x + min(sources) - 0.2, source_y - 0.2, x + max(sources) + 0.2, source_y + 0.2)
             row.columns.append((x + source_x, source_y, source))
+        else:
+            source_plate(cell, fet, x, strap, source_top)
     if kind.startswith("p"):
         row.wells.append((row.count, x + fet.x0, x + fet.x1, y + fet.y0, y + fet.y1))
-    row.x = x + fet.ring_x1
+    row.x = x + max(fet.ring_x1, gate_x + WIRE / 2, drain_x + WIRE / 2, source_x + WIRE / 2)
     return x
+
+
+def pick_columns(fet, previous, with_source):
+    """Gate, drain and source column offsets at least COLUMN apart and clear of previous.
+
+    A device of one or two fingers is narrower than three columns, so its drain and source bars
+    run on past the strips to columns of their own, beyond the ring if need be.
+    """
+    step = 0.05
+    bar_x0 = fet.strips[0][0] - 0.365 + 0.13
+    bar_x1 = max(b[2] for b in fet.gate_pads) - 0.13
+    spots = [snap(bar_x0 + index * step) for index in range(int((bar_x1 - bar_x0) / step) + 1)]
+    gate_x = next((s for s in spots if s - previous >= COLUMN), None)
+    if gate_x is None:
+        raise SystemExit(f"draw: no room for a gate column {COLUMN} um clear of {previous:.2f}")
+    drain_x = max(fet.drains()[-1], snap(gate_x + COLUMN))
+    if not with_source:
+        return gate_x, drain_x, drain_x
+
+    # the source strip nearest the middle, or else the nearest free spot
+    middle = (fet.ring_x0 + fet.ring_x1) / 2
+    reach = fet.ring_x1 + 2 * COLUMN
+    spots = fet.sources() + [snap(fet.ring_x0 + 0.3 + index * step)
+                             for index in range(int((reach - fet.ring_x0) / step))]
+    clear = [s for s in spots if abs(s - gate_x) >= COLUMN and abs(s - drain_x) >= COLUMN]
+    source_x = min(clear, key=lambda s: (s not in fet.sources(), abs(s - middle)))
+    return gate_x, drain_x, source_x
 
 
 def single(row, device, kind, gate, drain, body):
@@ -235,11 +259,11 @@ def draw(devices):
     row = Row(cell)
     fets = {name: Transistor(devices[name]) for name in
             ["dac_copy", "dac_mirror", "dac_sink", "dac_diode", "dac_diode_dummy", "dac_head",
-             *[f"dac_switch_n{bit}" for bit in SWITCH_FINGERS], *[f"dac_switch_p{bit}" for bit in SWITCH_FINGERS]]}
+             *[f"dac_switch_n{bit}" for bit in SWITCHES], *[f"dac_switch_p{bit}" for bit in SWITCHES]]}
     singles = {name: Single(devices[name]) for name in ["dac_pull_up", "dac_small_n", "dac_small_p"]}
 
-    # pin copier, interdigitated ABBA BAAB
-    for unit in "ABBABAAB":
+    # pin copier, interdigitated ABBA
+    for unit in "ABBA":
         transistor(row, fets["dac_copy"], "plvt_copy", "ibias", "ibias" if unit == "A" else "nref", "mirror", "vdd")
     transistor(row, fets["dac_head"], "p_head", "enb", "mirror", "vdd", "vdd")
 
@@ -248,14 +272,11 @@ def draw(devices):
     transistor(row, fets["dac_diode"], "plvt_diode", "pbias", "pbias", "vdd", "vdd")
     transistor(row, fets["dac_diode_dummy"], "plvt_diode", None, None, "vdd", "vdd", dummy=True)
 
-    # nfet mirrors, the reference and tail in the middle of the sink's units
-    # The reference and tail are 8 um fingers and the sink 7.71 um ones, so the groups stand apart.
-    for _ in range(SINK_UNITS // 2):
-        transistor(row, fets["dac_sink"], "n_sink", "nref", "pbias", "vss", "vss")
+    # nfet mirrors, the reference and tail between the sink's two fingers
+    transistor(row, fets["dac_sink"], "n_sink", "nref", "pbias", "vss", "vss")
     transistor(row, fets["dac_mirror"], "n_mirror", "nref", "nref", "vss", "vss")
     transistor(row, fets["dac_mirror"], "n_mirror", "nref", "tail", "vss", "vss")
-    for _ in range(SINK_UNITS // 2):
-        transistor(row, fets["dac_sink"], "n_sink", "nref", "pbias", "vss", "vss")
+    transistor(row, fets["dac_sink"], "n_sink", "nref", "pbias", "vss", "vss")
 
     # enable inverter, nref's power-down switch and the two pull-ups
     single(row, singles["dac_small_n"], "n_small", "enb", "nref", "vss")
