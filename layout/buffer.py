@@ -21,9 +21,10 @@ P2_FINGER_W, P2_FINGERS = 2.4, 2
 N3_FINGER_W, N3_FINGERS = 3.0, 2
 P3_FINGER_W, P3_FINGERS = 3.0, 4
 HEADER_L = 0.25
-HEADER_FINGER_W = 24.0
-HEAD1_FINGERS = 8
-HEAD3_FINGERS = 15
+# The headers are static, and every finger is one more instance in every bench of the divider,
+# so they take few long fingers: 192 and 360 um as 4 x 48 and 5 x 72.
+HEAD1_FINGER_W, HEAD1_FINGERS = 48.0, 4
+HEAD3_FINGER_W, HEAD3_FINGERS = 72.0, 5
 OFF_W = 0.42
 ENABLE_N_W = 1.0
 ENABLE_P_W = 0.84
@@ -43,8 +44,8 @@ DEVICES = [
     ("buffer_p2", PFET, {"w": P2_FINGER_W, "l": STAGE_L, "nf": P2_FINGERS, **STAGE_CONTACTS}),
     ("buffer_n3", NFET, {"w": N3_FINGER_W, "l": STAGE_L, "nf": N3_FINGERS, **STAGE_CONTACTS}),
     ("buffer_p3", PFET, {"w": P3_FINGER_W, "l": STAGE_L, "nf": P3_FINGERS, **STAGE_CONTACTS}),
-    ("buffer_head1", PFET, {"w": HEADER_FINGER_W, "l": HEADER_L, "nf": HEAD1_FINGERS}),
-    ("buffer_head3", PFET, {"w": HEADER_FINGER_W, "l": HEADER_L, "nf": HEAD3_FINGERS}),
+    ("buffer_head1", PFET, {"w": HEAD1_FINGER_W, "l": HEADER_L, "nf": HEAD1_FINGERS}),
+    ("buffer_head3", PFET, {"w": HEAD3_FINGER_W, "l": HEADER_L, "nf": HEAD3_FINGERS}),
     ("buffer_off", NFET, {"w": OFF_W, "l": STAGE_L}),
     ("buffer_eni", NFET, {"w": ENABLE_N_W, "l": STAGE_L}),
     ("buffer_enp", PFET, {"w": ENABLE_P_W, "l": STAGE_L}),
@@ -230,43 +231,48 @@ def draw(devices):
     via_row(cell, VIA1, tie_x0 + 0.3, tie_x1 - 0.3, PMOS_EDGE + 0.09, 0.6)
     box(cell, M2, gap_x - 0.4, PMOS_EDGE - 0.17, tie_x1, PMOS_EDGE + 0.85)
 
-    # headers, upside down above the PMOS row, sources up to the vddo strap on top
-    header_y = PMOS_EDGE + 0.85 + 0.5 + head1.y1
-    header_gate, header_drains = {}, {}
+    # headers, upside down above the PMOS row with their drain ends level, each with its own
+    # vddo strap on top
+    header_ys = {device: PMOS_EDGE + 0.85 + 0.5 + device.y1 for device in (head1, head3)}
+    header_gate, header_drains, tops = {}, {}, {}
+    head3_drain_x = min(max(stage3_x - head3_x, head3.drains()[0]), head3.drains()[-1])
+    for device, x, gate_x, drain_x, strap_x0, strap_x1 in (
+            (head1, head1_x, head1.strips[0][0] - 0.235, head1.drains()[-1],
+             head1_x + head1.ring_x0, gap_x + 0.4),
+            (head3, head3_x, max(b[0] + b[2] for b in head3.gate_pads) / 2, head3_drain_x,
+             gap_x - 0.4, head3_x + head3.ring_x1)):
 
-    def wire_headers(scratch):
-        top = ground_strap(scratch, head1, head1_x + head1.ring_x0, head3_x + head3.ring_x1, 0)
-        for device, x, gate_x, drain_x in (
-                (head1, head1_x, head1.strips[0][0] - 0.235, head1.drains()[-1]),
-                (head3, head3_x, max(b[0] + b[2] for b in head3.gate_pads) / 2, stage3_x - head3_x)):
+        def wire_header(scratch, device=device, x=x, gate_x=gate_x, drain_x=drain_x, x0=strap_x0, x1=strap_x1):
+            top = ground_strap(scratch, device, x0, x1, 0)
             drain_y, gate_y, source_top = wire_transistor(scratch, device, x, 0, gate_x, drain_x)
             box(scratch, M2, x + device.strips[0][0] - 0.05, top[1] - 0.1, x + device.strips[-1][2] + 0.05,
                 source_top)
-            header_gate[device] = (x + gate_x, gate_y)
-            header_drains[device] = (x + drain_x, drain_y)
-        # both headers' gate bars joined across the gap on met1
-        pad_y0 = min(b[1] for b in head1.gate_pads)
-        box(scratch, M1, head1_x + max(b[2] for b in head1.gate_pads) - 0.1, pad_y0,
-            head3_x + head3.strips[0][0] - 0.3, pad_y0 + 0.34)
-        return top
+            return top, gate_y, drain_y
 
-    for device, x in ((head1, head1_x), (head3, head3_x)):
-        place(cell, device, x, header_y, flip=True)
-    top = flipped(cell, header_y, wire_headers)
-    top = (header_y - top[1], header_y - top[0])
+        y = header_ys[device]
+        place(cell, device, x, y, flip=True)
+        top, gate_y, drain_y = flipped(cell, y, wire_header)
+        tops[device] = (y - top[1], y - top[0])
+        header_gate[device] = (x + gate_x, y - gate_y)
+        header_drains[device] = (x + drain_x, y - drain_y)
+
+    # both headers' gate bars joined across the gap on met1
+    y = header_ys[head1] - min(b[1] for b in head1.gate_pads)
+    box(cell, M1, head1_x + max(b[2] for b in head1.gate_pads) - 0.1, y - 0.34,
+        head3_x + head3.strips[0][0] - 0.3, y)
 
     # one nwell under the PMOS row, joined to the headers' wells
-    box(cell, NWELL, stage1_x + p1.x0, PMOS_EDGE - 6.1, enable_x + enp.x1, header_y - head1.y1 + 0.1)
+    box(cell, NWELL, stage1_x + p1.x0, PMOS_EDGE - 6.1, enable_x + enp.x1, PMOS_EDGE + 1.35 + 0.1)
 
     # vddo down the gap between the headers onto the PMOS row's strap
+    top = max(tops.values())
     box(cell, M2, gap_x - 0.4, PMOS_EDGE, gap_x + 0.4, top[0] + 0.1)
 
-    # each header's drain onto its stage's sources on met3: head1's along the second header's
-    # drain bar and down, head3's straight down
+    # each header's drain onto its stage's sources on met3: head1's along the channel and down,
+    # head3's down from the drain nearest the third stage
     for header, device in ((head1, p1), (head3, p3)):
         x, y = p_sources[device]
         drain_x, drain_y = header_drains[header]
-        drain_y = header_y - drain_y
         via(cell, VIA2, drain_x, drain_y)
         horizontal(cell, drain_y, drain_x, x, M3)
         vertical(cell, x, y, drain_y, M3)
@@ -312,7 +318,6 @@ def draw(devices):
     # enb: the enable inverter's drain to the off switch's gate on met3, and up to the headers'
     # gates on met3 over the enable inverter
     gate_x, gate_y = header_gate[head3]
-    gate_y = header_y - gate_y
     horizontal(cell, LOW_Y, gates[off][0], max(drains[eni][0], gate_x), M3)
     via(cell, VIA2, drains[eni][0], LOW_Y)
     vertical(cell, gates[off][0], gates[off][1], LOW_Y)
@@ -324,7 +329,7 @@ def draw(devices):
     top_plate = max((bounds(p) for p in couple.get_polygons(layer=M4[0], datatype=M4[1])),
                     key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
     label(cell, M2, "vss", cell_x1 / 2, (strap[0] + strap[1]) / 2)
-    label(cell, M2, "vddo", (head1_x + head3_x) / 2, (top[0] + top[1]) / 2)
+    label(cell, M2, "vddo", gap_x, (top[0] + top[1]) / 2)
     label(cell, M4, "in", couple_x + (top_plate[0] + top_plate[2]) / 2, couple_y + (top_plate[1] + top_plate[3]) / 2)
     label(cell, M2, "en", gates[eni][0], JOG_Y)
     label(cell, M2, "out", drains[n3][0], JOG_Y + 1.0)
