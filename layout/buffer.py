@@ -1,4 +1,6 @@
 """restria_buffer: the coupling MIM, the self-biased first stage and two inverters into the mixer switch."""
+import math
+
 import gdstk
 
 from common import (LI, M1, M2, M3, M4, MCON, VIA1, VIA2, WIRE, Transistor, bounds, box, ground_strap, label,
@@ -59,7 +61,9 @@ LOW_Y = 6.5             # met3 between the rows: first from the resistor, and en
 JOG_Y = 7.3             # met2 between the rows: first into the second stage, second into the third
 BIAS_Y = 8.1            # met3 between the rows: bias from the capacitor's plate to the first stage
 PMOS_EDGE = 14.55       # outer edge of the PMOS row's guard rings, facing the headers
-HEADER_GAP = 1.5        # between the two headers, where vddo comes down
+ENB_Y = 15.8            # met2 above the PMOS row's strap: enb left towards the headers' gates
+HEADER_Y0 = 17.4        # the first header's lower edge, 2.3 um above the capacitor to keep off bias
+HEADER_GAP = 0.5        # between the two headers, in one nwell
 DRAIN_JOG = 0.9         # each stage's drain wire, right of its centre and clear of its gate wire
 SINGLE_JOG = 0.75       # a one-finger device's drain wire, right of its centre
 IMPLANT_GAP = 0.45      # between NMOS guard rings (psdm spacing 0.38)
@@ -132,6 +136,18 @@ def flipped(cell, y, draw):
     return result
 
 
+def turned(cell, x, y, draw):
+    """Runs draw(scratch) about the origin and copies its shapes into cell turned a quarter
+    anticlockwise, the origin on (x, y)."""
+    scratch = gdstk.Cell("turned")
+    result = draw(scratch)
+    for polygon in scratch.polygons:
+        polygon.rotate(math.pi / 2)
+        polygon.translate(x, y)
+        cell.add(polygon)
+    return result
+
+
 def place(cell, device, x, y, flip=False):
     cell.add(gdstk.Reference(device.cell, (x, y), x_reflection=flip))
 
@@ -169,8 +185,9 @@ def draw(devices):
 
     # Columns, left to right: the coupling capacitor, the feedback resistor, the first stage,
     # the off switch, the second and third stages and the enable inverter, each PMOS above its
-    # NMOS. The headers lie above the PMOS row. Nothing lies under the capacitor, whose bottom
-    # plate (bias) would otherwise take the wiring's capacitance onto the ring node.
+    # NMOS. The headers lie on their sides above all of it, gates and drains to the left and
+    # vddo to the right. Nothing lies under the capacitor, whose bottom plate (bias) would
+    # otherwise take the wiring's capacitance onto the ring node.
     couple_x = -couple_x0
     feedback_x = couple_x + couple_x1 + 0.4 - feedback_x0
     stage1_x = feedback_x + feedback_x1 + 0.8 + p1.x1
@@ -179,9 +196,6 @@ def draw(devices):
     stage3_x = max(stage2_x + n2.x1 + IMPLANT_GAP - n3.x0, stage2_x + p2.x1 + WELL_GAP - p3.x0)
     enable_x = max(stage3_x + n3.x1 + IMPLANT_GAP - eni.x0, stage3_x + p3.x1 + WELL_GAP - enp.x0)
     cell_x1 = enable_x + enp.x1 + 0.3
-    head3_x = cell_x1 - head3.x1
-    head1_x = head3_x + head3.x0 - HEADER_GAP - head1.x1
-    gap_x = head3_x + head3.x0 - HEADER_GAP / 2
 
     # NMOS row, guard rings' outer edges on y = 0, sources down to the vss strap
     def nmos_y(device):
@@ -229,47 +243,44 @@ def draw(devices):
     box(cell, M1, tie_x0, PMOS_EDGE - 0.17, tie_x1, PMOS_EDGE + 0.35)
     via_row(cell, MCON, tie_x0 + 0.3, tie_x1 - 0.3, PMOS_EDGE + 0.09, 0.6)
     via_row(cell, VIA1, tie_x0 + 0.3, tie_x1 - 0.3, PMOS_EDGE + 0.09, 0.6)
-    box(cell, M2, gap_x - 0.4, PMOS_EDGE - 0.17, tie_x1, PMOS_EDGE + 0.85)
 
-    # headers, upside down above the PMOS row with their drain ends level, each with its own
-    # vddo strap on top
-    header_ys = {device: PMOS_EDGE + 0.85 + 0.5 + device.y1 for device in (head1, head3)}
-    header_gate, header_drains, tops = {}, {}, {}
-    head3_drain_x = min(max(stage3_x - head3_x, head3.drains()[0]), head3.drains()[-1])
-    for device, x, gate_x, drain_x, strap_x0, strap_x1 in (
-            (head1, head1_x, head1.strips[0][0] - 0.235, head1.drains()[-1],
-             head1_x + head1.ring_x0, gap_x + 0.4),
-            (head3, head3_x, max(b[0] + b[2] for b in head3.gate_pads) / 2, head3_drain_x,
-             gap_x - 0.4, head3_x + head3.ring_x1)):
+    # headers on their sides, head1 above the PMOS row and head3 above it, left ends level
+    header_origins = {head1: (head1.y1, HEADER_Y0 - head1.x0)}
+    header_origins[head3] = (head3.y1, HEADER_Y0 + head1.x1 - head1.x0 + HEADER_GAP - head3.x0)
+    header_gates, header_drains, header_straps = {}, {}, {}
+    for device, (x, y) in header_origins.items():
 
-        def wire_header(scratch, device=device, x=x, gate_x=gate_x, drain_x=drain_x, x0=strap_x0, x1=strap_x1):
-            top = ground_strap(scratch, device, x0, x1, 0)
-            drain_y, gate_y, source_top = wire_transistor(scratch, device, x, 0, gate_x, drain_x)
-            box(scratch, M2, x + device.strips[0][0] - 0.05, top[1] - 0.1, x + device.strips[-1][2] + 0.05,
-                source_top)
+        def wire_header(scratch, device=device):
+            top = ground_strap(scratch, device, device.ring_x0, device.ring_x1, 0)
+            drain_y, gate_y, source_top = wire_transistor(scratch, device, 0, 0, device.strips[0][0] - 0.235,
+                                                          device.drains()[0])
+            box(scratch, M2, device.strips[0][0] - 0.05, top[1] - 0.1, device.strips[-1][2] + 0.05, source_top)
             return top, gate_y, drain_y
 
-        y = header_ys[device]
-        place(cell, device, x, y, flip=True)
-        top, gate_y, drain_y = flipped(cell, y, wire_header)
-        tops[device] = (y - top[1], y - top[0])
-        header_gate[device] = (x + gate_x, y - gate_y)
-        header_drains[device] = (x + drain_x, y - drain_y)
+        cell.add(gdstk.Reference(device.cell, (x, y), rotation=math.pi / 2))
+        top, gate_y, drain_y = turned(cell, x, y, wire_header)
+        header_gates[device] = (x - gate_y, y + device.strips[0][0] - 0.235)
+        header_drains[device] = (x - drain_y, y + device.drains()[0])
+        header_straps[device] = (x - top[1], y + device.ring_x0, x - top[0], y + device.ring_x1)
 
-    # both headers' gate bars joined across the gap on met1
-    y = header_ys[head1] - min(b[1] for b in head1.gate_pads)
-    box(cell, M1, head1_x + max(b[2] for b in head1.gate_pads) - 0.1, y - 0.34,
-        head3_x + head3.strips[0][0] - 0.3, y)
+    # one nwell under the PMOS row and both headers
+    box(cell, NWELL, stage1_x + p1.x0, PMOS_EDGE - 6.1, enable_x + enp.x1, HEADER_Y0 + 0.1)
+    box(cell, NWELL, 0, HEADER_Y0, head1.y1 - head1.y0, header_origins[head3][1] + head3.x0 + 0.1)
 
-    # one nwell under the PMOS row, joined to the headers' wells
-    box(cell, NWELL, stage1_x + p1.x0, PMOS_EDGE - 6.1, enable_x + enp.x1, PMOS_EDGE + 1.35 + 0.1)
+    # both headers' gate bars joined across the gap on met1, along the left ends
+    pad_y0 = min(b[1] for b in head1.gate_pads)
+    box(cell, M1, head1.y1 - pad_y0 - 0.34, header_origins[head1][1] + max(b[2] for b in head1.gate_pads) - 0.1,
+        head1.y1 - pad_y0, header_origins[head3][1] + head3.strips[0][0] - 0.165)
 
-    # vddo down the gap between the headers onto the PMOS row's strap
-    top = max(tops.values())
-    box(cell, M2, gap_x - 0.4, PMOS_EDGE, gap_x + 0.4, top[0] + 0.1)
+    # vddo: the PMOS row's strap from the second stage out to the right, and up to both
+    # headers' straps
+    right = max(strap[2] for strap in header_straps.values())
+    box(cell, M2, stage2_x + p2.x0, PMOS_EDGE - 0.17, right, PMOS_EDGE + 0.85)
+    for x0, y0, x1, _ in header_straps.values():
+        box(cell, M2, x0, PMOS_EDGE - 0.17, x1, y0 + 0.1)
 
-    # each header's drain onto its stage's sources on met3: head1's along the channel and down,
-    # head3's down from the drain nearest the third stage
+    # each header's drain onto its stage's sources on met3, from the lower end of its drain bar.
+    # head3's run comes down over head1 to the right of head1's run, so the two never cross.
     for header, device in ((head1, p1), (head3, p3)):
         x, y = p_sources[device]
         drain_x, drain_y = header_drains[header]
@@ -315,21 +326,27 @@ def draw(devices):
     # second: the second stage's drain to the third stage's gate
     horizontal(cell, JOG_Y, drains[n2][0], gates[n3][0])
 
-    # enb: the enable inverter's drain to the off switch's gate on met3, and up to the headers'
-    # gates on met3 over the enable inverter
-    gate_x, gate_y = header_gate[head3]
-    horizontal(cell, LOW_Y, gates[off][0], max(drains[eni][0], gate_x), M3)
-    via(cell, VIA2, drains[eni][0], LOW_Y)
+    # enb: the enable inverter's drain to the off switch's gate on met3, up over the enable
+    # inverter on met3, and left on met2 to the headers' gates. The met2 climbs onto the first
+    # header's edge before it passes the capacitor, to keep clear of bias.
+    enb_x = drains[eni][0]
+    gate_x, gate_y = header_gates[head1]
+    climb_x = couple_x + couple_x1 + 0.8
+    horizontal(cell, LOW_Y, gates[off][0], enb_x, M3)
+    via(cell, VIA2, enb_x, LOW_Y)
     vertical(cell, gates[off][0], gates[off][1], LOW_Y)
     via(cell, VIA2, gates[off][0], LOW_Y)
-    via(cell, VIA2, gate_x, gate_y)
-    vertical(cell, gate_x, LOW_Y, gate_y, M3)
+    vertical(cell, enb_x, LOW_Y, ENB_Y, M3)
+    via(cell, VIA2, enb_x, ENB_Y)
+    horizontal(cell, ENB_Y, climb_x, enb_x)
+    vertical(cell, climb_x, ENB_Y, gate_y)
+    horizontal(cell, gate_y, gate_x, climb_x)
 
     # ports
     top_plate = max((bounds(p) for p in couple.get_polygons(layer=M4[0], datatype=M4[1])),
                     key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
     label(cell, M2, "vss", cell_x1 / 2, (strap[0] + strap[1]) / 2)
-    label(cell, M2, "vddo", gap_x, (top[0] + top[1]) / 2)
+    label(cell, M2, "vddo", (tie_x1 + right) / 2, PMOS_EDGE + 0.34)
     label(cell, M4, "in", couple_x + (top_plate[0] + top_plate[2]) / 2, couple_y + (top_plate[1] + top_plate[3]) / 2)
     label(cell, M2, "en", gates[eni][0], JOG_Y)
     label(cell, M2, "out", drains[n3][0], JOG_Y + 1.0)
