@@ -1,4 +1,6 @@
 """restria_buffer: the coupling MIM, the self-biased first stage and two inverters into the mixer switch."""
+import math
+
 import gdstk
 
 from common import (LI, M1, M2, M3, M4, MCON, VIA1, VIA2, WIRE, Transistor, bounds, box, ground_strap, label,
@@ -21,9 +23,10 @@ P2_FINGER_W, P2_FINGERS = 2.4, 2
 N3_FINGER_W, N3_FINGERS = 3.0, 2
 P3_FINGER_W, P3_FINGERS = 3.0, 4
 HEADER_L = 0.25
-HEADER_FINGER_W = 24.0
-HEAD1_FINGERS = 8
-HEAD3_FINGERS = 15
+# The headers are static, and every finger is one more instance in every bench of the divider,
+# so they take few long fingers: 192 and 360 um as 4 x 48 and 5 x 72.
+HEAD1_FINGER_W, HEAD1_FINGERS = 48.0, 4
+HEAD3_FINGER_W, HEAD3_FINGERS = 72.0, 5
 OFF_W = 0.42
 ENABLE_N_W = 1.0
 ENABLE_P_W = 0.84
@@ -43,8 +46,8 @@ DEVICES = [
     ("buffer_p2", PFET, {"w": P2_FINGER_W, "l": STAGE_L, "nf": P2_FINGERS, **STAGE_CONTACTS}),
     ("buffer_n3", NFET, {"w": N3_FINGER_W, "l": STAGE_L, "nf": N3_FINGERS, **STAGE_CONTACTS}),
     ("buffer_p3", PFET, {"w": P3_FINGER_W, "l": STAGE_L, "nf": P3_FINGERS, **STAGE_CONTACTS}),
-    ("buffer_head1", PFET, {"w": HEADER_FINGER_W, "l": HEADER_L, "nf": HEAD1_FINGERS}),
-    ("buffer_head3", PFET, {"w": HEADER_FINGER_W, "l": HEADER_L, "nf": HEAD3_FINGERS}),
+    ("buffer_head1", PFET, {"w": HEAD1_FINGER_W, "l": HEADER_L, "nf": HEAD1_FINGERS}),
+    ("buffer_head3", PFET, {"w": HEAD3_FINGER_W, "l": HEADER_L, "nf": HEAD3_FINGERS}),
     ("buffer_off", NFET, {"w": OFF_W, "l": STAGE_L}),
     ("buffer_eni", NFET, {"w": ENABLE_N_W, "l": STAGE_L}),
     ("buffer_enp", PFET, {"w": ENABLE_P_W, "l": STAGE_L}),
@@ -58,7 +61,9 @@ LOW_Y = 6.5             # met3 between the rows: first from the resistor, and en
 JOG_Y = 7.3             # met2 between the rows: first into the second stage, second into the third
 BIAS_Y = 8.1            # met3 between the rows: bias from the capacitor's plate to the first stage
 PMOS_EDGE = 14.55       # outer edge of the PMOS row's guard rings, facing the headers
-HEADER_GAP = 1.5        # between the two headers, where vddo comes down
+ENB_Y = 15.8            # met2 above the PMOS row's strap: enb left towards the headers' gates
+HEADER_Y0 = 17.4        # the first header's lower edge, 2.3 um above the capacitor to keep off bias
+HEADER_GAP = 0.5        # between the two headers, in one nwell
 DRAIN_JOG = 0.9         # each stage's drain wire, right of its centre and clear of its gate wire
 SINGLE_JOG = 0.75       # a one-finger device's drain wire, right of its centre
 IMPLANT_GAP = 0.45      # between NMOS guard rings (psdm spacing 0.38)
@@ -131,6 +136,18 @@ def flipped(cell, y, draw):
     return result
 
 
+def turned(cell, x, y, draw):
+    """Runs draw(scratch) about the origin and copies its shapes into cell turned a quarter
+    anticlockwise, the origin on (x, y)."""
+    scratch = gdstk.Cell("turned")
+    result = draw(scratch)
+    for polygon in scratch.polygons:
+        polygon.rotate(math.pi / 2)
+        polygon.translate(x, y)
+        cell.add(polygon)
+    return result
+
+
 def place(cell, device, x, y, flip=False):
     cell.add(gdstk.Reference(device.cell, (x, y), x_reflection=flip))
 
@@ -168,8 +185,9 @@ def draw(devices):
 
     # Columns, left to right: the coupling capacitor, the feedback resistor, the first stage,
     # the off switch, the second and third stages and the enable inverter, each PMOS above its
-    # NMOS. The headers lie above the PMOS row. Nothing lies under the capacitor, whose bottom
-    # plate (bias) would otherwise take the wiring's capacitance onto the ring node.
+    # NMOS. The headers lie on their sides above all of it, gates and drains to the left and
+    # vddo to the right. Nothing lies under the capacitor, whose bottom plate (bias) would
+    # otherwise take the wiring's capacitance onto the ring node.
     couple_x = -couple_x0
     feedback_x = couple_x + couple_x1 + 0.4 - feedback_x0
     stage1_x = feedback_x + feedback_x1 + 0.8 + p1.x1
@@ -178,9 +196,6 @@ def draw(devices):
     stage3_x = max(stage2_x + n2.x1 + IMPLANT_GAP - n3.x0, stage2_x + p2.x1 + WELL_GAP - p3.x0)
     enable_x = max(stage3_x + n3.x1 + IMPLANT_GAP - eni.x0, stage3_x + p3.x1 + WELL_GAP - enp.x0)
     cell_x1 = enable_x + enp.x1 + 0.3
-    head3_x = cell_x1 - head3.x1
-    head1_x = head3_x + head3.x0 - HEADER_GAP - head1.x1
-    gap_x = head3_x + head3.x0 - HEADER_GAP / 2
 
     # NMOS row, guard rings' outer edges on y = 0, sources down to the vss strap
     def nmos_y(device):
@@ -228,45 +243,47 @@ def draw(devices):
     box(cell, M1, tie_x0, PMOS_EDGE - 0.17, tie_x1, PMOS_EDGE + 0.35)
     via_row(cell, MCON, tie_x0 + 0.3, tie_x1 - 0.3, PMOS_EDGE + 0.09, 0.6)
     via_row(cell, VIA1, tie_x0 + 0.3, tie_x1 - 0.3, PMOS_EDGE + 0.09, 0.6)
-    box(cell, M2, gap_x - 0.4, PMOS_EDGE - 0.17, tie_x1, PMOS_EDGE + 0.85)
 
-    # headers, upside down above the PMOS row, sources up to the vddo strap on top
-    header_y = PMOS_EDGE + 0.85 + 0.5 + head1.y1
-    header_gate, header_drains = {}, {}
+    # headers on their sides, head1 above the PMOS row and head3 above it, left ends level
+    header_origins = {head1: (head1.y1, HEADER_Y0 - head1.x0)}
+    header_origins[head3] = (head3.y1, HEADER_Y0 + head1.x1 - head1.x0 + HEADER_GAP - head3.x0)
+    header_gates, header_drains, header_straps = {}, {}, {}
+    for device, (x, y) in header_origins.items():
 
-    def wire_headers(scratch):
-        top = ground_strap(scratch, head1, head1_x + head1.ring_x0, head3_x + head3.ring_x1, 0)
-        for device, x, gate_x, drain_x in (
-                (head1, head1_x, head1.strips[0][0] - 0.235, head1.drains()[-1]),
-                (head3, head3_x, max(b[0] + b[2] for b in head3.gate_pads) / 2, stage3_x - head3_x)):
-            drain_y, gate_y, source_top = wire_transistor(scratch, device, x, 0, gate_x, drain_x)
-            box(scratch, M2, x + device.strips[0][0] - 0.05, top[1] - 0.1, x + device.strips[-1][2] + 0.05,
-                source_top)
-            header_gate[device] = (x + gate_x, gate_y)
-            header_drains[device] = (x + drain_x, drain_y)
-        # both headers' gate bars joined across the gap on met1
-        pad_y0 = min(b[1] for b in head1.gate_pads)
-        box(scratch, M1, head1_x + max(b[2] for b in head1.gate_pads) - 0.1, pad_y0,
-            head3_x + head3.strips[0][0] - 0.3, pad_y0 + 0.34)
-        return top
+        def wire_header(scratch, device=device):
+            top = ground_strap(scratch, device, device.ring_x0, device.ring_x1, 0)
+            drain_y, gate_y, source_top = wire_transistor(scratch, device, 0, 0, device.strips[0][0] - 0.235,
+                                                          device.drains()[0])
+            box(scratch, M2, device.strips[0][0] - 0.05, top[1] - 0.1, device.strips[-1][2] + 0.05, source_top)
+            return top, gate_y, drain_y
 
-    for device, x in ((head1, head1_x), (head3, head3_x)):
-        place(cell, device, x, header_y, flip=True)
-    top = flipped(cell, header_y, wire_headers)
-    top = (header_y - top[1], header_y - top[0])
+        cell.add(gdstk.Reference(device.cell, (x, y), rotation=math.pi / 2))
+        top, gate_y, drain_y = turned(cell, x, y, wire_header)
+        header_gates[device] = (x - gate_y, y + device.strips[0][0] - 0.235)
+        header_drains[device] = (x - drain_y, y + device.drains()[0])
+        header_straps[device] = (x - top[1], y + device.ring_x0, x - top[0], y + device.ring_x1)
 
-    # one nwell under the PMOS row, joined to the headers' wells
-    box(cell, NWELL, stage1_x + p1.x0, PMOS_EDGE - 6.1, enable_x + enp.x1, header_y - head1.y1 + 0.1)
+    # one nwell under the PMOS row and both headers
+    box(cell, NWELL, stage1_x + p1.x0, PMOS_EDGE - 6.1, enable_x + enp.x1, HEADER_Y0 + 0.1)
+    box(cell, NWELL, 0, HEADER_Y0, head1.y1 - head1.y0, header_origins[head3][1] + head3.x0 + 0.1)
 
-    # vddo down the gap between the headers onto the PMOS row's strap
-    box(cell, M2, gap_x - 0.4, PMOS_EDGE, gap_x + 0.4, top[0] + 0.1)
+    # both headers' gate bars joined across the gap on met1, along the left ends
+    pad_y0 = min(b[1] for b in head1.gate_pads)
+    box(cell, M1, head1.y1 - pad_y0 - 0.34, header_origins[head1][1] + max(b[2] for b in head1.gate_pads) - 0.1,
+        head1.y1 - pad_y0, header_origins[head3][1] + head3.strips[0][0] - 0.165)
 
-    # each header's drain onto its stage's sources on met3: head1's along the second header's
-    # drain bar and down, head3's straight down
+    # vddo: the PMOS row's strap from the second stage out to the right, and up to both
+    # headers' straps
+    right = max(strap[2] for strap in header_straps.values())
+    box(cell, M2, stage2_x + p2.x0, PMOS_EDGE - 0.17, right, PMOS_EDGE + 0.85)
+    for x0, y0, x1, _ in header_straps.values():
+        box(cell, M2, x0, PMOS_EDGE - 0.17, x1, y0 + 0.1)
+
+    # each header's drain onto its stage's sources on met3, from the lower end of its drain bar.
+    # head3's run comes down over head1 to the right of head1's run, so the two never cross.
     for header, device in ((head1, p1), (head3, p3)):
         x, y = p_sources[device]
         drain_x, drain_y = header_drains[header]
-        drain_y = header_y - drain_y
         via(cell, VIA2, drain_x, drain_y)
         horizontal(cell, drain_y, drain_x, x, M3)
         vertical(cell, x, y, drain_y, M3)
@@ -309,22 +326,27 @@ def draw(devices):
     # second: the second stage's drain to the third stage's gate
     horizontal(cell, JOG_Y, drains[n2][0], gates[n3][0])
 
-    # enb: the enable inverter's drain to the off switch's gate on met3, and up to the headers'
-    # gates on met3 over the enable inverter
-    gate_x, gate_y = header_gate[head3]
-    gate_y = header_y - gate_y
-    horizontal(cell, LOW_Y, gates[off][0], max(drains[eni][0], gate_x), M3)
-    via(cell, VIA2, drains[eni][0], LOW_Y)
+    # enb: the enable inverter's drain to the off switch's gate on met3, up over the enable
+    # inverter on met3, and left on met2 to the headers' gates. The met2 climbs onto the first
+    # header's edge before it passes the capacitor, to keep clear of bias.
+    enb_x = drains[eni][0]
+    gate_x, gate_y = header_gates[head1]
+    climb_x = couple_x + couple_x1 + 0.8
+    horizontal(cell, LOW_Y, gates[off][0], enb_x, M3)
+    via(cell, VIA2, enb_x, LOW_Y)
     vertical(cell, gates[off][0], gates[off][1], LOW_Y)
     via(cell, VIA2, gates[off][0], LOW_Y)
-    via(cell, VIA2, gate_x, gate_y)
-    vertical(cell, gate_x, LOW_Y, gate_y, M3)
+    vertical(cell, enb_x, LOW_Y, ENB_Y, M3)
+    via(cell, VIA2, enb_x, ENB_Y)
+    horizontal(cell, ENB_Y, climb_x, enb_x)
+    vertical(cell, climb_x, ENB_Y, gate_y)
+    horizontal(cell, gate_y, gate_x, climb_x)
 
     # ports
     top_plate = max((bounds(p) for p in couple.get_polygons(layer=M4[0], datatype=M4[1])),
                     key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
     label(cell, M2, "vss", cell_x1 / 2, (strap[0] + strap[1]) / 2)
-    label(cell, M2, "vddo", (head1_x + head3_x) / 2, (top[0] + top[1]) / 2)
+    label(cell, M2, "vddo", (tie_x1 + right) / 2, PMOS_EDGE + 0.34)
     label(cell, M4, "in", couple_x + (top_plate[0] + top_plate[2]) / 2, couple_y + (top_plate[1] + top_plate[3]) / 2)
     label(cell, M2, "en", gates[eni][0], JOG_Y)
     label(cell, M2, "out", drains[n3][0], JOG_Y + 1.0)
