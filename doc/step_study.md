@@ -103,3 +103,7 @@ Both runs at tt on ef96c98 (`signoff sim signoff/restria.toml whole --corner tt_
 | phase_error_deg | 0.026 | 0.086 | 0.060 | 0.02 | no |
 
 With the 10 ps noise hold at 2 ps the run took the same codes, held from 1564 ns and read 0.267 deg. The phase error is read over the last 20 cycles, which end where locked rises, so it is read at the end of the lock transient. The whole bench is outside its tolerance on that figure and, by the rule above, should keep a 2 ps step (about 40 min a corner on this machine against 28). That change and the CI it needs did not fit in this work, so the bench still runs at 20 ps, and `whole_step` in `signoff/pending` holds it open. The row's limit is 1 deg, and both steps read under 0.3 deg.
+
+## Relative tolerance
+
+Every bench has run with `reltol=1e-4` (`[spice] options` in `signoff/restria.toml`) since the first blocks, ten times tighter than ngspice's default, and no study chose it. A first pair of divide runs at tt on 0094ff6 took 121 s at 1e-4 and 97 s at 1e-3. So we compare the two on every transient bench at tt, against the tolerances of the table above, which stand as written before these runs. A bench whose figures move more than that keeps 1e-4. The runs are `signoff sim` of each bench at tt_1v80_27C with `--samples 0`, once with the product configuration and once with a copy that differs only in `reltol=1e-3`, side by side on one machine.
