@@ -23,7 +23,7 @@ Restria divides a 4.725 GHz oscillator by three and gives the harmonic-rejection
 | restria_prescaler | three TSPC dividers by two from lo000 on vdd, an idle detector that resets them when the clock stops, and one pfet and one nfet as a dummy input on each of lo120 and lo240 |
 | restria_search | SystemVerilog on sky130_fd_sc_hd: window counter of pclk, the search and the code multiplexer |
 
-The ring core, the transconductor, the output buffer and the feed are drawn by `layout/draw.py` (one module a cell under `layout/`), and every figure of the divider is simulated on their extracted netlists, with the ladder, the input stage and the prescaler as schematics. The pictures of the drawn cells are `restria_ring.png`, `restria_gm.png`, `restria_buffer.png` and `restria_feed.png` in this folder.
+The ring core, the transconductor, the output buffer, the feed, the input stage and the ladder are drawn by `layout/draw.py` (one module a cell under `layout/`), and every figure of the divider is simulated on their extracted netlists, with the prescaler as its schematic. The pictures of the drawn cells are `restria_ring.png`, `restria_gm.png`, `restria_buffer.png`, `restria_feed.png`, `restria_input.png` and `restria_dac.png` in this folder.
 
 ## Pins
 
@@ -200,7 +200,7 @@ The mismatch estimate reads each device's share of the spacing from the slopes o
 
 ![The drawn output buffer](restria_buffer.png)
 
-*The drawn output buffer (restria_buffer), 39.2 x 43.6 um, from `layout/buffer.py`.*
+*The drawn output buffer (restria_buffer), 74.9 x 27.0 um, from `layout/buffer.py`.*
 
 ![The drawn feed](restria_feed.png)
 

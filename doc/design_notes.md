@@ -207,3 +207,11 @@ A first cut of restria_prescaler (branch draw-prescaler at 7d71450, not merged) 
 ## The logic bench read past its tables
 
 The first run of the logic bench on the record's 18 tables slowed to a crawl after 34 cases and grew to 1.4 GB. The synthetic cases indexed the table array with the synthetic corner times three plus a temperature, which lies past the array's end, so the behavioural divider read zeros there. The synthetic table now has its own index. The drift case also first shifted every code by nine sigma, which left no code with a band, because the synthetic codes outside the run have none. It now moves the synthetic run from codes 5 to 8 to codes 9 to 12 (logic bench on 44d8c5c: 70 cases, no failure, three listed misses).
+
+## The drawn ladder pushed CI past its time-out
+
+The CI of the commit that drew the input stage and the ladder did not finish within its 120 minutes. The drawn ladder extracted as 196 transistors, where its schematic has about 30, because Magic extracts each finger as its own device and the bypass switches alone were 116 fingers of 10 um. A divide run at tt took 121 s on that netlist and 85 s with the ladder's schematic in its place (one run each on 0094ff6), and the whole-circuit run at 1.04 s a simulated nanosecond would have needed about 75 minutes at ff, past its 60-minute limit. The ladder's switches, copier pair and sink only carry DC while a code is held, so they are now drawn in long fingers (up to 75 um), and the cell extracts as 69 devices. The buffer's two headers went the same way, from 8 and 15 fingers of 24 um to 4 of 48 um and 5 of 72 um on their sides above the stages, and a buffer now extracts as 29 devices in place of 43.
+
+Two things moved with them. With the sink in two fingers against one for the reference, the kit's width offset on each finger raises the sink's copy ratio by about 0.25%, and the free-running 3 f0 at code 9 rose 0.22% at tt (4.7964 against 4.7859 GHz, divide bench). And the long headers' source and drain strips have about 39 ohm of met1 end to end, against 13 ohm before, which this extraction (capacitance only) does not see. We estimate it at about 10 ohm in series with the third stage's header.
+
+The same CI found two faults of the product configuration no longer caught, because their patches changed only the schematics of cells that are now simulated from their layouts. The ladder's switch fault and the transconductor's replica fault now make the same slip in the schematic and the layout module alike, so that LVS still matches, and both are rebuilt with `make layout`. The replica's slip needed the input stage's rows moved apart to fit an 8 um device.
