@@ -4,7 +4,7 @@ restria startup bench
 .include $ROOT/benches/fixture.spice
 * en rises 50 ns after the supplies, with the pin left to a real generator while en is low
 .param tramp=100n ten=150n generator=1 amplitude=0
-.param tstop={ten + 402n}
+.param tstop={ten + 252n}
 .csparam supply_out={vddo} ten={ten} tstop={tstop}
 
 .control

@@ -13,6 +13,10 @@ HEADROOM_CYCLES = 40
 TRIES = 3
 START_PHASES = (0.0, math.pi / 2, math.pi, 3 * math.pi / 2)
 
+# At the configuration's reltol of 1e-3 the phase error moved 0.025 deg at tt, past the
+# step study's 0.02, so this bench keeps 1e-4.
+RELTOL = 1e-4
+
 
 def nearest_codes(table, target, tries=TRIES):
     """Codes ordered by how far their free-running 3 f0 lies from the target."""
@@ -75,7 +79,7 @@ def held_code(bench, code):
 
 
 def main():
-    bench = Testbench()
+    bench = Testbench(reltol=RELTOL)
     if "SIGNOFF_CODE" in os.environ:
         report(held_code(bench, bench_code()))
         return

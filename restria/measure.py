@@ -26,7 +26,8 @@ DUTY_TIE_PCT = 1e-3
 RING_CYCLES = 10
 RING_SWING = 0.3
 
-STARTUP_WINDOW = 400e-9
+# The latest start over the crossings is 132 ns after en, and pgate settles by 202 ns.
+STARTUP_WINDOW = 250e-9
 STARTUP_CYCLES = 20
 STARTUP_PERIOD_TOLERANCE = 0.02
 RAIL_LOW = 0.1

@@ -92,8 +92,10 @@ def deck_text(name, control, header, netlist, root=ROOT, top=None, extra=(),
 class Testbench:
     """One ngspice session a call, on the corner that signoff hands the command."""
 
-    def __init__(self, folder=None):
+    def __init__(self, folder=None, reltol=None):
         self.folder = Path(folder or os.environ["SIGNOFF_DIR"])
+        # a later .options line overrides the configuration's own
+        self.options = [f".options reltol={reltol:g}"] if reltol else []
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.vddo = float(os.environ["SIGNOFF_VDDO"])
@@ -102,6 +104,7 @@ class Testbench:
 
     def _run(self, name, control, **options):
         deck = self.folder / f"{name}.sp"
+        options["extra"] = [*self.options, *options.get("extra", ())]
         deck.write_text(deck_text(name, control, self.header, self.netlist, **options))
         log = self.folder / f"{name}.log"
         with open(log, "w") as handle:

@@ -45,3 +45,21 @@ def test_feed_headroom_fails_on_a_short_record(tmp_path):
     write_rail(tmp_path / "run.txt", [0.0, 1e-12, 2e-12], [1.2, 1.2, 1.2])
     with pytest.raises(MeasurementError, match="too few points"):
         feed_headroom(tmp_path / "run.txt", 1.62, 5.1e9)
+
+
+def test_lock_decks_keep_their_own_reltol_after_the_header(monkeypatch, tmp_path):
+    import subprocess
+    from types import SimpleNamespace
+
+    from restria import lock, simulate
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / f"{name.lower()}.spice"))
+    monkeypatch.setenv("SIGNOFF_VDDO", "1.8")
+    monkeypatch.setattr(subprocess, "run", lambda *args, **kwargs: SimpleNamespace(returncode=0))
+    bench = simulate.Testbench(tmp_path, reltol=lock.RELTOL)
+    bench._run("free", ["op"], extra=["* probe"])
+    lines = (tmp_path / "free.sp").read_text().splitlines()
+    header = lines.index(f".include {tmp_path / 'signoff_header.spice'}")
+    assert lines.index(".options reltol=0.0001") > header
+    assert "* probe" in lines
+    assert not any("reltol" in line for line in simulate.Testbench(tmp_path).options)

@@ -454,7 +454,7 @@ def test_held_code_unlocked_leaves_out_the_lock_time():
 
 def test_lock_bench_holds_a_given_code(monkeypatch, capsys):
     bench = FakeBench([1, 1, 1, 1])
-    monkeypatch.setattr(lock, "Testbench", lambda: bench)
+    monkeypatch.setattr(lock, "Testbench", lambda **options: bench)
     monkeypatch.setenv("SIGNOFF_CODE", "6.0")
     lock.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())

@@ -107,3 +107,15 @@ With the 10 ps noise hold at 2 ps the run took the same codes, held from 1564 ns
 ## Relative tolerance
 
 Every bench has run with `reltol=1e-4` (`[spice] options` in `signoff/restria.toml`) since the first blocks, ten times tighter than ngspice's default, and no study chose it. A first pair of divide runs at tt on 0094ff6 took 121 s at 1e-4 and 97 s at 1e-3. So we compare the two on every transient bench at tt, against the tolerances of the table above, which stand as written before these runs. A bench whose figures move more than that keeps 1e-4. The runs are `signoff sim` of each bench at tt_1v80_27C with `--samples 0`, once with the product configuration and once with a copy that differs only in `reltol=1e-3`, side by side on one machine.
+
+## Start-up window
+
+The start-up bench ran 402 ns after en rises, and its measurement looked for the first steady run of 20 cycles within 400 ns. The ring starts within 132 ns of en at every crossing, and pgate settles within 202 ns (`crossings.md`). The window is now 250 ns and the run stops 252 ns after en. Both windows ran at ss_1v62_m40C on 7976f94 (`signoff sim signoff/restria.toml startup --corner ss_1v62_m40C`, the shorter one on a copy with the change), side by side, against the study's tolerances.
+
+| Figure | 400 ns | 250 ns | Moved | Tolerance | Within |
+|---|---|---|---|---|---|
+| started, codes 0 and 15 | 1, 1 | 1, 1 | none | equal | yes |
+| start_ns, codes 0 and 15 | 84.57, 131.28 | 84.57, 131.28 | none | 2 ns | yes |
+| pgate_settle_ns, codes 0 and 15 | 112.40, 178.21 | 112.40, 177.08 | 1.1 ns | 2 ns | yes |
+
+The pair took 4 min 53 s and 3 min 14 s, with peaks of 0.20 GB each.
