@@ -5,9 +5,10 @@ import dac
 import feed
 import gm
 import input
+import prescaler
 import ring
 
-CELLS = [ring, gm, feed, buffer, input, dac]
+CELLS = [ring, gm, feed, buffer, input, dac, prescaler]
 
 
 def main():

@@ -5,7 +5,8 @@ import pya
 
 layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
-for cell in ("restria_ring", "restria_gm", "restria_feed", "restria_buffer", "restria_input", "restria_dac"):
+for cell in ("restria_ring", "restria_gm", "restria_feed", "restria_buffer", "restria_input", "restria_dac",
+             "restria_prescaler"):
     view = pya.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
