@@ -108,6 +108,41 @@ With the 10 ps noise hold at 2 ps the run took the same codes, held from 1564 ns
 
 Every bench has run with `reltol=1e-4` (`[spice] options` in `signoff/restria.toml`) since the first blocks, ten times tighter than ngspice's default, and no study chose it. A first pair of divide runs at tt on 0094ff6 took 121 s at 1e-4 and 97 s at 1e-3. So we compare the two on every transient bench at tt, against the tolerances of the table above, which stand as written before these runs. A bench whose figures move more than that keeps 1e-4. The runs are `signoff sim` of each bench at tt_1v80_27C with `--samples 0`, once with the product configuration and once with a copy that differs only in `reltol=1e-3`, side by side on one machine.
 
+The runs were on 7976f94 at tt, except the whole bench, which ran on 4974644 (three runs side by side, the ff one for the CI's time). The transistor benches ran up to eight at once on eight cores.
+
+| Bench | Figure | 1e-4 | 1e-3 | Moved | Tolerance | Within |
+|---|---|---|---|---|---|---|
+| divide | locked, ratio, lock_cycles | 1, 3, 35 | 1, 3, 35 | none | equal, 2 cycles | yes |
+| divide | phase_error_deg | 0.0943 | 0.0810 | 0.013 | 0.02 | yes |
+| divide | free-running 3 f0 (GHz) | 4.79377 | 4.79456 | 0.016% | 0.1% | yes |
+| lock | codes at 4.4, 4.725 and 5.1 GHz | 7, 9, 11 | 7, 9, 11 | none | equal | yes |
+| lock | phase_error_deg | 0.0974 | 0.1219 | 0.025 | 0.02 | no |
+| lock | largest_step_pct | 3.9228 | 3.9278 | 0.005 points | 0.1 points | yes |
+| lockrange | low and high edge (GHz) | 4.49429, 5.03877 | 4.49429, 5.03877 | none | 0.25% | yes |
+| model | lock_range_pct | 12.1868 | 12.1822 | 0.04% | 3% | yes |
+| startup | start_ns, the code that moved most | 122.35 | 123.49 | 1.1 ns | 2 ns | yes |
+| powerdown | current_ua | | | 0.13% | 1% or 1 nA | yes |
+| prescaler | every figure | | | under 0.05% | as above | yes |
+| whole | code held, locked, divided | 8, 1, 1 | 8, 1, 1 | none | equal | yes |
+| whole | phase_error_deg | 0.0958 | 0.0833 | 0.013 | 0.02 | yes |
+
+| Bench | Wall time at 1e-4 | Wall time at 1e-3 |
+|---|---|---|
+| divide | 62 s | 48 s |
+| lock | 937 s | 737 s |
+| lockrange | 724 s | 557 s |
+| model | 322 s | 294 s |
+| startup, codes 0 and 15 | 368 s, 347 s | 310 s, 262 s |
+| powerdown | 110 s | 63 s |
+| logic_powerdown | 95 s | 89 s |
+| prescaler | 177 s | 189 s |
+| dac | 6 s | 5 s |
+| whole | 29 min 13 s (peak 0.84 GB) | 22 min 30 s (peak 0.71 GB) |
+
+The whole bench at ff_1v98_85C, the CI's longest run, took 29 min 44 s at 1e-3 (peak 0.96 GB), held code 5 from 3380 ns and read 0.045 deg.
+
+So every bench takes 1e-3 from `[spice] options` in `signoff/restria.toml`, except the lock bench, whose phase error moved 0.025 deg and which keeps 1e-4 (`RELTOL` in `restria/lock.py`). The crossings, the sweeps and the temperature-hold record keep 1e-4 in their own configurations, because they are run by hand, their records were made at 1e-4, and the study ran at tt only.
+
 ## Start-up window
 
 The start-up bench ran 402 ns after en rises, and its measurement looked for the first steady run of 20 cycles within 400 ns. The ring starts within 132 ns of en at every crossing, and pgate settles within 202 ns (`crossings.md`). The window is now 250 ns and the run stops 252 ns after en. Both windows ran at ss_1v62_m40C on 7976f94 (`signoff sim signoff/restria.toml startup --corner ss_1v62_m40C`, the shorter one on a copy with the change), side by side, against the study's tolerances.
