@@ -215,3 +215,21 @@ The CI of the commit that drew the input stage and the ladder did not finish wit
 Two things moved with them. With the sink in two fingers against one for the reference, the kit's width offset on each finger raises the sink's copy ratio by about 0.25%, and the free-running 3 f0 at code 9 rose 0.22% at tt (4.7964 against 4.7859 GHz, divide bench). And the long headers' source and drain strips have about 39 ohm of met1 end to end, against 13 ohm before, which this extraction (capacitance only) does not see. We estimate it at about 10 ohm in series with the third stage's header.
 
 The same CI found two faults of the product configuration no longer caught, because their patches changed only the schematics of cells that are now simulated from their layouts. The ladder's switch fault and the transconductor's replica fault now make the same slip in the schematic and the layout module alike, so that LVS still matches, and both are rebuilt with `make layout`. The replica's slip needed the input stage's rows moved apart to fit an 8 um device.
+
+## The drawn prescaler draws too much current at ff
+
+With restria_prescaler listed as a drawn cell in the product configuration, `prescaler_current` reads 52.2 uA at ff_1v98_85C and 1.7 GHz against its 50 uA limit, where the schematic reads 34.9 uA (`signoff sim signoff/restria.toml prescaler --corner ff_1v98_85C`, local runs on f4af75f). Every other prescaler row passes at all three corners.
+
+The extracted cell has the schematic's 38 devices with the same drains and sources, and its diffusion areas and perimeters do not matter here. With the wiring capacitors taken out of the extracted netlist the same bench reads 34.3 uA, so the whole 17.7 uA comes from the wiring. Half and quarter carry 3.4 fF of wiring each and eighth 2.7 fF, which is about as much as the gates they drive, and each latch and precharge node carries about 0.85 fF. At 1.98 V and each net's own toggle rate this is 15.1 uA of plain C V f. The rest comes from the slower edges in the minimum-size second and third dividers. A supply sense source on every device showed the extra current in the pull-ups that charge those nets:
+
+| Pull-up | Net | Extracted (uA) | Schematic (uA) |
+|---|---|---|---|
+| xp4 | half | 17.1 | 10.4 |
+| xp9 | quarter | 7.6 | 4.3 |
+| xp3 | precharge1 | 7.6 | 6.4 |
+| xp1 | latch1 stack | 5.7 | 3.8 |
+| xp13 | eighth | 3.8 | 2.5 |
+
+Taking out only the capacitors on half lowers the current by 8.6 uA, those on quarter by 5.5 uA and those on eighth by 2.2 uA, so each femtofarad costs about 2.5 uA on half and 1.6 uA on quarter at ff. Idle's 8.3 fF costs little, because idle stays low while the prescaler divides.
+
+This is not mended yet, and the prescaler still runs as its schematic in the product configuration. Moving the runs of half and quarter to the next divider's clock pads onto met2 took half only from 3.37 to 3.34 fF, because most of its capacitance sits in the clocked poly columns and where they cross the stage's li. Smaller first-divider devices (xp4 at 1.0 um, xn2 and xn5 at 0.42 um, xp1 at 0.64 um) bring the extracted cell only to 49.6 uA and take speed from ss cold, so they were not kept. The next cut needs about 1.5 fF less on half, or the same current saved on quarter.
