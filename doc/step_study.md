@@ -141,7 +141,7 @@ The runs were on 7976f94 at tt, except the whole bench, which ran on 4974644 (th
 
 The whole bench at ff_1v98_85C, the CI's longest run, took 29 min 44 s at 1e-3 (peak 0.96 GB), held code 5 from 3380 ns and read 0.045 deg.
 
-So every bench takes 1e-3 from `[spice] options` in `signoff/restria.toml`, except the lock bench, whose phase error moved 0.025 deg and which keeps 1e-4 (`RELTOL` in `restria/lock.py`). The crossings, the sweeps and the temperature-hold record keep 1e-4 in their own configurations, because they are run by hand, their records were made at 1e-4, and the study ran at tt only.
+So every bench takes 1e-3 from `[spice] options` in `signoff/restria.toml`, except the lock bench, whose phase error moved 0.025 deg and which keeps 1e-4 (`RELTOL` in `restria/lock.py`). The crossings follow the product's `[spice]` settings and take 1e-3 too, though the records in `crossings.md` were made at 1e-4. The sweeps and the temperature-hold record keep 1e-4 in their own configurations, because they are run by hand, their records were made at 1e-4, and the study ran at tt only.
 
 ## Start-up window
 
