@@ -26,7 +26,7 @@ TYPICAL = "tt_1v80_27C"
 CODES = range(16)
 BAND_GHZ = (4.4, 5.1)
 SAMPLES = 30
-EXTRACTED = "extracted ring, transconductor, buffers and feed, the other blocks schematic"
+EXTRACTED = "extracted cells, the prescaler schematic"
 VIEWS = {"model": "model", "transistor": EXTRACTED}
 CSV_HEADER = ["amplitude_mv", "view", "range_pct", "run"]
 

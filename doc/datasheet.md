@@ -57,36 +57,40 @@ The CI corners are tt_1v80_27C, ss_1v62_m40C (slow, cold, low supply, passives h
 
 ## Performance
 
-Every row comes from the clean-clone CI run of ef96c98 (`.ci/run` with an empty HOME), which ended in `SIGNOFF PASS` for restria, restria_buffer, restria_feed, restria_gm and restria_ring. The view is "extracted cells" where the ring, transconductor, buffers and feed are simulated from their extracted layouts with the ladder, input stage and prescaler as schematics, "schematic" where only schematic blocks take part, and "model" for the lock model.
+Every row comes from the clean-clone CI run of ef15453 (`.ci/run` with an empty HOME), which ended in `SIGNOFF PASS` for restria and for the own configuration of every drawn cell (restria_buffer, restria_dac, restria_feed, restria_gm, restria_input, restria_prescaler and restria_ring). The view is "extracted cells" where every cell but the prescaler is simulated from its extracted layout and the prescaler from its schematic, an extracted cell's name where that cell runs alone, and "model" for the lock model.
 
 | Row | Limit | Result | Corner | View |
 |---|---|---|---|---|
-| divide_tt: divide by 3 at 4.725 GHz, code 9 | locked | locked, ratio 3.0001, lock in 40 cycles | tt | extracted cells |
-| lock_4400: lock at 4.4 GHz with some code | every corner | codes 7, 8 and 3 | tt, ss, ff | extracted cells |
-| lock_4725: lock at 4.725 GHz with some code | every corner | codes 9, 10 and 5 | tt, ss, ff | extracted cells |
+| divide_tt: divide by 3 at 4.725 GHz, code 9 | locked | locked, ratio 3.0001, lock in 35 cycles | tt | extracted cells |
+| lock_4400: lock at 4.4 GHz with some code | every corner | codes 7, 9 and 3 | tt, ss, ff | extracted cells |
+| lock_4725: lock at 4.725 GHz with some code | every corner | codes 9, 10 and 6 | tt, ss, ff | extracted cells |
 | lock_5100: lock at 5.1 GHz with some code | every corner | codes 11, 13 and 8 | tt, ss, ff | extracted cells |
-| lock_range: input lock range at code 9 | at least 8% | 11.52% (4.504 to 5.048 GHz) | tt | extracted cells |
-| spacing_sigma: spacing error sigma, 30 mismatch samples | at most 1.5 deg | 0.838 deg (0.896 deg on a second draw with seed 7, outside CI) | tt | extracted cells |
-| free_spread: free-running 3 f0 at code 9, sigma over mean, 30 samples (own row) | at most 1% | 0.82% | tt | extracted cells, schematic DAC |
-| phase_error: spacing error without mismatch | at most 1 deg | 0.085, 0.132 and 0.095 deg | tt, ss, ff | extracted cells |
-| lock_time: worst of four start phases | at most 100 cycles | 50, 52 and 22 cycles | tt, ss, ff | extracted cells |
-| startup: codes 0 and 15, from en rising after the supplies | starts | starts by 126 ns, pgate settled by 170 ns | tt, ss, ff | extracted cells |
-| power: total, locked at code 9 | at most 14 mW | 11.66 mW | tt | extracted cells |
-| model_lock_range: model lock range at code 9 | none (printed) | 12.23% | tt | model |
-| model_agreement_pct (goal) | at most 20% | 6.1% (12.23% against 11.52%) | tt | model and extracted cells |
-| phase_noise: locked phase noise at 1 MHz less the input's (stretch) | -10.5 to -8.5 dB | -9.44, -9.48 and -9.37 dB | tt, ss, ff | model estimate |
+| lock_range: input lock range at code 9 | at least 8% | 11.52% (4.494 to 5.039 GHz) | tt | extracted cells |
+| spacing_sigma: spacing error sigma, 30 mismatch samples | at most 1.5 deg | 1.101 deg (0.995 deg on a second draw with seed 7 on 1c45f09, outside CI) | tt | extracted cells |
+| free_spread: free-running 3 f0 at code 9, sigma over mean, 30 samples (own row) | at most 1% | 0.83% (0.95% on the seed 7 draw) | tt | extracted cells |
+| phase_error: spacing error without mismatch | at most 1 deg | 0.097, 0.142 and 0.080 deg | tt, ss, ff | extracted cells |
+| lock_time: worst of four start phases | at most 100 cycles | 47, 51 and 25 cycles | tt, ss, ff | extracted cells |
+| startup: codes 0 and 15, from en rising after the supplies | starts | starts by 132 ns, pgate settled by 178 ns | tt, ss, ff | extracted cells |
+| power: total, locked at code 9 | at most 14 mW | 11.65 mW | tt | extracted cells |
+| model_lock_range: model lock range at code 9 | none (printed) | 12.18% | tt | model |
+| model_agreement_pct (goal) | at most 20% | 5.7% (12.18% against 11.52%) | tt | model and extracted cells |
+| phase_noise: locked phase noise at 1 MHz less the input's (stretch) | -10.5 to -8.5 dB | -9.44, -9.48 and -9.36 dB | tt, ss, ff | model estimate |
 | coverage_low: lowest input of gap-free coverage (stretch) | at most 4.2 GHz | 3.38, 3.13 and 3.97 GHz | tt, ss, ff | model |
-| coverage_high: highest input of gap-free coverage (stretch) | at least 5.3 GHz | 6.23, 5.73 and 6.61 GHz | tt, ss, ff | model |
+| coverage_high: highest input of gap-free coverage (stretch) | at least 5.3 GHz | 6.22, 5.72 and 6.60 GHz | tt, ss, ff | model |
 | coverage_gapless: 4.4 to 5.1 GHz without gaps (stretch) | 1 | 1 at every corner | tt, ss, ff | model |
-| model_lock_range_corners: model lock range at code 9 | at least 8% | 12.23, 11.12 and 12.07% | tt, ss, ff | model |
-| dac_switch: ladder switch over its segment | at most 0.2 | 0.053, 0.132 and 0.036 | tt, ss, ff | schematic |
-| ibias_compliance: lowest ibias pin voltage | at least 0.25 V | 1.09, 0.74 and 1.43 V | tt, ss, ff | schematic |
+| model_lock_range_corners: model lock range at code 9 | at least 8% | 12.18, 11.13 and 11.88% | tt, ss, ff | model |
+| dac_switch: ladder switch over its segment | at most 0.2 | 0.053, 0.133 and 0.036 | tt, ss, ff | extracted ladder |
+| ibias_compliance: lowest ibias pin voltage | at least 0.25 V | 1.09, 0.74 and 1.43 V | tt, ss, ff | extracted ladder |
 | ring_oscillates: drawn ring alone, free-running | runs | runs | tt, ss, ff | extracted ring |
 | ring_spacing: drawn ring alone, node spacing | at most 1 deg | 0.059 deg at worst | tt, ss, ff | extracted ring |
 | gm_injection: drawn transconductor into a held rail | at least 1500 uA | 2276 uA at worst | tt, ss, ff | extracted transconductor |
 | buffer_delay, buffer_rise, buffer_fall: drawn buffer alone into the switch and 5 fF of route (own rows) | at most 275, 114.5 and 59.5 ps | 157.8, 83.3 and 51.6 ps at tt, 271.6, 112.3 and 58.1 ps at ss, 120.4, 74.2 and 49.5 ps at ff | tt, ss, ff | extracted buffer |
 | feed_current: drawn feed over the schematic's device, code 7's pgate (own row) | 0.975 to 1.025 | 1.003, 0.999 and 1.006 | tt, ss, ff | extracted feed |
 | feed_rail_capacitance: drawn feed on a held rail at 4.725 GHz (own row) | at most 160 fF | 120.7, 132.6 and 111.3 fF | tt, ss, ff | extracted feed |
+| input_return_loss: drawn input stage, `.ac` bench at 4.725 GHz (own row) | at least 10 dB | 26.8, 25.5 and 22.9 dB | tt, ss, ff | extracted input stage |
+| dac_settle: drawn ladder's pgate within half a code step (own row) | at most 240 ns | 74.8, 55.5 and 90.3 ns | tt, ss, ff | extracted ladder |
+| prescaler_ratio_1575, prescaler_ratio_1700: drawn prescaler alone (own rows) | exactly 8 | 8 at every corner | tt, ss, ff | extracted prescaler |
+| prescaler_cin_in, dummy120, dummy240 and their match: drawn prescaler alone (own rows) | at most 5 fF, match 0.5 fF | 4.29 to 4.90 fF, match 0.124, 0.219 and 0.058 fF | tt, ss, ff | extracted prescaler |
 
 The free-running tuning runs from 3.52 to 5.76 GHz at tt, 3.23 to 5.34 GHz at ss and 4.14 to 6.15 GHz at ff over the 16 codes (lock bench), and the lock bench's largest step is 3.9%, 4.2% and 3.1%. The feed keeps 0.35 V at the ripple's peak at tt with code 15, and 0.16 V at ss, where no target needs code 15. At ff code 9 runs free above the band, so the model's locked run at ff is at a code that does not lock 4.725 GHz, and its spacing estimate is left out there. The crossings outside CI lock every target at six of seven points, and ss_1v62_85C misses 5.1 GHz (`crossings.md`).
 
@@ -97,13 +101,13 @@ The model bench's locked run at code 9 reads the current of each block's vdd pin
 | Block | tt (mW) | ss (mW) |
 |---|---|---|
 | restria_dac, with the pin-current copier | 0.39 | 0.35 |
-| restria_feed and restria_ring | 4.55 | 3.94 |
+| restria_feed and restria_ring | 4.55 | 3.93 |
 | restria_input | 0.10 | 0.08 |
-| restria_gm | 4.19 | 3.56 |
+| restria_gm | 4.19 | 3.55 |
 | three restria_buffer | 2.37 | 1.72 |
-| Total | 11.62 | 9.65 |
+| Total | 11.61 | 9.63 |
 
-These come from the CI run of ef96c98. The total at tt agrees with the divide bench's 11.66 mW. At ff code 9 runs free at 5.23 GHz (lock bench) and does not lock 4.725 GHz, so its block figures are left out here. Code 9 draws more feed current than code 7 did, and the drawn buffers' wiring adds about 0.2 mW.
+These come from the CI run of ef15453. The total at tt agrees with the divide bench's 11.65 mW. At ff code 9 runs free at 5.22 GHz (lock bench) and does not lock 4.725 GHz, so its block figures are left out here. Code 9 draws more feed current than code 7 did, and the drawn buffers' wiring adds about 0.2 mW.
 
 ## Enable and power-down
 
@@ -114,10 +118,10 @@ With en low the feed's gate and pbias are pulled to vdd, a pfet header opens the
 | powerdown_current_tt (own row) | at most 1 uA | 0.015 uA | tt | extracted cells |
 | powerdown_current (own row) | at most 5 uA | 0.015, 0.00023 and 4.34 uA | tt, ss, ff | extracted cells |
 | powerdown_lo000_low, lo120, lo240 (own rows) | at most 0.1 V | under 0.5 uV | tt, ss, ff | extracted cells |
-| logic_powerdown_current (own row) | at most 100 nA | 4.1, 3.2 and 35.7 nA | tt, ss, ff | standard cells |
+| logic_powerdown_current (own row) | at most 100 nA | 4.4, 3.2 and 37.9 nA | tt, ss, ff | standard cells |
 | startup: codes 0 and 15, from en rising after the supplies | starts | starts at every corner | tt, ss, ff | extracted cells |
 
-The power-down bench holds en low with the supplies up, sinks ibias through a bench-side nfet mirror so that the pin is free to fall, and runs refclk at 16.368 MHz. It reads 4.40 uA at ff with the input on. At ff and 85 C the feed (300 um lvt with its gate at vdd) leaks most of the 4.34 uA into the ring's pull-downs. The logic's own bench holds restria_search, synthesised onto sky130_fd_sc_hd by Yosys (`make logic`), with en low and refclk running. Our split of the 5 uA budget gives the logic 100 nA. The figures come from the clean-clone CI run of ef96c98.
+The power-down bench holds en low with the supplies up, sinks ibias through a bench-side nfet mirror so that the pin is free to fall, and runs refclk at 16.368 MHz. It reads 4.40 uA at ff with the input on. At ff and 85 C the feed (300 um lvt with its gate at vdd) leaks most of the 4.34 uA into the ring's pull-downs. The logic's own bench holds restria_search, synthesised onto sky130_fd_sc_hd by Yosys (`make logic`), with en low and refclk running. Our split of the 5 uA budget gives the logic 100 nA. The figures come from the clean-clone CI run of ef15453.
 
 ## Start-up code search
 
@@ -125,66 +129,67 @@ restria_prescaler divides lo000 by eight (about 197 MHz), and restria_search cou
 
 | Row | Limit | Result | View |
 |---|---|---|---|
-| search_failures (own row) | 0 | 0 of 43 cases, and 4 listed misses | logic bench |
-| search_time (own row) | at most 50 us | 45.15 us at worst (a run of all 16 codes) | logic bench by hand on 44d8c5c |
+| search_failures (own row) | 0 | 0 of 70 cases, and 3 listed misses | logic bench |
+| search_time (own row) | at most 50 us | 45.15 us at worst (a run of all 16 codes) | logic bench |
 | search_unknown_outputs (own row) | 0 | 0 over 620 checks | reset test |
 | flow_route_drc, flow_antenna_nets (own rows) | 0 | 0 and 0 | routed |
-| flow_setup_slow, flow_hold_slow (own rows) | at least 0 | 0.251 and 0.206 ns | routed, ss 1.60 V 100 C, 5% derate |
-| flow_setup_fast, flow_hold_fast (own rows) | at least 0 | 2.783 and 0.134 ns | routed, ff 1.95 V -40 C, 5% derate |
+| flow_setup_slow, flow_hold_slow (own rows) | at least 0 | 0.489 and 0.199 ns | routed, ss 1.60 V 100 C, 5% derate |
+| flow_setup_fast, flow_hold_fast (own rows) | at least 0 | 2.873 and 0.133 ns | routed, ff 1.95 V -40 C, 5% derate |
 | prescaler_ratio_1575, prescaler_ratio_1700 (own rows) | exactly 8 | 8 at every corner | schematic |
 | prescaler_cin_lo000, lo120, lo240 (own rows) | at most 5 fF | 3.07 to 3.55 fF | schematic |
 | prescaler_cin_match (own row) | at most 0.5 fF | 0.034, 0.055 and 0.076 fF | schematic |
+| prescaler_current (own row) | at most 50 uA | 30.5, 26.2 and 34.9 uA on the schematic; 52.2 uA at ff on the drawn cell, not met (local run on f4af75f) | schematic |
 
-The logic bench runs the RTL in Icarus against a behavioural divider whose free-running frequency and band per code come from the lock model at each CI corner, shifted by 3 sigma of the mismatch spread and by the temperature-hold record's drift. A die drifting out of lock drops locked after 2.26 us and locks again after 19.3 us. Four cases fail and stay listed: at ff the code picked at -40 C does not lock at 85 C at any mismatch shift, and at ff and 85 C with +3 sigma a code 0.06% outside its band reads within tolerance in some windows. The logic routes onto 4,270 um2 of standard cells (556 instances with fill and taps) in a 9,833 um2 die, with pclk timed at 250 MHz and refclk at 20 MHz. The prescaler draws 28.3 uA at tt and its outputs rise in 35 to 51 ps into the flop. Every figure here comes from the clean-clone CI run of ef96c98, and the logic bench's case tables still come from the model on b63dd35, before the drawn buffers moved the codes by about two.
+The logic bench runs the RTL in Icarus against a behavioural divider whose free-running frequency and band per code come from the temperature-hold record on 15fa2b1, with both ends of each run found on transistors, shifted by 3 sigma of the mismatch spread. A die drifting out of lock drops locked after 2.26 us and locks again after 24.3 us. Three cases fail and stay listed, the three ss_1v62 cases searched at -40 C, whose code does not lock at 85 C (the temperature-hold miss). The logic routes onto 4,493 um2 of standard cells (603 instances with fill and taps) in a 10,475 um2 die, with pclk timed at 250 MHz and refclk at 20 MHz. The prescaler draws 28.3 uA at tt and its outputs rise in 35 to 51 ps into the flop. Every figure here comes from the clean-clone CI run of ef15453. The drawn prescaler divides by eight in its own configuration, but it draws 52.2 uA at ff and 1.7 GHz against the 50 uA row, because 3.4 fF of wiring on half and on quarter adds 17.7 uA (`design_notes.md`), so the product's benches still run its schematic.
 
 ## Input and outputs
 
 The input stage's `.ac` bench (`benches/input_ac.sp`) drives rfin from a 50 ohm port with the transconductor on the gate and the rail held. It gives a return loss at 4.725 GHz of 29.6 dB at tt (48.3 - j2.7 ohm), 27.6 dB at ss and 23.7 dB at ff (`signoff sim signoff/restria.toml input_ac` on 3445360, schematic input stage with the extracted transconductor). The termination is generic poly, so the real part follows its corner.
 
-Into 50 fF of switch gate and 5 fF of route the drawn buffers' outputs rise from 10% to 90% of vddo in 86.5 ps at worst and have a duty cycle of 51.2% at worst (divide bench at tt, CI run of ef96c98). The output stages were made smaller to save 0.5 mW, which cost about 20 ps of rise time, and the drawn wiring added about 6 ps more.
+Into 50 fF of switch gate and 5 fF of route the drawn buffers' outputs rise from 10% to 90% of vddo in 86.5 ps at worst and have a duty cycle of 51.2% at worst (divide bench at tt, CI run of ef15453). The output stages were made smaller to save 0.5 mW, which cost about 20 ps of rise time, and the drawn wiring added about 6 ps more.
 
 ## Lock model
 
 The model (`restria/model.py`) takes its figures from block runs that its bench makes at the same corner, with the extracted core. One ngspice session runs the 16 codes free-running and gives each code's f0, the load resistance (from the ring's DC current and drop), the node's fundamental and the third-to-first harmonic ratio of its slope. Thirty-two more runs kick n1, n2 and n3 together, with +5 and -5 fC at twelve instants over a third of a period and with +2.5 and -2.5 fC at every third of those instants, and the phase that each kick leaves gives the third harmonic of the nodes' impulse sensitivity (G3). The two signs are differenced, the two charges read at the same four instants must agree within 3%, and each shift is read over six edges after two settling edges at the unkicked run's level. Twelve instants fold harmonics 33 and 39 onto the third, which biases G3 by under 3%. A locked run at code 9 gives the rail's swing at the input frequency and the block powers, and a `.noise` run gives one stage's noise current at the ring's balance point.
 
-Adler's equation at code 9 then reads d(theta)/dt = dw - (G3 I / 2) sin(theta), where G3 is the measured third harmonic and I the current that the rail's swing drives through one load with its node held. The other codes follow Adler's equation in Razavi's form, with each code's own slope ratio and stage current and the Q that code 9 implies. The plan's linear-ring Q of 0.65 reads 31.9% at tt in this run, so it is printed beside the model's figure and not used (`design_notes.md`). No factor is fitted to a transistor result.
+Adler's equation at code 9 then reads d(theta)/dt = dw - (G3 I / 2) sin(theta), where G3 is the measured third harmonic and I the current that the rail's swing drives through one load with its node held. The other codes follow Adler's equation in Razavi's form, with each code's own slope ratio and stage current and the Q that code 9 implies. The plan's linear-ring Q of 0.65 reads 31.5% at tt in this run, so it is printed beside the model's figure and not used (`design_notes.md`). No factor is fitted to a transistor result.
 
-| Figure (CI run of ef96c98) | tt | ss | ff |
+| Figure (CI run of ef15453) | tt | ss | ff |
 |---|---|---|---|
-| Third harmonic of the impulse sensitivity (mrad/fC) | 3.46 | 3.61 | 3.30 |
-| G3 at 2.5 fC over G3 at 5 fC, read at four instants | 0.998 | 0.996 | 0.998 |
-| Rail swing at 4.725 GHz, locked run (mV) | 235 | 227 | 215 |
-| Injection through the three loads, nodes held (mA) | 1.05 | 0.91 | 1.09 |
+| Third harmonic of the impulse sensitivity (mrad/fC) | 3.48 | 3.65 | 3.28 |
+| G3 at 2.5 fC over G3 at 5 fC, read at four instants | 0.995 | 0.997 | 0.997 |
+| Rail swing at 4.725 GHz, locked run (mV) | 233 | 225 | 213 |
+| Injection through the three loads, nodes held (mA) | 1.04 | 0.91 | 1.08 |
 | Stage current at f0 (mA) | 1.26 | 1.26 | 1.28 |
-| Slope ratio, third over first | 0.24 | 0.31 | 0.18 |
-| Q implied at code 9 | 1.70 | 1.96 | 1.45 |
-| Lock range at code 9 | 12.23% | 11.12% | 12.07% |
-| Lock range with the linear-ring Q | 31.9% | 33.6% | 26.9% |
+| Slope ratio, third over first | 0.24 | 0.30 | 0.18 |
+| Q implied at code 9 | 1.68 | 1.93 | 1.45 |
+| Lock range at code 9 | 12.18% | 11.13% | 11.88% |
+| Lock range with the linear-ring Q | 31.5% | 33.1% | 26.5% |
 | Transistor lock range | 11.52% at code 9 | 11.91% at code 10 | 11.91% at code 5 |
 
 The transistor figures at ss and ff come from `model_temperature.md`, outside CI on addab26, at the codes that lock 4.725 GHz there, where the model gives 11.30% and 12.81%. At ff code 9 runs above the band, so that corner's model row is at a code that the divider would not use there. The lock range against input amplitude (`lock_range_amplitude.md`) was measured on the circuits before the nine-finger diode and the wide loads and was not run again.
 
 The phase noise is a model estimate, because ngspice has no periodic noise analysis. One stage's white noise current (19.9 pA/rtHz at tt) is weighted by the impulse sensitivity, shaped by the node's slope and scaled to the measured third harmonic, which gives -96.2 dBc/Hz at 1 MHz for the free-running ring at tt. Inside the lock bandwidth (96 MHz at tt) the output follows the input less 20 log10 3, so with the assumed input the locked output reads -119.4 dBc/Hz at 1 MHz, 9.4 dB below the input. A quieter input would bring the ring's own noise forward (with -120 dBc/Hz at the input the excess is about -8.5 dB).
 
-The mismatch estimate reads each device's share of the spacing from the slopes of the locked run at code 9 and the kit's matching constants. At tt it gives 0.86 degrees (0.65 from the ring, 0.56 from the buffers), against the 0.838 degrees of the 30-sample run in the same CI run.
+The mismatch estimate reads each device's share of the spacing from the slopes of the locked run at code 9 and the kit's matching constants. At tt it gives 0.86 degrees (0.65 from the ring, 0.56 from the buffers), against the 1.101 degrees of the 30-sample run in the same CI run and 0.995 degrees on the seed 7 draw.
 
 ## Curves
 
 ![Free-running 3 f0 against code at each CI corner, with the 4.4 to 5.1 GHz band](tuning.png)
 
-*3 f0 against code at each CI corner, with the 4.4 to 5.1 GHz band. Extracted cells, lock bench, clean-clone CI run of ef96c98.*
+*3 f0 against code at each CI corner, with the 4.4 to 5.1 GHz band. Extracted cells, lock bench, clean-clone CI run of ef15453.*
 
 ![The three outputs locked at tt](divide_tt.png)
 
-*The three outputs locked at 4.725 GHz, tt, code 9. Extracted cells, divide bench, clean-clone CI run of ef96c98.*
+*The three outputs locked at 4.725 GHz, tt, code 9. Extracted cells, divide bench, clean-clone CI run of ef15453.*
 
 ![Signed spacing error of the 30 mismatch samples](spacing_histogram.png)
 
-*Signed spacing error of the 30 mismatch samples of the CI draw. Extracted cells with the drawn buffers, divide bench, clean-clone CI run of ef96c98.*
+*Signed spacing error of the 30 mismatch samples of the CI draw. Extracted cells with the prescaler schematic, divide bench, clean-clone CI run of ef15453.*
 
 ![Input, free-running ring and locked output phase noise](phase_noise.png)
 
-*Phase noise of the assumed input, the free-running ring and the locked output at tt. Model estimate, model bench, clean-clone CI run of ef96c98.*
+*Phase noise of the assumed input, the free-running ring and the locked output at tt. Model estimate, model bench, clean-clone CI run of ef15453.*
 
 ![Lock range at code 7 against input amplitude](lock_range_amplitude.png)
 
