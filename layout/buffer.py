@@ -3,7 +3,7 @@ import math
 
 import gdstk
 
-from common import (LI, M1, M2, M3, M4, MCON, VIA1, VIA2, WIRE, Transistor, bounds, box, ground_strap, label,
+from common import (LI, M1, M2, M3, M4, MCON, NWELL, VIA1, VIA2, WIRE, Transistor, bounds, box, ground_strap, label,
                     resistor_device, via, via_row, wire_transistor)
 
 # sizes
@@ -52,8 +52,6 @@ DEVICES = [
     ("buffer_eni", NFET, {"w": ENABLE_N_W, "l": STAGE_L}),
     ("buffer_enp", PFET, {"w": ENABLE_P_W, "l": STAGE_L}),
 ]
-
-NWELL = (64, 20)
 
 # layout grid, in um
 COUPLE_Y0 = 0.7         # the coupling capacitor's and the resistor's lower edge, above the vss strap

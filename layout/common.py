@@ -17,8 +17,10 @@ VIA1 = (68, 44)
 M2 = (69, 20)
 VIA2 = (69, 44)
 M3 = (70, 20)
+VIA3 = (70, 44)
 M4 = (71, 20)
 TAP = (65, 44)
+NWELL = (64, 20)
 LABEL = {LI: (67, 5), M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
 
 # cut size, lower pad and upper pad (x, y) for each via

@@ -2,7 +2,7 @@
 import gdstk
 
 from buffer import Single, wire_single
-from common import (LI, M1, M2, M3, M4, MCON, VIA1, VIA2, WIRE, Resistor, Transistor, bounds, box, ground_strap,
+from common import (LI, M1, M2, M3, M4, MCON, NWELL, VIA1, VIA2, VIA3, WIRE, Resistor, Transistor, bounds, box, ground_strap,
                     label, pad, resistor_device, snap, via, via_row, wire_transistor)
 
 # sizes
@@ -55,9 +55,6 @@ DEVICES = [
     ("dac_small_p", PFET, {"w": SMALL_P_W, "l": SMALL_L}),
     ("dac_iso", resistor_device(ISO_W), {"w": ISO_W, "l": ISO_L, "guard": 0}),
 ]
-
-NWELL = (64, 20)
-VIA3 = (70, 44)
 
 # layout grid, in um
 GAP = 0.8               # between like devices, for the tap implants (nsdm and psdm spacing 0.38)

@@ -2,7 +2,7 @@
 import gdstk
 
 from buffer import Single, flipped, grounded_single, horizontal, place, vertical, wire_single
-from common import (LI, M1, M2, M3, M4, MCON, VIA1, VIA2, bounds, box, ground_strap, label, resistor_device,
+from common import (LI, M1, M2, M3, M4, MCON, NWELL, VIA1, VIA2, VIA3, bounds, box, ground_strap, label, resistor_device,
                     snap, via, via_row)
 
 # sizes
@@ -31,9 +31,6 @@ DEVICES = [
     ("input_eni", "sky130_fd_pr__nfet_01v8", {"w": ENABLE_N_W, "l": SWITCH_L}),
     ("input_enp", "sky130_fd_pr__pfet_01v8", {"w": ENABLE_P_W, "l": SWITCH_L}),
 ]
-
-VIA3 = (70, 44)
-NWELL = (64, 20)
 
 # layout grid, in um
 DEVICE_Y0 = 0.7         # lower edge of the termination, the MIM and the feed resistor, above the vss strap

@@ -1,15 +1,13 @@
 """restria_prescaler: three TSPC dividers by two, the idle resets, the output inverter and two dummy inputs."""
 import gdstk
 
-from common import LI, M1, MCON, box, label, snap
+from common import LI, M1, MCON, NWELL, TAP, box, label, snap
 
 NAME = "restria_prescaler"
 DEVICES = []
 
 # drawn layers, besides those in common
-NWELL = (64, 20)
 DIFF = (65, 20)
-TAP = (65, 44)
 POLY = (66, 20)
 LICON = (66, 44)
 NSDM = (93, 44)
