@@ -240,3 +240,8 @@ Sixth review: the held code over temperature, and the ladder and input stage dra
      - serious
      - The input stage is drawn with its termination and coupling MIM at rfin, and its fault lands rfin on a 60 um plate over a vss plane, which passes LVS and takes the return loss below 10 dB at every corner. The ladder is drawn, and no slip of its geometry can move its settling row. The prescaler is drawn with its first stage and the two dummies alike, and its fault straps latch1 along the whole cell on met2, which passes LVS and divides by 12 at ss cold. The drawn prescaler still draws 52.2 uA at ff against the product's 50 uA, so the product simulates its schematic (``restria_prescaler`` in ``signoff/pending``).
      - ``input_rfin_over_plane`` caught by ``input_return_loss`` (``signoff/restria_input.toml``); ``dac_settle`` (``signoff/restria_dac.toml``); ``prescaler_latch_strap`` caught by ``prescaler_ratio_1700`` (``signoff/restria_prescaler.toml``)
+   * - R33
+     - Lock time had no settling criterion, and the nominal code no view.
+     - moderate
+     - Both tables name the 3 degree criterion. Code 9 is stated for the extracted cells, and the schematics need a lower code.
+     - No test, documents only

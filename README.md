@@ -30,7 +30,7 @@ The figures below come from the clean-clone CI run of ef15453 (`.ci/run` with an
 | Phase spacing error sigma, 30 samples | at most 1.5 deg | 1.101 deg on the CI draw, 0.995 deg on a second draw with seed 7 on 1c45f09 (`doc/mismatch_draws.md`) | tt | extracted cells |
 | Free-running 3 f0 spread at code 9, 30 samples (own row) | at most 1% | 0.83% (0.95% on the seed 7 draw) | tt | extracted cells |
 | Phase spacing error, no mismatch | at most 1 deg | 0.142 deg at worst (ss) | all three | extracted cells |
-| Lock time, worst of four start phases | at most 100 cycles | 47 (tt), 51 (ss), 25 (ff) | all three | extracted cells |
+| Lock time, output cycles from the input's start until lo000's phase against the input stays within 3 degrees of its final value, worst of four start phases | at most 100 cycles | 47 (tt), 51 (ss), 25 (ff) | all three | extracted cells |
 | Start-up at codes 0 and 15, from en rising after the supplies | starts | starts within 132 ns, pgate settled by 178 ns | all three | extracted cells |
 | Total power, locked, code 9 | at most 14 mW | 11.65 mW | tt | extracted cells |
 | Model lock range at code 9, and its agreement | within 20% | 12.18% against 11.52%, 5.7% apart | tt | model |
@@ -81,7 +81,7 @@ The corners are tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C. On fb65fdd, with the 
 | lo000, lo120, lo240 | output | rail to rail on vddo, each into 50 fF, held low while en is low |
 | locked | output | CMOS on vdd, high while the last two windows counted within tolerance |
 
-The nominal code is 9. It is set once, in `signoff/restria.toml` (`set nominal_code`), and every bench reads it there.
+The nominal code is 9. It holds for the extracted cells. The drawn cells' schematics carry no wiring capacitance and run faster, so code 9 does not lock 4.725 GHz on them at tt, and a simulation of the schematics needs a lower code. The nominal code is set once, in `signoff/restria.toml` (`set nominal_code`), and every bench reads it there.
 
 ## Enable and the code search
 

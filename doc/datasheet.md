@@ -51,7 +51,7 @@ The ring core, the transconductor, the output buffer, the feed, the input stage 
 | Input phase noise, for the model's phase-noise figure | -110 dBc/Hz at 1 MHz, falling 20 dB a decade (an assumed source, not a measurement) |
 | Bias | 20 uA into ibias |
 | Load | 50 fF of switch gate and 5 fF of route on each output |
-| Tuning | static code; nominal code 9 |
+| Tuning | static code; nominal code 9 on the extracted cells |
 
 The CI corners are tt_1v80_27C, ss_1v62_m40C (slow, cold, low supply, passives high) and ff_1v98_85C (fast, hot, high supply, passives low). Seven crossing corners outside CI are in `crossings.md`.
 
@@ -69,7 +69,7 @@ Every row comes from the clean-clone CI run of ef15453 (`.ci/run` with an empty 
 | spacing_sigma: spacing error sigma, 30 mismatch samples | at most 1.5 deg | 1.101 deg (0.995 deg on a second draw with seed 7 on 1c45f09, outside CI) | tt | extracted cells |
 | free_spread: free-running 3 f0 at code 9, sigma over mean, 30 samples (own row) | at most 1% | 0.83% (0.95% on the seed 7 draw) | tt | extracted cells |
 | phase_error: spacing error without mismatch | at most 1 deg | 0.097, 0.142 and 0.080 deg | tt, ss, ff | extracted cells |
-| lock_time: worst of four start phases | at most 100 cycles | 47, 51 and 25 cycles | tt, ss, ff | extracted cells |
+| lock_time: output cycles from the input's start until lo000's phase against the input stays within 3 degrees of its final value, worst of four start phases | at most 100 cycles | 47, 51 and 25 cycles | tt, ss, ff | extracted cells |
 | startup: codes 0 and 15, from en rising after the supplies | starts | starts by 132 ns, pgate settled by 178 ns | tt, ss, ff | extracted cells |
 | power: total, locked at code 9 | at most 14 mW | 11.65 mW | tt | extracted cells |
 | model_lock_range: model lock range at code 9 | none (printed) | 12.18% | tt | model |
